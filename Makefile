@@ -1,0 +1,52 @@
+# ctdsm build, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CORNER ?= typ
+
+.PHONY: all setup rtl test tone signoff benches clean
+
+all: rtl
+
+# python packages the benches and tests import
+setup: build/setup.stamp
+build/setup.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# sequencer for d_cosim, and as kit cells for the power-down bench
+rtl: build/rtl/wake_seq.vvp build/rtl/wake_seq_logic.sp
+
+build/rtl/wake_seq.vvp: rtl/wake_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+build/rtl/wake_seq.json: rtl/wake_seq.sv
+	mkdir -p build/rtl
+	yosys -q -p "read_slang $<; synth -top wake_seq -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; write_json $@"
+
+build/rtl/wake_seq_logic.sp: build/rtl/wake_seq.json scripts/gate_spice.py
+	$(PYTHON) scripts/gate_spice.py $< --top wake_seq --name wake_seq_logic \
+		--library $(STDCELLS)/spice/sg13g2_stdcell.spice --output $@
+
+test: setup rtl
+	$(PYTHON) -m pytest -q tests
+
+# whole modulator converting a -3 dBFS tone
+tone: setup rtl
+	signoff sim signoff/ctdsm.toml tone --corner $(CORNER)
+
+signoff: setup rtl
+	signoff run signoff/ctdsm.toml
+
+# block characterisation benches, outside CI
+benches: setup rtl
+	for bench in flash ckgen; do \
+		for corner in typ slow fast; do signoff sim benches/blocks.toml $$bench --corner $$corner; done; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Tone bench with trim search"""
+
+import pathlib
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import deck  # noqa: E402
+from measure import rawfile, spectrum, trim, waveform  # noqa: E402
+
+PERIOD = 1 / 288e6
+SAMPLES = 512
+TONE_BIN = 3
+BAND_BINS = SAMPLES * 9 // 288
+EN_AT = 20e-9
+WAKE_ALLOWANCE = 1.1e-6
+# last level plus half a step: 291 + 48.5 mV
+OVERLOAD_V = 0.3395
+
+
+def cosim_logic(folder, dvdd):
+    """The sequencer as RTL in d_cosim, with bridges at VDDD levels."""
+    vvp = folder / "wake_seq.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(deck.ROOT / "rtl/wake_seq.sv")], check=True)
+    half = dvdd / 2
+    return f"""
+.subckt wake_seq_logic clk en rst valid vddd vss
+aseqin [clk en] [clkd end] seqin
+.model seqin adc_bridge in_low={half:g} in_high={half:g} rise_delay=20p fall_delay=20p
+aseq [clkd end] [rstd validd] seqrtl
+.model seqrtl d_cosim simulation="ivlng" sim_args=["{vvp}"]
+aseqout [rstd validd] [rst valid] seqout
+.model seqout dac_bridge out_low=0 out_high={dvdd:g} t_rise=50p t_fall=50p
+.ends wake_seq_logic
+"""
+
+
+def search_trim(setting):
+    log = deck.run(setting, "trim", deck.compose(setting, "benches/trim.sp"))
+    found = trim.parse(log)
+    for code in sorted(found):
+        deck.say(f"trim code {code}: unity gain at {found[code] / 1e6:.2f} MHz")
+    return trim.pick(found)
+
+
+def figures(record, dvdd, vdd):
+    time = record["time"]
+    half = dvdd / 2
+
+    # wake-up
+    enable = waveform.first_crossing(time, record["v(en)"], half)
+    valid = waveform.first_crossing(time, record["v(valid)"], half, after=enable)
+
+    # samples after valid, taken at clk0 rising while the retimed code holds
+    edges = waveform.crossings(time, record["v(xdut.clk0)"], half)
+    edges = edges[edges > valid]
+    if edges.size < SAMPLES + 1:
+        raise waveform.WaveformError(f"{edges.size} clock edges after valid, {SAMPLES + 1} needed")
+    instants = edges[1:SAMPLES + 1]
+    bits = [record[f"v(q{index})"] for index in range(7)]
+    codes = waveform.thermometer_codes(time, bits, instants, half)
+    sndr = spectrum.sndr_db(spectrum.codes_to_levels(codes), TONE_BIN, BAND_BINS)
+
+    # quantizer input at the sampling instants
+    x2 = record["v(xdut.x2p)"] - record["v(xdut.x2n)"]
+    overloads = waveform.overloads(waveform.sample(time, x2, edges[:SAMPLES]), OVERLOAD_V)
+
+    # power over the record
+    supplies = [(vdd, record["i(vdda)"]), (dvdd, record["i(vddd)"]),
+                (1.0, record["i(vrefp)"]), (0.2, record["i(vrefn)"])]
+    power = waveform.average_power(time, supplies, instants[0], instants[-1])
+
+    # swings per side over the record
+    inside = (time >= instants[0]) & (time <= instants[-1])
+    swings = {}
+    for node in ("x1p", "x1n", "x2p", "x2n"):
+        wave = record[f"v(xdut.{node})"][inside]
+        swings[node] = max(wave.max() - wave.mean(), wave.mean() - wave.min())
+    return {
+        "valid_ns": (valid - enable) * 1e9,
+        "overloads": overloads,
+        "sndr_db": sndr,
+        "power_mw": power * 1e3,
+        **{f"{node}_swing_mv": value * 1e3 for node, value in swings.items()},
+    }
+
+
+def main():
+    setting = deck.environment()
+    code = search_trim(setting)
+    deck.say(f"trim code {code} chosen")
+
+    stop = EN_AT + WAKE_ALLOWANCE + (SAMPLES + 4) * PERIOD
+    extra = cosim_logic(setting["folder"], setting["dvdd"])
+    extra += f".param trim0={code & 1} trim1={(code >> 1) & 1} trim2={(code >> 2) & 1}\n"
+    extra += f".tran 200p {stop:.4e}\n"
+    deck.run(setting, "tone", deck.compose(setting, "benches/tone.sp", extra))
+    record = rawfile.read(setting["folder"] / "tone.raw")
+    result = figures(record, setting["dvdd"], setting["vdd"])
+
+    print(f"trim_code = {code}")
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (deck.BenchError, rawfile.RawFileError, waveform.WaveformError,
+            spectrum.SpectrumError, trim.TrimError, subprocess.CalledProcessError) as error:
+        print(f"tone bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,57 @@
+Tone testbench of the whole modulator
+
+* supplies
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {dvdd}
+
+* bench reference, 10 ohm source
+VREFP vrefp_s 0 1.0
+RREFP vrefp_s vrefp 10
+VREFN vrefn_s 0 0.2
+RREFN vrefn_s vrefn 10
+
+* -3 dBFS tone in bin 3 of 512 at 288 MHz, 50 ohm per side
+VINP inp_s 0 sin(0.6 0.28284 1.6875meg 0 0 0)
+RINP inp_s inp 50
+VINN inn_s 0 sin(0.6 -0.28284 1.6875meg 0 0 0)
+RINN inn_s inn 50
+
+* 576 MHz clock with 50 ps edges, 50 ohm source
+VCLK clk_s 0 pulse(0 {dvdd} 0.3n 50p 50p 818p 1.736111n)
+RCLK clk_s clk 50
+
+* enable at 20 ns
+VEN en_s 0 pwl(0 0 20n 0 20.05n {dvdd})
+REN en_s en 100
+
+* trim code from the search
+VTR0 trim0 0 {trim0 * dvdd}
+VTR1 trim1 0 {trim1 * dvdd}
+VTR2 trim2 0 {trim2 * dvdd}
+
+Xdut vdda vddd 0 vrefp vrefn inp inn clk en trim0 trim1 trim2 q0 q1 q2 q3 q4 q5 q6 valid ctdsm
+
+* output loads
+CQ0 q0 0 5f
+CQ1 q1 0 5f
+CQ2 q2 0 5f
+CQ3 q3 0 5f
+CQ4 q4 0 5f
+CQ5 q5 0 5f
+CQ6 q6 0 5f
+CVALID valid 0 5f
+
+* The KLU solver and a relative tolerance of 5e-4 keep the run near 2.4 s per period.
+.options method=gear reltol=5e-4 klu
+.save v(en) v(valid) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.clk0)
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.save i(vdda) i(vddd) i(vrefp) i(vrefn)
+
+.control
+set num_threads=1
+run
+set filetype=binary
+write tone.raw v(en) v(valid) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.clk0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdda) i(vddd) i(vrefp) i(vrefn)
+.endc
+
+.end

@@ -1,0 +1,57 @@
+Trim search of the first integrator
+
+* supplies and references
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {dvdd}
+VREFP vrefp_s 0 1.0
+RREFP vrefp_s vrefp 10
+VREFN vrefn_s 0 0.2
+RREFN vrefn_s vrefn 10
+
+* bias and ladder running, DAC drivers off, comparators held in reset
+VENA ena 0 {dvdd}
+VEND end 0 0
+VCLK clk0 0 0
+Xbias ena vbn vdda 0 bias
+Xflash vcm vcm clk0 ena vrefp vrefn vcm t0 t1 t2 t3 t4 t5 t6 vdda vddd 0 flash
+
+* integrator under test, 1 V differential AC at the input, 50 ohm source
+VINP inp_s 0 dc 0.6 ac 0.5
+RINP inp_s inp 50
+VINN inn_s 0 dc 0.6 ac -0.5
+RINN inn_s inn 50
+Xamp1 gp gn x1p x1n x1p x1n vcm vbn vdda 0 amp1
+Xinteg1 inp inn gp gn x1p x1n vcm vcm 0 0 0 0 0 0 0 0 end tr0 tr1 tr2 vrefp vrefn vdda vddd 0 integ1
+
+* DC feedback of 100 kOhm per side so the operating point holds, as measure/trim.py assumes
+RFP x1n gp 100k
+RFN x1p gn 100k
+
+* trim code
+VTR0 tr0 0 0
+VTR1 tr1 0 0
+VTR2 tr2 0 0
+
+.control
+set num_threads=1
+op
+let high = v(vddd)
+set level = "$&high"
+foreach bit2 0 1
+  foreach bit1 0 1
+    foreach bit0 0 1
+      alter vtr0 dc = $bit0 * $level
+      alter vtr1 dc = $bit1 * $level
+      alter vtr2 dc = $bit2 * $level
+      ac dec 100 2meg 200meg
+      let gain = db(v(x1p) - v(x1n))
+      let ugf = -1
+      meas ac ugf when gain=0 fall=1
+      let code = 4 * $bit2 + 2 * $bit1 + $bit0
+      echo "trim_code = $&code ugf_hz = $&ugf"
+    end
+  end
+end
+.endc
+
+.end

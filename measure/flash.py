@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+"""Flash quantizer figures from the flash testbench waveforms."""
+
+import os
+import sys
+
+import numpy as np
+
+STEP = 0.097
+LEVELS = 7
+IDEAL = [(k - 3) * STEP for k in range(LEVELS)]
+OVERDRIVE = 1e-3
+OVERDRIVE_TOLERANCE = 0.3e-3
+RESOLUTION = 2e-3
+READ_AT = 0.9
+FLASH_SUPPLIES = ["vdda", "vddd", "vrefp", "vrefn"]
+SUPPLY_NODES = {
+    "vdda": "v(vdda)",
+    "vddd": "v(vddd)",
+    "vdddr": "v(vdddr)",
+    "vrefp": "v(refp_source)",
+    "vrefn": "v(refn_source)",
+}
+
+
+class MeasureError(Exception):
+    pass
+
+
+def report(message):
+    print(f"flash: {message}", file=sys.stderr, flush=True)
+
+
+def column_names():
+    names = ["v(clk0)", "v(inp)", "v(inn)"]
+    names += [f"v(t{k})" for k in range(LEVELS)]
+    names += list(SUPPLY_NODES.values())
+    names += [f"i({name})" for name in SUPPLY_NODES]
+    return names
+
+
+def load(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unparsed line") from None
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: first column is not time")
+    if len(rows) < 10:
+        raise MeasureError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value that is not finite")
+    lowered = [name.lower().replace("#branch", "") for name in header]
+    columns = {}
+    for name in column_names():
+        key = name.lower()
+        alias = key[2:-1] if key.startswith("i(") else None
+        if key in lowered:
+            columns[name] = data[:, lowered.index(key)]
+        elif alias in lowered:
+            columns[name] = data[:, lowered.index(alias)]
+        else:
+            raise MeasureError(f"{path}: no column {name}")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return time, columns
+
+
+def crossings(time, values, level, rising=True, start=None):
+    """Times where values cross level in the given direction, interpolated."""
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    found = time[index] + fraction * (time[index + 1] - time[index])
+    if start is not None:
+        found = found[found >= start]
+    return found
+
+
+def threshold(inputs, states):
+    """Input level that best splits the low decisions from the high ones."""
+    order = np.argsort(inputs)
+    levels = inputs[order]
+    decided = states[order]
+    if decided.all() or not decided.any():
+        raise MeasureError("comparator never changed state")
+
+    # count misplaced decisions for each cut between neighbouring samples
+    ones_below = np.concatenate(([0], np.cumsum(decided)))
+    zeros_above = np.concatenate((np.cumsum((~decided)[::-1])[::-1], [0]))
+    errors = ones_below + zeros_above
+    best = np.nonzero(errors == errors.min())[0]
+    cut = best[len(best) // 2]
+    if cut == 0 or cut == len(levels):
+        raise MeasureError("threshold lies outside the sampled inputs")
+    below, above = levels[cut - 1], levels[cut]
+    if above - below > RESOLUTION:
+        raise MeasureError(f"threshold not resolved: samples {below * 1e3:.2f} and {above * 1e3:.2f} mV")
+    return 0.5 * (below + above), int(errors.min())
+
+
+def measure(time, columns, skip=3):
+    supply = np.median(columns["v(vddd)"])
+    middle = 0.5 * supply
+    edges = crossings(time, columns["v(clk0)"], middle, rising=True)
+    if len(edges) < skip + 10:
+        raise MeasureError(f"only {len(edges)} clk0 rising edges")
+    period = float(np.median(np.diff(edges)))
+    edges = edges[skip:]
+    edges = edges[edges + period < time[-1]]
+    report(f"{len(edges)} clk0 edges, period {period * 1e12:.1f} ps")
+
+    # sample the input and read every decision
+    differential = columns["v(inp)"] - columns["v(inn)"]
+    inputs = np.interp(edges, time, differential)
+    results = {"thresholds": [], "inconsistent": [], "delays": []}
+    for k in range(LEVELS):
+        output = columns[f"v(t{k})"]
+        read = np.interp(edges + READ_AT * period, time, output)
+        if np.any((read > 0.1 * supply) & (read < 0.9 * supply)):
+            raise MeasureError(f"t{k} undecided {READ_AT} period after a clk0 edge")
+        states = read > middle
+        level, wrong = threshold(inputs, states)
+        results["thresholds"].append(level)
+        results["inconsistent"].append(wrong)
+        report(f"t{k} threshold {level * 1e3:+.2f} mV, ideal {IDEAL[k] * 1e3:+.1f} mV, {wrong} inconsistent")
+
+        # time each change of state from its clk0 edge
+        for n in range(1, len(edges)):
+            if states[n] == states[n - 1]:
+                continue
+            found = crossings(time, output, middle, rising=bool(states[n]), start=edges[n])
+            found = found[found < edges[n] + period]
+            if len(found) == 0:
+                raise MeasureError(f"t{k} changed state with no crossing after edge {n}")
+            overdrive = abs(inputs[n] - level)
+            results["delays"].append((k, bool(states[n]), overdrive, found[0] - edges[n]))
+
+    # power over whole periods
+    first, last = edges[0], edges[-1]
+    window = (time >= first) & (time <= last)
+    if window.sum() < 10:
+        raise MeasureError("power window holds too few points")
+    power = {}
+    for name, node in SUPPLY_NODES.items():
+        delivered = -columns[node] * columns[f"i({name})"]
+        power[name] = np.trapezoid(delivered[window], time[window]) / (time[window][-1] - time[window][0])
+    results["power"] = power
+    return results
+
+
+def figures(results):
+    errors = [abs(level - ideal) for level, ideal in zip(results["thresholds"], IDEAL)]
+    worst = int(np.argmax(errors))
+    report(f"worst threshold error on t{worst}")
+
+    # decisions taken at 1 mV overdrive, both output edges
+    chosen = [entry for entry in results["delays"] if abs(entry[2] - OVERDRIVE) <= OVERDRIVE_TOLERANCE]
+    rising = [entry for entry in chosen if entry[1]]
+    falling = [entry for entry in chosen if not entry[1]]
+    if not rising or not falling:
+        raise MeasureError("no rising or no falling decision at 1 mV overdrive")
+    slowest = max(chosen, key=lambda entry: entry[3])
+    report(f"{len(chosen)} decisions at 1 mV overdrive, slowest on t{slowest[0]} "
+           f"({'rising' if slowest[1] else 'falling'}, {slowest[2] * 1e3:.2f} mV)")
+
+    flash_power = sum(results["power"][name] for name in FLASH_SUPPLIES)
+    return {
+        "flash_offset_mv": max(errors) * 1e3,
+        "delay_ps": slowest[3] * 1e12,
+        "power_uw": flash_power * 1e6,
+        "retime_power_uw": results["power"]["vdddr"] * 1e6,
+        "inconsistent_decisions": float(sum(results["inconsistent"])),
+    }
+
+
+def main(argv):
+    if len(argv) > 2:
+        print("usage: flash.py [waveform file]", file=sys.stderr)
+        return 2
+    if len(argv) == 2:
+        path = argv[1]
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "flash.dat")
+    else:
+        print("flash: no waveform file and no SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        report(f"reading {path}")
+        time, columns = load(path)
+        values = figures(measure(time, columns))
+    except MeasureError as error:
+        print(f"flash: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Bias start-up figures"""
+
+import argparse
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_trace(path, columns):
+    # read a wrdata table with a header row
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no trace")
+
+    header = lines[0]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise MeasureError(f"{path} lacks columns {missing}")
+
+    trace = {name: [] for name in header}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path} line {number}: expected {len(header)} fields")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasureError(f"{path} line {number}: {error}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path} line {number}: value not finite")
+        for name, value in zip(header, values):
+            trace[name].append(value)
+
+    # ngspice repeats a time point at a breakpoint, so only a step back is an error
+    time = trace[header[0]]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time is not increasing")
+    return trace
+
+
+def rising_edge(time, signal):
+    # first rising crossing of half the high level
+    high = max(signal)
+    low = min(signal)
+    if high - low <= 0.1 * abs(high):
+        raise MeasureError("enable never changes level")
+    threshold = 0.5 * (high + low)
+    if signal[0] >= threshold:
+        raise MeasureError("enable is already high at the start of the trace")
+    for index in range(1, len(signal)):
+        if signal[index - 1] < threshold <= signal[index]:
+            span = signal[index] - signal[index - 1]
+            share = (threshold - signal[index - 1]) / span
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    raise MeasureError("enable never rises")
+
+
+def mean_over(time, signal, start, stop):
+    # time-weighted mean between start and stop
+    points = [(t, y) for t, y in zip(time, signal) if start <= t <= stop]
+    if len(points) < 2 or points[-1][0] <= points[0][0]:
+        raise MeasureError(f"too few samples between {start:.4g} s and {stop:.4g} s")
+    area = 0.0
+    for (t0, y0), (t1, y1) in zip(points, points[1:]):
+        area += 0.5 * (y0 + y1) * (t1 - t0)
+    return area / (points[-1][0] - points[0][0])
+
+
+def settle_time(time, signal, start, tolerance=0.02, floor=1e-6, tail=0.25):
+    """Time from start until signal stays within tolerance of its final value."""
+    after = [index for index, t in enumerate(time) if t >= start]
+    if len(after) < 10:
+        raise MeasureError("too few samples after enable")
+    end = time[-1]
+    window = end - start
+
+    # final value from the last 5% of the window
+    final = mean_over(time, signal, end - 0.05 * window, end)
+    if abs(final) < floor:
+        raise MeasureError(f"final value {final:.4g} is below {floor:.4g}, so it never started")
+    band = tolerance * abs(final)
+
+    # refuse a trace that still moves at the end of the window
+    flat_from = end - tail * window
+    drift = max(abs(signal[index] - final) for index in after if time[index] >= flat_from)
+    if drift > 0.5 * band:
+        raise MeasureError(
+            f"not settled: moves {drift / abs(final):.2%} in the last {tail:.0%} of the window"
+        )
+
+    outside = [index for index in after if abs(signal[index] - final) > band]
+    if not outside:
+        raise MeasureError("already within the band at enable, so no start-up was seen")
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError("outside the band at the end of the trace")
+
+    # interpolate the exit from the band
+    excess = abs(signal[last] - final) - band
+    inside = abs(signal[last + 1] - final) - band
+    share = excess / (excess - inside)
+    exit_time = time[last] + share * (time[last + 1] - time[last])
+    return exit_time - start, final
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="bias start-up figures from startup.dat")
+    parser.add_argument("trace", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/startup.dat)")
+    parser.add_argument("--tolerance", type=float, default=0.02)
+    parser.add_argument("--floor", type=float, default=1e-6, help="least final unit current, A")
+    parser.add_argument("--pd-start", type=float, default=500e-9, help="power-down window start before enable, s")
+    parser.add_argument("--pd-stop", type=float, default=100e-9, help="power-down window end before enable, s")
+    args = parser.parse_args(argv)
+
+    path = args.trace
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("settle: no trace given and SIGNOFF_DIR is not set", file=sys.stderr)
+            return 2
+        path = os.path.join(folder, "startup.dat")
+
+    try:
+        print(f"settle: reading {path}", file=sys.stderr)
+        trace = read_trace(path, ["time", "iunit", "isup", "enable"])
+        time = trace["time"]
+        enable_time = rising_edge(time, trace["enable"])
+        print(f"settle: enable rises at {enable_time * 1e6:.4f} us", file=sys.stderr)
+
+        power_down = mean_over(time, trace["isup"], enable_time - args.pd_start, enable_time - args.pd_stop)
+        settle, final = settle_time(time, trace["iunit"], enable_time, args.tolerance, args.floor)
+    except MeasureError as error:
+        print(f"settle: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"iref_ua = {final * 1e6:.4f}")
+    print(f"ipd_na = {power_down * 1e9:.3f}")
+    print(f"settle_ns = {settle * 1e9:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

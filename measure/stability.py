@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Loop-gain phase margin"""
+
+import argparse
+import cmath
+import math
+import os
+import pathlib
+import sys
+
+# figure suffix for each loop-gain vector that a stability deck writes
+SUFFIXES = {"tdm": "", "tcm": "_cm"}
+MIN_POINTS = 10
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_loop(path):
+    """Read a wrdata table of one complex loop gain: frequency, real, imaginary."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines:
+        raise MeasureError(f"{path} is empty")
+
+    header = lines[0]
+    if len(header) != 3 or header[0] != "frequency" or header[1] != header[2]:
+        raise MeasureError(f"{path}: header {' '.join(header)!r} is not frequency and one complex vector")
+    name = header[1]
+    if name not in SUFFIXES:
+        raise MeasureError(f"{path}: unknown loop-gain vector {name!r}")
+
+    frequency = []
+    gain = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != 3:
+            raise MeasureError(f"{path} line {number}: expected 3 fields")
+        try:
+            f, real, imag = (float(field) for field in fields)
+        except ValueError as error:
+            raise MeasureError(f"{path} line {number}: {error}") from error
+        if not all(math.isfinite(value) for value in (f, real, imag)):
+            raise MeasureError(f"{path} line {number}: value not finite")
+        frequency.append(f)
+        gain.append(complex(real, imag))
+
+    if len(frequency) < MIN_POINTS:
+        raise MeasureError(f"{path} holds {len(frequency)} points, fewer than {MIN_POINTS}")
+    if frequency[0] <= 0 or any(b <= a for a, b in zip(frequency, frequency[1:])):
+        raise MeasureError(f"{path}: frequency is not positive and increasing")
+    if any(value == 0 for value in gain):
+        raise MeasureError(f"{path}: loop gain is zero at some frequency")
+    return name, frequency, gain
+
+
+def unwrapped_phase(gain):
+    # phase in degrees, continuous from the first point
+    phase = [math.degrees(cmath.phase(gain[0]))]
+    for value in gain[1:]:
+        step = math.degrees(cmath.phase(value)) - phase[-1]
+        step -= 360.0 * round(step / 360.0)
+        phase.append(phase[-1] + step)
+    return phase
+
+
+def margins(frequency, gain):
+    """Phase margin (worst over every 0 dB crossing), highest crossing frequency, low-frequency gain."""
+    # The decks write T so that negative feedback is a positive real number at low frequency.
+    phase = unwrapped_phase(gain)
+    if abs(phase[0]) > 90.0:
+        raise MeasureError(
+            f"loop gain phase is {phase[0]:.1f} deg at {frequency[0]:.4g} Hz, so the loop is not negative feedback there"
+        )
+
+    level = [20.0 * math.log10(abs(value)) for value in gain]
+    crossings = []
+    for index in range(len(level) - 1):
+        low, high = level[index], level[index + 1]
+        if (low >= 0.0) == (high >= 0.0):
+            continue
+        share = low / (low - high)
+        log_f = math.log10(frequency[index]) + share * (
+            math.log10(frequency[index + 1]) - math.log10(frequency[index])
+        )
+        angle = phase[index] + share * (phase[index + 1] - phase[index])
+        crossings.append((10.0**log_f, 180.0 + angle))
+    if not crossings:
+        raise MeasureError(
+            f"loop gain never crosses 0 dB between {frequency[0]:.4g} Hz and {frequency[-1]:.4g} Hz"
+        )
+
+    worst = min(margin for _, margin in crossings)
+    return worst, crossings[-1][0], level[0]
+
+
+def resolve(name):
+    # relative names are files in the run folder
+    path = pathlib.Path(name)
+    if not path.is_absolute():
+        path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / path
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="phase margin of loop gains written by a stability deck")
+    parser.add_argument("files", nargs="+", help="wrdata tables, relative to $SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+
+    results = []
+    seen = set()
+    try:
+        for name in args.files:
+            path = resolve(name)
+            print(f"reading {path}", file=sys.stderr)
+            vector, frequency, gain = read_loop(path)
+            if vector in seen:
+                raise MeasureError(f"{path}: loop gain {vector} given twice")
+            seen.add(vector)
+            margin, crossing, low = margins(frequency, gain)
+            print(f"{vector}: {len(frequency)} points, crossing at {crossing / 1e6:.1f} MHz", file=sys.stderr)
+            results.append((SUFFIXES[vector], margin, crossing, low))
+    except MeasureError as error:
+        print(f"stability: {error}", file=sys.stderr)
+        return 1
+
+    # print only once every file has been read
+    for suffix, margin, crossing, low in results:
+        print(f"pm{suffix}_deg = {margin:.2f}")
+        print(f"ugf{suffix}_mhz = {crossing / 1e6:.1f}")
+        print(f"dc_gain{suffix}_db = {low:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
