@@ -46,7 +46,7 @@ def compose(setting, body, extra=""):
 def run(setting, name, text):
     """Run one deck with ngspice in the bench's folder; return its log. Raises on any failure."""
     folder = setting["folder"]
-    init = ["set num_threads=1"]
+    init = ["set num_threads=1", "set norefvalue"]
     init += [f"osdi {PDK / 'libs.tech/ngspice/osdi' / model}" for model in OSDI]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     deck = folder / f"{name}.sp"

@@ -1,7 +1,7 @@
 * flash quantizer thresholds, decision delay and power
 
 .param vdd=1.2 dvdd=1.2
-.param per=3.4722n tramp={2n+1.5*per} tw={28*per} td={tramp+7*tw} tstop={td+19*per} w=6m
+.param per=3.4722n tclock=200n tramp={tclock+1.5*per} tw={60*per} td={tramp+7*tw} tstop={td+19*per} w=30m
 
 * supplies, the retime load on its own VDDD
 Vdda vdda 0 {vdd}
@@ -14,15 +14,16 @@ Rrefp refp_source vrefp 5
 Vrefn refn_source 0 0.2
 Rrefn refn_source vrefn 5
 
-* enable, then clk0 and clk90 at 288 MHz with 50 ps edges
+* enable, then clk0 and clk90 at 288 MHz with 50 ps edges once the
+* ladder's decoupling has settled
 Ven en_source 0 PULSE(0 {dvdd} 0.5n 50p 50p 1 2)
 Ren en_source en 100
-Vclk0 clk0_source 0 PULSE(0 {dvdd} 2n 50p 50p {per/2-50p} {per})
+Vclk0 clk0_source 0 PULSE(0 {dvdd} {tclock} 50p 50p {per/2-50p} {per})
 Rclk0 clk0_source clk0 100
-Vclk90 clk90_source 0 PULSE(0 {dvdd} {2n+per/4} 50p 50p {per/2-50p} {per})
+Vclk90 clk90_source 0 PULSE(0 {dvdd} {tclock+per/4} 50p 50p {per/2-50p} {per})
 Rclk90 clk90_source clk90 100
 
-* input staircase: a 12 mV ramp through each threshold in turn, then
+* input ramp of 60 mV through each threshold in turn, then
 * three thresholds held for the delay phase
 Vbase base 0 PWL(
 + 0 {-0.291-w} {tramp+3*per} {-0.291-w} {tramp+tw} {-0.291+w}

@@ -46,6 +46,12 @@ Vcp x1p y1p dc 0 ac 0
 Vcn x1n y1n dc 0 ac 0
 Icp 0 x1p dc 0 ac 0
 Icn 0 x1n dc 0 ac 0
+* starting guesses, because the operating point of the two-integrator loop often
+* fails from ngspice's own start
+.nodeset v(vbn)=0.42 v(vcm)=0.6 v(g1p)=0.6 v(g1n)=0.6 v(g2p)=0.6 v(g2n)=0.6
+.nodeset v(x1p)=0.6 v(x1n)=0.6 v(x2p)=0.6 v(x2n)=0.6 v(a1p)=0.6 v(a1n)=0.6 v(y1p)=0.6 v(y1n)=0.6
+.nodeset v(xamp1.tail)=0.17 v(xamp1.o1n)=0.55 v(xamp1.o1p)=0.55 v(xamp1.cmg)=0.6 v(xamp1.cms)=0.6
+.nodeset v(xamp2.tail)=0.17 v(xamp2.o1n)=0.55 v(xamp2.o1p)=0.55 v(xamp2.cmg)=0.6 v(xamp2.cms)=0.6
 
 .control
 set num_threads=1
@@ -53,9 +59,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* operating point by a settling transient, because gmin and source stepping fail on
-* the two-integrator loop and only waste time before ngspice falls back to it
-optran 0 0 0 100n 10u 0
+* shorten the transient that ngspice falls back to when gmin and source
+* stepping fail on the two-integrator loop
+* Started from zero instead of from the stepping's last state, that transient
+* stalled, and 100 ns steps stalled at the fast corner.
+optran 1 1 1 20n 2u 0
 
 * supply current of the amplifier
 tran 20p 30n
@@ -66,6 +74,8 @@ echo "idd_ma = $&amp_ma"
 echo "out_cm_v = $&vocm"
 
 * differential loop, voltage then current injection
+* Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), with each side
+* driven at half amplitude in antiphase
 alter @vdp[acmag] = 0.5
 alter @vdn[acmag] = 0.5
 alter @vdn[acphase] = 180
@@ -86,7 +96,7 @@ wrdata stab1_dm.txt tdm
 alter @idp[acmag] = 0
 alter @idn[acmag] = 0
 
-* common-mode loop, voltage then current injection
+* common-mode loop, voltage then current injection, both sides in phase
 alter @vcp[acmag] = 0.5
 alter @vcn[acmag] = 0.5
 ac dec 20 100 100g

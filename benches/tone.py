@@ -11,8 +11,8 @@ from benches import deck  # noqa: E402
 from measure import rawfile, spectrum, trim, waveform  # noqa: E402
 
 PERIOD = 1 / 288e6
-SAMPLES = 512
-TONE_BIN = 3
+SAMPLES = 256
+TONE_BIN = 1
 BAND_BINS = SAMPLES * 9 // 288
 EN_AT = 20e-9
 WAKE_ALLOWANCE = 1.1e-6

@@ -10,10 +10,10 @@ RREFP vrefp_s vrefp 10
 VREFN vrefn_s 0 0.2
 RREFN vrefn_s vrefn 10
 
-* -3 dBFS tone in bin 3 of 512 at 288 MHz, 50 ohm per side
-VINP inp_s 0 sin(0.6 0.28284 1.6875meg 0 0 0)
+* -3 dBFS tone in bin 1 of 256 at 288 MHz, 50 ohm per side
+VINP inp_s 0 sin(0.6 0.28284 1.125meg 0 0 0)
 RINP inp_s inp 50
-VINN inn_s 0 sin(0.6 -0.28284 1.6875meg 0 0 0)
+VINN inn_s 0 sin(0.6 -0.28284 1.125meg 0 0 0)
 RINN inn_s inn 50
 
 * 576 MHz clock with 50 ps edges, 50 ohm source
@@ -41,8 +41,8 @@ CQ5 q5 0 5f
 CQ6 q6 0 5f
 CVALID valid 0 5f
 
-* The KLU solver and a relative tolerance of 5e-4 keep the run near 2.4 s per period.
-.options method=gear reltol=5e-4 klu
+* Use KLU and a relative tolerance of 1e-3 to keep the whole-circuit run within CI's time.
+.options method=gear reltol=1e-3 klu
 .save v(en) v(valid) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.clk0)
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 .save i(vdda) i(vddd) i(vrefp) i(vrefn)

@@ -1,43 +1,57 @@
 * flash quantizer
 
-* differential-difference StrongARM comparator with NAND SR latch
+* differential-difference StrongARM comparator with SR latch
 * t is high while v(inp)-v(inn) > v(refp)-v(refn). At threshold the two
 * branches see the same pair of gate voltages, so the ladder sets the threshold
 * exactly whatever the input pair's nonlinearity.
 .subckt flash_comparator inp inn refp refn clk t vddd vss
 
-* tail, sized for 1 mV decisions at ss, 1.08 V, -20 C
-XM0 tail clk vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+* clock switches above the input quad
+* The clock switches sit between the latch and the input quad, whose sources
+* stay at ground. With a clocked tail the input channels formed at every clk0
+* edge and pulled the input nodes about 150 mV down through a 200 Ohm source,
+* which moved the outer thresholds by more than 100 mV.
+XS1 pl clk p vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+XS2 ql clk q vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
-* input quad, W*L = 1 um^2 for about 3.9 mV sigma of Vth each
-XM1 p inp tail vss sg13_lv_nmos w=5u l=0.18u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XM2 p refn tail vss sg13_lv_nmos w=5u l=0.18u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XM3 q inn tail vss sg13_lv_nmos w=5u l=0.18u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XM4 q refp tail vss sg13_lv_nmos w=5u l=0.18u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+* input quad, W*L = 1.5 um^2 for about 3.2 mV sigma of Vth each
+XM1 p inp vss vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XM2 p refn vss vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XM3 q inn vss vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XM4 q refp vss vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
-* regenerative latch
-XM5 x y p vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM6 y x q vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XM7 x y vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XM8 y x vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* regenerative latch, wide because it regenerates in weak inversion at ss, 1.08 V, -20 C
+XM5 x y pl vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+XM6 y x ql vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+XM7 x y vddd vddd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XM8 y x vddd vddd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 
 * reset while clk is low
 XM9 x clk vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XM10 y clk vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* set side, t = not(x and tb)
-* x and y drive the bottom devices of the stacks, whose channels are on in
-* either latch state, so the latch state does not load one side more (hysteresis)
-XM13 t x vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM14 t tb vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM15 t tb sn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM16 sn x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* equalize the latch sources while clk is low
+* Left apart, pl and ql kept the last decision and gave about 1.5 mV of memory.
+XM21 pl clk ql vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* reset side, tb = not(y and t)
-XM17 tb y vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM18 tb t vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM19 tb t rn vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XM20 rn y vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* output buffers, equal on both sides
+* x and y see only these inverters, whose outputs start low in every cycle. A
+* NAND SR latch on x and y loads them by its own state and gave the comparator
+* about 1.5 mV of memory from one decision to the next.
+XM11 xb x vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM12 xb x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM13 yb y vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM14 yb y vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* set and reset pull-downs
+XM15 tb xb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM16 t yb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* holding pair, weaker than the pull-downs
+XM17 t tb vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM18 t tb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XM19 tb t vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM20 tb t vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * wire loads
 XC1 x vss cparasitic c=1f
@@ -54,10 +68,10 @@ XM1 enb en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 XM2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ladder switches, their 5 mV drop is taken from the end sections
-XM3 top enb vrefp vdda sg13_lv_pmos w=30u l=0.13u ng=6 ad=5.7p as=7.6p pd=32.4u ps=43.1u
-XM4 bottom en vrefn vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=20.68u
+XM3 top enb vrefp vdda sg13_lv_pmos w=30u l=0.13u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u
+XM4 bottom en vrefn vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
-* ladder, 48.5 mV units (the 0.2545 V end sections are 5.247 units)
+* ladder, 48.5 mV units, each end section (switch, a longer unit and four units) 0.2545 V
 XR1 top e1 vss rppd w=1u l=3.95u b=0
 XR2 e1 e2 vss rppd w=1u l=3.4u b=0
 XR3 e2 e3 vss rppd w=1u l=3.4u b=0

@@ -10,7 +10,7 @@ STEP = 0.097
 LEVELS = 7
 IDEAL = [(k - 3) * STEP for k in range(LEVELS)]
 OVERDRIVE = 1e-3
-OVERDRIVE_TOLERANCE = 0.3e-3
+FIT_RANGE = (0.25e-3, 4e-3)
 RESOLUTION = 2e-3
 READ_AT = 0.9
 FLASH_SUPPLIES = ["vdda", "vddd", "vrefp", "vrefn"]
@@ -75,9 +75,13 @@ def load(path):
         else:
             raise MeasureError(f"{path}: no column {name}")
     time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return time, columns
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+
+    # drop the first of two rows at one time point, as ngspice writes at breakpoints
+    keep = np.append(step > 0, True)
+    return time[keep], {name: values[keep] for name, values in columns.items()}
 
 
 def crossings(time, values, level, rising=True, start=None):
@@ -166,25 +170,47 @@ def measure(time, columns, skip=3):
     return results
 
 
+def delay_at_overdrive(entries):
+    """Delays of both output edges at 1 mV overdrive.
+
+    Every decision fits delay = edge offset - tau * ln(overdrive), with one
+    regeneration time constant tau for both edges and an offset for each.
+    """
+    overdrive = np.array([entry[2] for entry in entries])
+    delay = np.array([entry[3] for entry in entries])
+    rising = np.array([entry[1] for entry in entries], dtype=bool)
+    use = (overdrive >= FIT_RANGE[0]) & (overdrive <= FIT_RANGE[1])
+    for label, side in (("rising", rising), ("falling", ~rising)):
+        if (use & side).sum() < 2:
+            raise MeasureError(f"only {(use & side).sum()} {label} decisions between 0.25 and 4 mV overdrive")
+    if use.sum() < 5:
+        raise MeasureError(f"only {use.sum()} decisions between 0.25 and 4 mV overdrive")
+    if overdrive[use].min() > OVERDRIVE or overdrive[use].max() < OVERDRIVE:
+        raise MeasureError("decisions do not bracket 1 mV overdrive")
+
+    # least squares with two offsets and a shared slope
+    matrix = np.column_stack([rising[use], ~rising[use], -np.log(overdrive[use] / OVERDRIVE)])
+    solution, _, rank, _ = np.linalg.lstsq(matrix.astype(float), delay[use], rcond=None)
+    rise, fall, tau = solution
+    if rank < 3 or tau <= 0:
+        raise MeasureError("delay does not fall as the overdrive grows")
+    report(f"{use.sum()} decisions fitted, rising {rise * 1e12:.1f} ps and falling {fall * 1e12:.1f} ps "
+           f"at 1 mV, tau {tau * 1e12:.1f} ps")
+    return rise, fall
+
+
 def figures(results):
     errors = [abs(level - ideal) for level, ideal in zip(results["thresholds"], IDEAL)]
     worst = int(np.argmax(errors))
     report(f"worst threshold error on t{worst}")
 
-    # decisions taken at 1 mV overdrive, both output edges
-    chosen = [entry for entry in results["delays"] if abs(entry[2] - OVERDRIVE) <= OVERDRIVE_TOLERANCE]
-    rising = [entry for entry in chosen if entry[1]]
-    falling = [entry for entry in chosen if not entry[1]]
-    if not rising or not falling:
-        raise MeasureError("no rising or no falling decision at 1 mV overdrive")
-    slowest = max(chosen, key=lambda entry: entry[3])
-    report(f"{len(chosen)} decisions at 1 mV overdrive, slowest on t{slowest[0]} "
-           f"({'rising' if slowest[1] else 'falling'}, {slowest[2] * 1e3:.2f} mV)")
+    # take the slower output edge
+    delay = max(delay_at_overdrive(results["delays"]))
 
     flash_power = sum(results["power"][name] for name in FLASH_SUPPLIES)
     return {
         "flash_offset_mv": max(errors) * 1e3,
-        "delay_ps": slowest[3] * 1e12,
+        "delay_ps": delay * 1e12,
         "power_uw": flash_power * 1e6,
         "retime_power_uw": results["power"]["vdddr"] * 1e6,
         "inconsistent_decisions": float(sum(results["inconsistent"])),

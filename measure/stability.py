@@ -68,7 +68,8 @@ def unwrapped_phase(gain):
 
 
 def margins(frequency, gain):
-    """Phase margin (worst over every 0 dB crossing), highest crossing frequency, low-frequency gain."""
+    """Phase margin at the highest 0 dB crossing, that frequency, the low-frequency gain,
+    the worst margin over every crossing and the number of crossings."""
     # The decks write T so that negative feedback is a positive real number at low frequency.
     phase = unwrapped_phase(gain)
     if abs(phase[0]) > 90.0:
@@ -93,8 +94,12 @@ def margins(frequency, gain):
             f"loop gain never crosses 0 dB between {frequency[0]:.4g} Hz and {frequency[-1]:.4g} Hz"
         )
 
+    # The loop around either amplifier also holds the resonator of the loop filter,
+    # whose notch near the NTF zeros can dip below 0 dB. Such crossings are printed
+    # as the worst margin, and the amplifier's own margin is the one at the top.
     worst = min(margin for _, margin in crossings)
-    return worst, crossings[-1][0], level[0]
+    crossing, margin = crossings[-1]
+    return margin, crossing, level[0], worst, len(crossings)
 
 
 def resolve(name):
@@ -120,18 +125,20 @@ def main(argv=None):
             if vector in seen:
                 raise MeasureError(f"{path}: loop gain {vector} given twice")
             seen.add(vector)
-            margin, crossing, low = margins(frequency, gain)
-            print(f"{vector}: {len(frequency)} points, crossing at {crossing / 1e6:.1f} MHz", file=sys.stderr)
-            results.append((SUFFIXES[vector], margin, crossing, low))
+            margin, crossing, low, worst, count = margins(frequency, gain)
+            print(f"{vector}: {len(frequency)} points, {count} crossings, top at {crossing / 1e6:.1f} MHz", file=sys.stderr)
+            results.append((SUFFIXES[vector], margin, crossing, low, worst, count))
     except MeasureError as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
 
     # print only once every file has been read
-    for suffix, margin, crossing, low in results:
+    for suffix, margin, crossing, low, worst, count in results:
         print(f"pm{suffix}_deg = {margin:.2f}")
         print(f"ugf{suffix}_mhz = {crossing / 1e6:.1f}")
         print(f"dc_gain{suffix}_db = {low:.2f}")
+        print(f"pm_worst{suffix}_deg = {worst:.2f}")
+        print(f"crossings{suffix} = {count}")
     return 0
 
 

@@ -18,9 +18,10 @@ CASES = ROOT / "tests" / "cases"
 PERIOD = 3.47e-9
 EDGE = 40e-12
 SUPPLY = 1.2
+TAU = 30e-12
 
 
-def synthetic(path, offsets=None, rise_delay=200e-12, fall_delay=300e-12, step=0.5e-3, columns=None):
+def synthetic(path, offsets=None, rise_delay=200e-12, fall_delay=300e-12, step=0.5e-3, columns=None, tau=TAU):
     """Write a waveform file of ideal comparators with known thresholds and delays."""
     offsets = offsets or {}
     actual = [flash.IDEAL[k] + offsets.get(k, 0.0) for k in range(flash.LEVELS)]
@@ -28,8 +29,9 @@ def synthetic(path, offsets=None, rise_delay=200e-12, fall_delay=300e-12, step=0
     # sampled inputs: a staircase through every threshold, then 1 mV each side of t3
     inputs = [actual[0] - 10e-3] * 4
     for k in range(flash.LEVELS):
-        inputs += [actual[k] + (j + 0.25) * step for j in range(-6, 7)]
-    inputs += [actual[3] + (1e-3 if n % 2 else -1e-3) for n in range(6)]
+        inputs += [actual[k] + (j + 0.5) * step for j in range(-6, 6)]
+    for overdrive in [0.5e-3, 1e-3, 2e-3, 1.5e-3, 0.7e-3, 3e-3]:
+        inputs += [actual[3] + overdrive, actual[3] - overdrive]
     inputs += [inputs[-1]] * 2
     count = len(inputs)
 
@@ -58,6 +60,7 @@ def synthetic(path, offsets=None, rise_delay=200e-12, fall_delay=300e-12, step=0
             new = inputs[n] > actual[k]
             if new != state:
                 delay = rise_delay if new else fall_delay
+                delay += tau * np.log(1e-3 / abs(inputs[n] - actual[k]))
                 middle = edges[n] + delay
                 out_t += [middle - EDGE / 2, middle + EDGE / 2]
                 out_v += [SUPPLY if state else 0.0, SUPPLY if new else 0.0]
@@ -136,6 +139,31 @@ def test_slowest_edge_either_order(tmp_path, rise, fall):
     path = synthetic(tmp_path / "edges.dat", rise_delay=rise, fall_delay=fall)
     values = parse(run(path).stdout)
     assert values["delay_ps"] == pytest.approx(330.0, abs=2.0)
+
+
+def test_repeated_time_point(tmp_path):
+    path = synthetic(tmp_path / "repeat.dat")
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:50] + [lines[49]] + lines[50:]))
+    result = run(path)
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["delay_ps"] == pytest.approx(300.0, abs=2.0)
+
+
+def test_time_running_backwards(tmp_path):
+    path = synthetic(tmp_path / "backwards.dat")
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:50] + [lines[51], lines[50]] + lines[52:]))
+    result = run(path)
+    assert result.returncode != 0
+    assert "backwards" in result.stderr
+
+
+def test_delay_rising_with_overdrive_fails(tmp_path):
+    path = synthetic(tmp_path / "inverted.dat", tau=-TAU)
+    result = run(path)
+    assert result.returncode != 0
+    assert "does not fall" in result.stderr
 
 
 def test_missing_file(tmp_path):
