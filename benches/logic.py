@@ -18,7 +18,7 @@ def simulate(bench, figure, folder):
     image = folder / f"{bench.stem}.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RTL), str(bench)], check=True)
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
-    print(result.stdout, file=sys.stderr)
+    print(result.stdout.replace(" = ", ": "), file=sys.stderr)
     checks = re.findall(r"^checks = (\d+)$", result.stdout, re.M)
     values = re.findall(rf"^{figure} = (\d+)$", result.stdout, re.M)
     if len(checks) != 1 or len(values) != 1:

@@ -15,7 +15,7 @@ SAMPLES = 256
 TONE_BIN = 1
 BAND_BINS = SAMPLES * 9 // 288
 EN_AT = 20e-9
-WAKE_ALLOWANCE = 1.1e-6
+WAKE_ALLOWANCE = 0.8e-6
 # last level plus half a step: 291 + 48.5 mV
 OVERLOAD_V = 0.3395
 

@@ -32,3 +32,38 @@ Whole-circuit run time
 ----------------------
 
 The first whole-circuit run took 20 s per 288 MHz period at typical (with other runs sharing the machine), against the 1.7 s to 2.5 s of the plan, so a 1024-sample record would have needed about seven hours. Most of the time went into Newton iterations with gear integration at a relative tolerance of 1e-4 and a 20 ps step limit. The tone bench now uses the KLU solver, a relative tolerance of 5e-4 and a 200 ps step limit, which brings the transient to about 2.4 s per period. The record holds 512 samples after VALID.
+
+Amplifier common-mode loop at 26 degrees
+----------------------------------------
+
+The first amplifier had 26 degrees of common-mode phase margin, 41.9 dB of gain and a loop UGF of 630 MHz. Long first-stage loads put a mirror pole near 360 MHz on the CMFB diode node, and the tail, in near-triode at 0.17 V, let the output common mode couple through C1 back into the pair as positive common-mode feedback. The loads were made minimum length, the CMFB was made stronger (0.2 mA, mirror ratio 3), the input pair was lengthened to 0.5 um, a cross-coupled PMOS pair at 1/30 of the output devices recovers gain, and the compensation is 0.29 pF with a nulling resistor of about 2.5/gm6.
+
+Cascoded amplifier loads
+------------------------
+
+Cascoded first-stage loads were tried and dropped. Their bias left the loads in triode, and the amplifier settled with its outputs at 1.13 V.
+
+Operating point of the two-integrator loop
+------------------------------------------
+
+Gmin and source stepping fail on the stability benches, and the transient fallback stalled three times (100 ns steps at the fast corner, a start from zero, and once at typical with "timestep too small"). The benches now use ``optran 1 1 1 20n 2u 0`` with node sets as starting guesses. All six runs pass with them, but convergence stays fragile.
+
+Amplifier leakage in power-down
+-------------------------------
+
+With vbn at ground, amp1 drew 6.4 uA and amp2 3.2 uA at the fast corner, because the first-stage outputs floated 0.17 V below VDDA and the output devices leaked. A clamp that senses vbn now pulls the first-stage outputs up, which brings the two to 2.6 uA and 1.6 uA. Most of the rest is leakage of the 1 um tail fed through the input pair.
+
+Ladder taps disturbed by kickback
+---------------------------------
+
+Without decoupling, the flash ladder taps swung from -0.3 V to +0.5 V every cycle and did not settle. Each tap now has 1 pF of MIM to ground. The ladder then settles with a time constant of about 25 ns at the slow corner, well inside the wake-up time.
+
+Comparator memory
+-----------------
+
+Three sources of memory were found in the comparators. A NAND SR latch loaded the two regeneration nodes differently depending on its state, which gave more than 5 mV of hysteresis. Equal inverters now buffer both nodes into a latch of pull-downs with a weak holding pair. A clocked tail pulled the input common mode down by 150 mV through a 200 ohm source at every clk0 edge, so the clock switches were moved above the input quad. The nodes between the latch and those switches then kept the last decision (1.5 mV of memory and 40 inconsistent decisions in one run), and a PMOS now equalises them while clk0 is low.
+
+Comparator regeneration at the slow corner
+------------------------------------------
+
+At ss, 1.08 V, -20 C the NMOS and PMOS thresholds add to about 1.2 V, more than the supply, so the latch regenerates in weak inversion. The first comparator took 1.2 ns to 1.4 ns at 1 mV of overdrive. Removing the enable gate from the comparator clock and widening the tail, latch and input devices brought it to 640 ps. That still misses the planned 450 ps, but it leaves 228 ps before clk90 rises and the retime latches open.
