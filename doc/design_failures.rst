@@ -26,7 +26,7 @@ The first integrator networks passed the trim switch width to the trim unit as `
 Trim switches at the slow corner
 --------------------------------
 
-A transmission gate of 10 um and 20 um at a 0.6 V virtual ground measured 10.2 kOhm at ss, 1.08 V, -20 C, and 0.47 kOhm at typical. Holding the on-resistance times the switched capacitance under 3% of T at the slow corner would need gates about 25 times wider, whose junctions would then load the virtual ground. This is not fixed. The switches are sized 5/10, 10/20 and 20/40 um for C1, and the slow-corner error is an open item in ``signoff/pending``.
+A transmission gate of 10 um and 20 um at a 0.6 V virtual ground measures 10.2 kOhm at the slow corner and 0.47 kOhm at typical (``benches/trim_switch.sp``, schematic). Holding the on-resistance times the switched capacitance under 3% of T at the slow corner would need gates about 25 times wider, whose junctions would then load the virtual ground. This is not fixed. The switches are sized 5/10, 10/20 and 20/40 um for C1, and the slow-corner error is an open item in ``signoff/pending``.
 
 Whole-circuit run time
 ----------------------
@@ -67,3 +67,8 @@ Comparator regeneration at the slow corner
 ------------------------------------------
 
 At ss, 1.08 V, -20 C the NMOS and PMOS thresholds add to about 1.2 V, more than the supply, so the latch regenerates in weak inversion. The first comparator took 1.2 ns to 1.4 ns at 1 mV of overdrive. Removing the enable gate from the comparator clock and widening the tail, latch and input devices brought it to 640 ps. That still misses the planned 450 ps, but it leaves 228 ps before clk90 rises and the retime latches open.
+
+Integrators locked at ground in reset
+-------------------------------------
+
+In the first whole-circuit run both amplifiers sat with their outputs at ground through the whole reset, and the loop stayed saturated after release with every code at 0. The reset switches tied each virtual ground to the opposite output, so while the bias came up the output current sinks pulled the outputs low, the switches pulled the NMOS input pair's gates low with them, and the pair stayed off. The reset switches now short the two outputs to each other and the two virtual grounds to each other. The integrators still start from zero charge, and the input common mode stays with the input network at about 0.6 V.

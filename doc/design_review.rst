@@ -36,7 +36,7 @@ The plan was reviewed before design work by reading it against the specification
      - A clock stopped while EN is high freezes the DACs, x1 slews at about 55 mV/ns into saturation, and VALID stays high over saturated integrators.
      - high
      - CLK must run whenever EN is high, and EN falls before CLK stops. The port table states the rule. A missing-clock detector is not planned for this version.
-     - Every bench follows the order (pd takes EN low 18 ns before it stops the clock). No bench checks the rule itself, because the macro has no way to notice a stopped clock.
+     - Every bench follows the order (pd takes EN low 18.5 ns before it stops the clock). No bench checks the rule itself, because the macro has no way to notice a stopped clock.
    * - 6
      - A common-mode loop broken at the input gates never crosses 0 dB, because the CMFB loop does not pass through them, so its phase margin cannot be measured.
      - high
@@ -50,7 +50,7 @@ The plan was reviewed before design work by reading it against the specification
    * - 8
      - Long rppd resistors are distributed RC lines that the kit's model lumps at the ends. A DAC1 unit delays its current by about 0.13 T, and an rppd Rres would move the NTF zeros.
      - medium
-     - Rres is rhigh, and every DAC unit and Rres is written as five series segments. A single DAC1 unit was simulated alone at typical (step from full scale to the opposite level into a held virtual ground): the current crosses zero 0.4 ns (0.12 T) after the driver input.
+     - Rres is rhigh, and every DAC unit and Rres is written as five series segments. The DAC1 step bench (``benches/dac1_step.sp``, schematic, typical) shows the unit current crossing its midpoint 0.43 ns (0.12 T) after the driver input.
      - The whole-circuit tone bench carries the segmented units. The pulse bench and the model's DAC edge times are not built yet.
    * - 9
      - d_cosim draws no current, so a power-down bench with RTL leaves out the logic's leakage of about 0.8 uA.
@@ -70,7 +70,7 @@ The plan was reviewed before design work by reading it against the specification
    * - 12
      - Trim switches sit at the 0.6 V virtual grounds. With fast passives every switch is on, and the series resistance adds a proportional term of up to 14% of T.
      - medium
-     - Switches sized for an on-resistance times capacitance under 3% of T at the slow corner. A transmission gate of 10 um and 20 um measured 10.2 kOhm at ss, 1.08 V, -20 C (against 2.7 kOhm in the plan and 0.47 kOhm at typical), so that sizing is out of reach with transmission gates at 0.6 V.
+     - Switches sized for an on-resistance times capacitance under 3% of T at the slow corner. The trim switch bench (``benches/trim_switch.sp``, schematic) measures a transmission gate of 10 um and 20 um at 10.2 kOhm at the slow corner (against 2.7 kOhm in the plan) and 0.47 kOhm at typical, so that sizing is out of reach with transmission gates at 0.6 V.
      - Still open and listed. The crossing run of the trim search at slow MOS with fast passives has not been run.
    * - 13
      - A whole-circuit tone run takes 1.7 s to 2.5 s per period, 35 to 50 minutes per corner, past the default run limit.

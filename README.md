@@ -16,6 +16,53 @@ ctdsm is a second-order continuous-time delta-sigma modulator for the baseband o
 
 RESULTS_TABLE
 
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDDA, VDDD | supply | analog and digital supplies, 1.08 V to 1.32 V |
+| VSS | ground | common ground |
+| VREFP, VREFN | reference | 1.0 V and 0.2 V from the bench. VREFP - VREFN is the 0.8 V full scale, and the flash ladder's midpoint gives the amplifiers' common-mode reference |
+| INP, INN | input | differential input, common mode 0.6 V +- 50 mV |
+| CLK | input | 576 MHz, 50% duty, VDDD levels |
+| EN | input | enable, asynchronous, high to run |
+| TRIM0, TRIM1, TRIM2 | input | capacitor trim code, C = Cnom (0.75 + code/14) in both integrators |
+| T0 to T6 | output | retimed thermometer code, one sample per 288 MHz period |
+| VALID | output | high once the output is valid after enable |
+
+CLK must run whenever EN is high, because nothing in the macro notices a stopped clock and the integrators run into saturation without DAC feedback. Hold EN low while the supplies ramp (this also clears the sequencer), and take EN low before you stop CLK. The trim code is chosen by measuring the first integrator's unity-gain frequency at each code and taking the code nearest 1/(2 pi Rin C1).
+
+## Blocks
+
+| Block | File | Topology |
+|---|---|---|
+| ckgen | circuits/ckgen.sp | CMOS input buffer, divide-by-two of two static latches in a ring (clk0, clk90 a quarter period later), alt toggle for DAC2's odd unit |
+| bias | circuits/bias.sp | constant-gm (beta-multiplier) reference on rppd, with start-up and power-down |
+| amp1, amp2 | circuits/amp1.sp, circuits/amp2.sp | two-stage Miller fully differential amplifier, NMOS input pair, continuous-time CMFB with resistive sense |
+| integ1 | circuits/integ1.sp | Rin 10 kOhm, C1 0.9 pF with 3-bit trim, Rres 278 kOhm (rhigh), reset switches, seven NRZ DAC1 units of 70 kOhm |
+| integ2 | circuits/integ2.sp | R21 7.14 kOhm, C2 0.52 pF with 3-bit trim, reset switches, seven RZ DAC2 units of 35 kOhm driven while clk90 is high |
+| flash | circuits/flash.sp | seven differential-difference StrongARM comparators with latches, rppd ladder opened at both ends in power-down |
+| retime | circuits/retime.sp | seven transmission-gate latches, transparent while clk90 is high |
+| wake_seq | rtl/wake_seq.sv | two-flop enable synchroniser, 160 cycles of integrator reset, VALID 32 cycles later |
+
+A DAC unit is a complementary resistive cell: two rppd resistors, each written as five series segments, driven from VREFP or VREFN by gates supplied from the references. In the RZ return phase both ends of a DAC2 unit go to the same reference, so no switch sits at mid-rail, and every driver is in high impedance while EN is low.
+
+## Testbenches
+
+| Bench | File | What it runs |
+|---|---|---|
+| tone | benches/tone.py, benches/tone.sp, benches/trim.sp | trim search on the first integrator, then the whole circuit with the sequencer RTL in d_cosim, EN at 20 ns and a -3 dBFS tone in bin 1 of a 256-sample record after VALID |
+| pd | benches/pd.sp | whole circuit with the sequencer as kit cells, EN low after a short run, then the clock stopped high and then low |
+| stab1, stab2 | benches/stab1.sp, benches/stab2.sp | each amplifier in its integrator with the next stage as load, Tian probe at the input gates, common-mode probe at the outputs |
+| startup | benches/startup.sp | bias cell after a 10 us supply ramp with EN low, then EN |
+| logic | benches/logic.py | self-checking sequencer bench against a reference model, and a reset test, in Icarus |
+| flow | benches/flow.py | sequencer through the kit's stock OpenROAD flow, slack at slow and fast with a 5% derate |
+| flash, ckgen | benches/flash.sp, benches/ckgen.sp | block characterisation, run by `make benches` outside CI |
+
+The measurements (SNDR, edges, power, phase margin, settling, trim choice) are Python in `measure/`, with their tests in `tests/`.
+
+The phase margin of each loop is taken at its highest 0 dB crossing, which is the amplifier's own crossover. Around amp2 the loop also holds the resonator of the loop filter, whose notch near 6 MHz adds two low-frequency crossings. Their margin is printed as `pm_worst_deg` and gates nothing.
+
 ## Getting started
 
 The macro needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, Python 3 with pip, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command. These two commands do all set-up on a fresh machine:
