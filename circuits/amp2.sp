@@ -54,6 +54,17 @@ XMD4 run pdn vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMD5 o1n run vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMD6 o1p run vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* common-mode start-up
+* An integrator in reset ties the inputs to the outputs, so while the bias ramps the
+* output sinks can pull both outputs low, turn the input pair off and hold them there.
+* A low output common mode now pulls the first-stage outputs down, which turns the
+* output devices on. The skewed inverter trips near 0.3 V and is idle at 0.6 V.
+XMA1 low cms vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA2 low cms vdda vdda sg13_lv_pmos w=0.22u l=5u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
+XMA3 o1n low kick vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA4 o1p low kick vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA5 kick run vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * wire loads
 XWo1n o1n vss cparasitic c=10f
 XWo1p o1p vss cparasitic c=10f

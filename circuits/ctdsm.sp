@@ -18,8 +18,8 @@ Xamp2 g2p g2n x2p x2n x2p x2n vcm vbn VDDA VSS amp2
 Xinteg2 x1p x1n g2p g2n x2p x2n d0 d1 d2 d3 d4 d5 d6 clk90 alt rst EN TRIM0 TRIM1 TRIM2 VREFP VREFN VDDA VDDD VSS integ2
 
 * quantizer and retiming
-Xflash x2p x2n clk0 EN VREFP VREFN vcm t0 t1 t2 t3 t4 t5 t6 VDDA VDDD VSS flash
-Xretime t0 t1 t2 t3 t4 t5 t6 clk90 d0 d1 d2 d3 d4 d5 d6 VDDD VSS retime
+Xflash x2p x2n clk0 EN VREFP VREFN vcm th0 th1 th2 th3 th4 th5 th6 VDDA VDDD VSS flash
+Xretime th0 th1 th2 th3 th4 th5 th6 clk90 d0 d1 d2 d3 d4 d5 d6 VDDD VSS retime
 
 * sequencer and its output buffers
 Xseq clk0 EN seq_rst seq_valid VDDD VSS wake_seq_logic
