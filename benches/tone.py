@@ -50,7 +50,7 @@ def figures(record, dvdd, vdd):
     half = dvdd / 2
 
     # wake-up
-    enable = waveform.first_crossing(time, record["v(en)"], half)
+    enable = waveform.first_crossing(time, record["v(en)"], half, after=EN_AT / 2)
     valid = waveform.first_crossing(time, record["v(valid)"], half, after=enable)
 
     # samples after valid, taken at clk0 rising while the retimed code holds

@@ -20,8 +20,10 @@ RINN inn_s inn 50
 VCLK clk_s 0 pulse(0 {dvdd} 0.3n 50p 50p 818p 1.736111n)
 RCLK clk_s clk 50
 
-* enable at 20 ns
-VEN en_s 0 pwl(0 0 20n 0 20.05n {dvdd})
+* enable pulse at 1 ns, then enable at 20 ns
+* The RTL's asynchronous clear acts on the falling edge of EN, and d_cosim starts its
+* inputs at 0 with no edge, so the pulse clears the sequencer as a low level would.
+VEN en_s 0 pwl(0 0 1n 0 1.05n {dvdd} 2n {dvdd} 2.05n 0 20n 0 20.05n {dvdd})
 REN en_s en 100
 
 * trim code from the search

@@ -31,7 +31,7 @@ A transmission gate of 10 um and 20 um at a 0.6 V virtual ground measures 10.2 k
 Whole-circuit run time
 ----------------------
 
-The first whole-circuit run took 20 s per 288 MHz period at typical (with other runs sharing the machine), against the 1.7 s to 2.5 s of the plan, so a 1024-sample record would have needed about seven hours. Most of the time went into Newton iterations with gear integration at a relative tolerance of 1e-4 and a 20 ps step limit. The tone bench now uses the KLU solver, a relative tolerance of 5e-4 and a 200 ps step limit, which brings the transient to about 2.4 s per period. The record holds 512 samples after VALID.
+The first whole-circuit runs took 12 s to 20 s per 288 MHz period at typical with other runs sharing the machine, against the 1.7 s to 2.5 s of the plan, so a 1024-sample record would have needed several hours. Profiling 13 periods showed two causes. Gear integration at a relative tolerance of 1e-4 with the sparse solver needed about 1600 Newton iterations per period, and any XSPICE element in the deck (even one ADC bridge on an unused node) doubled the accepted time points, from 120 to 260 per period, with the same waveforms apart from metastable comparator decisions. The tone bench now uses the KLU solver and a relative tolerance of 1e-3, and it keeps the sequencer in d_cosim as planned. The 20-period timing run at the slow corner (the tone deck stopped 20 periods after enable, schematic) took 171 s of transient time, 8.5 s per period. The record was cut to 256 samples after VALID and the simulated time after enable to 0.8 us plus the record, about 490 periods in all.
 
 Amplifier common-mode loop at 26 degrees
 ----------------------------------------

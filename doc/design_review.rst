@@ -46,7 +46,7 @@ The plan was reviewed before design work by reading it against the specification
      - Releasing the integrators at 448 ns precedes the 500 ns that the bias may take to start, and with EN high during a supply ramp the flip-flops start in any state.
      - medium
      - The bias wait is 160 cycles (556 ns) and VALID follows 32 cycles later. EN must be low while the supplies ramp, which also clears the sequencer.
-     - The startup bench (supply ramp with EN low), the wake row of the tone bench. The logic bench with EN toggled mid-sequence is not built yet.
+     - The startup bench (supply ramp with EN low), the wake row of the tone bench, and the logic bench, which cuts EN mid-sequence in 40 fixed-seed random pulses.
    * - 8
      - Long rppd resistors are distributed RC lines that the kit's model lumps at the ends. A DAC1 unit delays its current by about 0.13 T, and an rppd Rres would move the NTF zeros.
      - medium

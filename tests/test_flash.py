@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure import flash  # noqa: E402
 
+from conftest import parse_figures
+
 SCRIPT = ROOT / "measure" / "flash.py"
 CASES = ROOT / "tests" / "cases"
 PERIOD = 3.47e-9
@@ -99,19 +101,11 @@ def run(path):
     return subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
 
 
-def parse(output):
-    values = {}
-    for line in output.splitlines():
-        name, _, number = line.partition(" = ")
-        values[name] = float(number)
-    return values
-
-
 def test_known_answer(tmp_path):
     path = synthetic(tmp_path / "known.dat", offsets={1: 2e-3})
     result = run(path)
     assert result.returncode == 0, result.stderr
-    values = parse(result.stdout)
+    values = parse_figures(result.stdout)
     assert values["flash_offset_mv"] == pytest.approx(2.0, abs=0.2)
     assert values["delay_ps"] == pytest.approx(300.0, abs=2.0)
     assert values["power_uw"] == pytest.approx(12 + 120 + 50 - 10, rel=0.01)
@@ -130,14 +124,14 @@ def test_threshold_sign(tmp_path):
 @pytest.mark.parametrize("offsets", [{1: 2e-3, 5: -3e-3}, {1: -3e-3, 5: 2e-3}])
 def test_worst_offset_either_order(tmp_path, offsets):
     path = synthetic(tmp_path / "order.dat", offsets=offsets)
-    values = parse(run(path).stdout)
+    values = parse_figures(run(path).stdout)
     assert values["flash_offset_mv"] == pytest.approx(3.0, abs=0.2)
 
 
 @pytest.mark.parametrize("rise, fall", [(200e-12, 330e-12), (330e-12, 200e-12)])
 def test_slowest_edge_either_order(tmp_path, rise, fall):
     path = synthetic(tmp_path / "edges.dat", rise_delay=rise, fall_delay=fall)
-    values = parse(run(path).stdout)
+    values = parse_figures(run(path).stdout)
     assert values["delay_ps"] == pytest.approx(330.0, abs=2.0)
 
 
@@ -147,7 +141,7 @@ def test_repeated_time_point(tmp_path):
     path.write_text("".join(lines[:50] + [lines[49]] + lines[50:]))
     result = run(path)
     assert result.returncode == 0, result.stderr
-    assert parse(result.stdout)["delay_ps"] == pytest.approx(300.0, abs=2.0)
+    assert parse_figures(result.stdout)["delay_ps"] == pytest.approx(300.0, abs=2.0)
 
 
 def test_time_running_backwards(tmp_path):

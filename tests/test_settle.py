@@ -12,6 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure import settle  # noqa: E402
 
+from conftest import parse_figures
+
 SCRIPT = ROOT / "measure" / "settle.py"
 CASES = ROOT / "tests" / "cases"
 ENABLE_AT = 1e-6
@@ -39,14 +41,6 @@ def run_script(path, *options):
     )
 
 
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        name, _, number = line.partition(" = ")
-        values[name] = float(number)
-    return values
-
-
 def exponential(tau, start=0.0):
     def unit(t):
         if t < ENABLE_AT:
@@ -61,7 +55,7 @@ def test_exponential_from_below(tmp_path):
     path = write_trace(tmp_path / "rise.dat", exponential(20e-9))
     result = run_script(path)
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+    values = parse_figures(result.stdout)
     assert values["settle_ns"] == pytest.approx(20 * math.log(50), abs=1.0)
     assert values["iref_ua"] == pytest.approx(10.0, rel=1e-3)
     assert values["ipd_na"] == pytest.approx(50.0, rel=1e-3)
@@ -70,7 +64,7 @@ def test_exponential_from_below(tmp_path):
 def test_exponential_from_above(tmp_path):
     print("checking an exponential fall onto the final value")
     path = write_trace(tmp_path / "fall.dat", exponential(40e-9, start=2 * LEVEL))
-    values = figures(run_script(path).stdout)
+    values = parse_figures(run_script(path).stdout)
     assert values["settle_ns"] == pytest.approx(40 * math.log(50), abs=1.5)
 
 
@@ -85,7 +79,7 @@ def test_late_excursion_either_sign(tmp_path, sign):
             return LEVEL * (1 + sign * 0.2)
         return LEVEL
 
-    values = figures(run_script(write_trace(tmp_path / "step.dat", unit)).stdout)
+    values = parse_figures(run_script(write_trace(tmp_path / "step.dat", unit)).stdout)
     assert values["settle_ns"] == pytest.approx(300.0, abs=1.0)
 
 
@@ -105,14 +99,14 @@ def test_last_excursion_wins_in_both_orders(tmp_path, first, second):
             return LEVEL * (1 - second)
         return LEVEL
 
-    values = figures(run_script(write_trace(tmp_path / "two.dat", unit)).stdout)
+    values = parse_figures(run_script(write_trace(tmp_path / "two.dat", unit)).stdout)
     assert values["settle_ns"] == pytest.approx(400.0, abs=1.0)
 
 
 def test_power_down_current_is_taken_before_enable(tmp_path):
     print("checking that the power-down current comes from before enable")
     supply = lambda t: 80e-9 if t < ENABLE_AT else 60e-6
-    values = figures(run_script(write_trace(tmp_path / "pd.dat", exponential(20e-9), supply)).stdout)
+    values = parse_figures(run_script(write_trace(tmp_path / "pd.dat", exponential(20e-9), supply)).stdout)
     assert values["ipd_na"] == pytest.approx(80.0, rel=1e-3)
 
 

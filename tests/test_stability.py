@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure import stability  # noqa: E402
 
+from conftest import parse_figures
+
 CASES = ROOT / "tests" / "cases"
 
 
@@ -43,14 +45,6 @@ def run_script(folder, *names):
     )
 
 
-def figures(output):
-    values = {}
-    for line in output.splitlines():
-        name, _, number = line.partition(" = ")
-        values[name] = float(number)
-    return values
-
-
 # Hand result for two_pole: the second pole sits at the gain-bandwidth product, so
 # with x = fc/f2 the crossing solves x^2 (1 + x^2) = 1, x = 0.78615. The margin is
 # 180 - atan(7861.5) - atan(0.78615) = 180 - 89.9927 - 38.1727 = 51.83 deg.
@@ -63,7 +57,7 @@ def test_two_pole_loop(tmp_path):
     write_loop(tmp_path / "dm.txt", two_pole)
     result = run_script(tmp_path, "dm.txt")
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+    values = parse_figures(result.stdout)
     assert values["pm_deg"] == pytest.approx(HAND_PM, abs=0.5)
     assert values["ugf_mhz"] == pytest.approx(HAND_UGF_MHZ, rel=0.02)
     assert values["dc_gain_db"] == pytest.approx(80.0, abs=0.05)
@@ -72,7 +66,7 @@ def test_two_pole_loop(tmp_path):
 def test_second_pole_twice_as_high(tmp_path):
     print("second pole moved up by 2 must raise the margin well past the hand value")
     write_loop(tmp_path / "dm.txt", lambda f: two_pole(f, second=20e6))
-    values = figures(run_script(tmp_path, "dm.txt").stdout)
+    values = parse_figures(run_script(tmp_path, "dm.txt").stdout)
     # With y = fc/f2 the crossing solves y^2 (1 + y^2) = 1/4, y = 0.4551, fc = 9.10 MHz,
     # so the margin is 180 - atan(9102) - atan(0.4551) = 180 - 89.9937 - 24.47 = 65.54 deg.
     assert values["pm_deg"] == pytest.approx(65.54, abs=0.5)
@@ -85,7 +79,7 @@ def test_common_mode_names(tmp_path):
     write_loop(tmp_path / "cm.txt", lambda f: two_pole(f, gain=100, second=40e6), vector="tcm")
     result = run_script(tmp_path, "dm.txt", "cm.txt")
     assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+    values = parse_figures(result.stdout)
     assert set(values) == {
         "pm_deg", "ugf_mhz", "dc_gain_db", "pm_worst_deg", "crossings",
         "pm_cm_deg", "ugf_cm_mhz", "dc_gain_cm_db", "pm_worst_cm_deg", "crossings_cm",

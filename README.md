@@ -14,7 +14,30 @@ ctdsm is a second-order continuous-time delta-sigma modulator for the baseband o
  CLK 576 MHz --> ckgen --> clk0, clk90 (a quarter period later), alt        EN --> bias, wake_seq --> VALID
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (no layout is extracted yet), simulated in ngspice 45 by the bench named in the last column. The benches ran in one `.ci/run` on a clean clone. The tone figures were read from that run's records by `measure/` with the integrators running from the start, because the RTL sequencer had not been cleared there (d_cosim started EN at 0 with no falling edge). The tone bench now pulses EN at 1 ns to clear it, and the wake figure comes from a separate tone run with that pulse.
+
+| Row | Limit | typ | slow | fast | Bench |
+|---|---|---|---|---|---|
+| SNDR, -3 dBFS, 256 samples | 58 dB at typ, 55 dB at all | 56.4 (not met) | 56.3 | 46.5 (not met) | tone |
+| Samples beyond overload | 0 | 0 | 0 | 0 | tone |
+| Power at 288 MHz | 9 mW at typ | 5.59 | 3.78 | 8.31 | tone |
+| Peak swing per side, x1 / x2 | 250 mV (design) | 223 / 250 | 216 / 251 | 218 / 241 | tone |
+| Valid after enable | 1000 ns | WAKE_TYP | WAKE_SLOW | | tone |
+| Power-down current | 5 uA at fast | | | 6.56 (not met) | pd |
+| amp1 phase margin, differential | 50 deg | 61.8 | 66.7 | 60.8 | stab1 |
+| amp1 phase margin, common mode | 50 deg | 62.9 | 65.8 | 58.4 | stab1 |
+| amp2 phase margin, differential | 50 deg | 73.1 | 78.4 | 72.8 | stab2 |
+| amp2 phase margin, common mode | 50 deg | 62.9 | 65.5 | 58.3 | stab2 |
+| Bias start-up to 2% | 500 ns | 40.9 | 45.0 | 42.8 | startup |
+| Sequencer bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic |
+| Sequencer setup and hold slack, 5% derate | 0 ns | | 1.745, 0.246 | 2.358, 0.075 | flow |
+| Sequencer routing and antenna violations | 0 | 0 | | | flow |
+
+The loop model rows (SNDR after trim, mismatch, loop-delay loss) and the coefficient agreement are not built yet, and `signoff/pending` lists them with every row above that is not met. The amplifier loop UGF at the slow corner is 803 MHz for amp1 and 559 MHz for amp2 (stab1, stab2), under the planned 900 MHz and 600 MHz. The flash decides in 640 ps at the slow corner with 1 mV overdrive (flash bench, `make benches`), under the 868 ps at which the retime latches open but over the planned 450 ps.
+
+The whole CI run took 76 minutes on 8 cores, most of it in the three tone runs (63 to 74 minutes each). A 20-period timing run of the tone deck at the slow corner took 8.5 s per period.
 
 ## Ports
 
