@@ -72,3 +72,8 @@ Integrators locked at ground in reset
 -------------------------------------
 
 In the first whole-circuit run both amplifiers sat with their outputs at ground through the whole reset, and the loop stayed saturated after release with every code at 0. The reset switches tied each virtual ground to the opposite output, so while the bias came up the output current sinks pulled the outputs low, the switches pulled the NMOS input pair's gates low with them, and the pair stayed off. The reset switches now short the two outputs to each other and the two virtual grounds to each other. The integrators still start from zero charge, and the input common mode stays with the input network at about 0.6 V.
+
+Sequencer left unknown in co-simulation
+---------------------------------------
+
+In the first CI run the tone bench failed at every corner because VALID never rose, and the integrators were never held in reset. The RTL clears its registers on the falling edge of EN, and d_cosim starts its inputs at 0 with no edge, while ckgen holds clk0 low with EN low, so the registers stayed unknown and the bridges drove both outputs low. The kit-cell netlist of the pd bench clears on the level and was not affected. The tone bench now pulses EN high from 1 ns to 2 ns before the enable at 20 ns, which gives the RTL its clearing edge. The Icarus reset test sets EN from unknown to 0 at time 0, which is such an edge, so it did not show the problem.
