@@ -16,7 +16,7 @@ ctdsm is a second-order continuous-time delta-sigma modulator for the baseband o
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), simulated in ngspice 45 by the bench named in the last column. The benches ran in one `.ci/run` on a clean clone. The tone figures were read from that run's records by `measure/` with the integrators running from the start, because the RTL sequencer had not been cleared there (d_cosim started EN at 0 with no falling edge). The tone bench now pulses EN at 1 ns to clear it, and the wake figure comes from a separate, shorter run of the tone deck with that pulse (64 samples after VALID, slow corner, which also gave 0 overloads and 3.78 mW).
+Every figure below comes from the schematic (no layout is extracted yet), simulated in ngspice 45 by the bench named in the last column. The benches ran in one `.ci/run` on a clean clone. The tone figures were read from that run's records by `measure/` with the integrators running from the start, because the RTL sequencer had not been cleared there (d_cosim started EN at 0 with no falling edge). The tone bench now pulses EN at 1 ns to clear it, and the wake figure comes from a separate, shorter run of the tone deck with that pulse (64 samples after VALID at typ and slow, which also gave 0 overloads, and 5.58 mW and 3.78 mW).
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -24,7 +24,7 @@ Every figure below comes from the schematic (no layout is extracted yet), simula
 | Samples beyond overload | 0 | 0 | 0 | 0 | tone |
 | Power at 288 MHz | 9 mW at typ | 5.59 | 3.78 | 8.31 | tone |
 | Peak swing per side, x1 / x2 | 250 mV (design) | 223 / 250 | 216 / 251 | 218 / 241 | tone |
-| Valid after enable | 1000 ns | not run yet | 673.1 | not run yet | tone |
+| Valid after enable | 1000 ns | 672.8 | 673.1 | not run yet | tone |
 | Power-down current | 5 uA at fast | | | 6.56 (not met) | pd |
 | amp1 phase margin, differential | 50 deg | 61.8 | 66.7 | 60.8 | stab1 |
 | amp1 phase margin, common mode | 50 deg | 62.9 | 65.8 | 58.4 | stab1 |
