@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Tone bench with trim search"""
 
+import argparse
 import pathlib
 import subprocess
 import sys
+import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
@@ -11,13 +13,21 @@ from benches import deck  # noqa: E402
 from measure import rawfile, spectrum, trim, waveform  # noqa: E402
 
 PERIOD = 1 / 288e6
-SAMPLES = 256
-TONE_BIN = 1
-BAND_BINS = SAMPLES * 9 // 288
 EN_AT = 20e-9
 WAKE_ALLOWANCE = 0.8e-6
 # last level plus half a step: 291 + 48.5 mV
 OVERLOAD_V = 0.3395
+
+# record length after valid, and the coherent tone's bin near 3 MHz
+RECORDS = {"typ": 1024}
+RECORD_OTHER = 512
+TONE_BINS = {1024: 11, 512: 5, 256: 5}
+
+# solver settings; xtrtol undoes the trtol of 1 that any XSPICE element imposes
+SETTINGS = {
+    "present": (".options method=gear reltol=1e-3 klu", ""),
+    "fast": (".options method=trap reltol=1e-3 klu", "set xtrtol=7"),
+}
 
 
 def cosim_logic(folder, dvdd):
@@ -45,8 +55,9 @@ def search_trim(setting):
     return trim.pick(found)
 
 
-def figures(record, dvdd, vdd):
+def figures(record, dvdd, vdd, samples):
     time = record["time"]
+    tone_bin = TONE_BINS[samples]
     half = dvdd / 2
 
     # wake-up
@@ -56,16 +67,16 @@ def figures(record, dvdd, vdd):
     # samples after valid, taken at clk0 rising while the retimed code holds
     edges = waveform.crossings(time, record["v(xdut.clk0)"], half)
     edges = edges[edges > valid]
-    if edges.size < SAMPLES + 1:
-        raise waveform.WaveformError(f"{edges.size} clock edges after valid, {SAMPLES + 1} needed")
-    instants = edges[1:SAMPLES + 1]
+    if edges.size < samples + 1:
+        raise waveform.WaveformError(f"{edges.size} clock edges after valid, {samples + 1} needed")
+    instants = edges[1:samples + 1]
     bits = [record[f"v(q{index})"] for index in range(7)]
     codes = waveform.thermometer_codes(time, bits, instants, half)
-    sndr = spectrum.sndr_db(spectrum.codes_to_levels(codes), TONE_BIN, BAND_BINS)
+    sndr = spectrum.sndr_db(spectrum.codes_to_levels(codes), tone_bin, samples * 9 // 288)
 
     # quantizer input at the sampling instants
     x2 = record["v(xdut.x2p)"] - record["v(xdut.x2n)"]
-    overloads = waveform.overloads(waveform.sample(time, x2, edges[:SAMPLES]), OVERLOAD_V)
+    overloads = waveform.overloads(waveform.sample(time, x2, edges[:samples]), OVERLOAD_V)
 
     # power over the record
     supplies = [(vdd, record["i(vdda)"]), (dvdd, record["i(vddd)"]),
@@ -87,20 +98,50 @@ def figures(record, dvdd, vdd):
     }
 
 
+def control(setting_name, stop):
+    options, fixes = SETTINGS[setting_name]
+    nodes = ("v(en) v(valid) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.clk0) "
+             "v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdda) i(vddd) i(vrefp) i(vrefn)")
+    return f"""{options}
+.tran 200p {stop:.4e}
+.save {nodes}
+.control
+set num_threads=1
+{fixes}
+run
+set filetype=binary
+write tone.raw {nodes}
+.endc
+"""
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--setting", choices=sorted(SETTINGS), default="fast")
+    parser.add_argument("--samples", type=int, choices=sorted(TONE_BINS))
+    arguments = parser.parse_args()
     setting = deck.environment()
+    samples = arguments.samples or RECORDS.get(setting["corner"], RECORD_OTHER)
+
     code = search_trim(setting)
     deck.say(f"trim code {code} chosen")
 
-    stop = EN_AT + WAKE_ALLOWANCE + (SAMPLES + 4) * PERIOD
+    # whole circuit from enable to the end of the record
+    stop = EN_AT + WAKE_ALLOWANCE + (samples + 4) * PERIOD
+    tone_hz = TONE_BINS[samples] / (samples * PERIOD)
     extra = cosim_logic(setting["folder"], setting["dvdd"])
-    extra += f".param trim0={code & 1} trim1={(code >> 1) & 1} trim2={(code >> 2) & 1}\n"
-    extra += f".tran 200p {stop:.4e}\n"
+    extra += f".param trim0={code & 1} trim1={(code >> 1) & 1} trim2={(code >> 2) & 1} ftone={tone_hz:.8g}\n"
+    extra += control(arguments.setting, stop)
+    deck.say(f"{samples} samples after valid, tone at {tone_hz / 1e6:.4f} MHz, {arguments.setting} setting")
+    began = time.monotonic()
     deck.run(setting, "tone", deck.compose(setting, "benches/tone.sp", extra))
+    rate = (time.monotonic() - began) / (stop / PERIOD)
     record = rawfile.read(setting["folder"] / "tone.raw")
-    result = figures(record, setting["dvdd"], setting["vdd"])
+    result = figures(record, setting["dvdd"], setting["vdd"], samples)
 
     print(f"trim_code = {code}")
+    print(f"samples = {samples}")
+    print(f"seconds_per_period = {rate:.3g}")
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
 

@@ -10,10 +10,10 @@ RREFP vrefp_s vrefp 10
 VREFN vrefn_s 0 0.2
 RREFN vrefn_s vrefn 10
 
-* -3 dBFS tone in bin 1 of 256 at 288 MHz, 50 ohm per side
-VINP inp_s 0 sin(0.6 0.28284 1.125meg 0 0 0)
+* -3 dBFS coherent tone, 50 ohm per side
+VINP inp_s 0 sin(0.6 0.28284 {ftone} 0 0 0)
 RINP inp_s inp 50
-VINN inn_s 0 sin(0.6 -0.28284 1.125meg 0 0 0)
+VINN inn_s 0 sin(0.6 -0.28284 {ftone} 0 0 0)
 RINN inn_s inn 50
 
 * 576 MHz clock with 50 ps edges, 50 ohm source
@@ -43,17 +43,6 @@ CQ5 q5 0 5f
 CQ6 q6 0 5f
 CVALID valid 0 5f
 
-* Use KLU and a relative tolerance of 1e-3 to keep the whole-circuit run within CI's time.
-.options method=gear reltol=1e-3 klu
-.save v(en) v(valid) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.clk0)
-.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-.save i(vdda) i(vddd) i(vrefp) i(vrefn)
-
-.control
-set num_threads=1
-run
-set filetype=binary
-write tone.raw v(en) v(valid) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.clk0) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdda) i(vddd) i(vrefp) i(vrefn)
-.endc
+* solver settings, analysis and saved nodes come from benches/tone.py
 
 .end

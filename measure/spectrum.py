@@ -2,28 +2,37 @@
 
 import numpy as np
 
+# half-width of the Hann window's main lobe, in bins
+LOBE = 2
+
 
 class SpectrumError(ValueError):
     pass
 
 
 def sndr_db(samples, tone_bin, band_bins):
-    """SNDR in dB of a record holding a coherent tone in bin tone_bin.
+    """SNDR in dB of a record holding a coherent tone in bin tone_bin, under a Hann window.
 
-    The noise and distortion are every bin from 1 to band_bins except the tone's.
-    The window is rectangular, so the tone must be coherent.
+    The signal is the tone's main lobe (tone_bin - 2 to tone_bin + 2). The noise and
+    distortion are the other bins up to band_bins, less the main lobe around DC (bins 0 to 2).
     """
     samples = np.asarray(samples, dtype=float)
     count = samples.size
     if count < 16 or samples.ndim != 1:
         raise SpectrumError("the record must be one-dimensional with 16 samples or more")
-    if not 0 < tone_bin < band_bins < count // 2:
+    if not (LOBE < tone_bin - LOBE and tone_bin + LOBE < band_bins < count // 2):
         raise SpectrumError(f"bins out of order: tone {tone_bin}, band {band_bins}, record {count}")
     if not np.all(np.isfinite(samples)):
         raise SpectrumError("the record holds NaN or infinity")
-    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
-    signal = spectrum[tone_bin]
-    noise = spectrum[1:band_bins + 1].sum() - signal
+
+    # periodic Hann window, so a coherent tone fills exactly three bins
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    spectrum = np.abs(np.fft.rfft(window * (samples - samples.mean()))) ** 2
+
+    # tone lobe against the rest of the band
+    lobe = slice(tone_bin - LOBE, tone_bin + LOBE + 1)
+    signal = spectrum[lobe].sum()
+    noise = spectrum[LOBE + 1:band_bins + 1].sum() - signal
     if signal <= 0:
         raise SpectrumError("no power in the tone bin")
     if noise <= 0:

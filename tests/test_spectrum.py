@@ -29,12 +29,47 @@ def test_harmonic_outside_band_is_ignored():
 
 
 def test_white_noise_in_band():
-    # in-band share of white noise is BAND / (COUNT / 2), known to about 1 dB from 64 degrees of freedom
+    # 25 bins count as noise: 3 to 32 less the tone's five, which scatter by about 1.1 dB from record to record
     generator = np.random.default_rng(7)
     sigma = 1e-3
     record = tone() + generator.normal(0, sigma, COUNT)
-    expected = 10 * np.log10((0.5 ** 2 / 2) / (sigma ** 2 * BAND / (COUNT / 2)))
+    expected = 10 * np.log10((0.5 ** 2 / 2) / (sigma ** 2 * 25 / (COUNT / 2)))
     assert spectrum.sndr_db(record, TONE, BAND) == pytest.approx(expected, abs=1.5)
+
+
+def shaped_record(count, tone_bin, seed, amplitude=0.5, sigma=0.05):
+    """A coherent sine plus white noise shaped by (1 - z^-1)^2, and its in-band SNR in closed form.
+
+    The shaped noise has the density sigma^2 (2 sin(w/2))^4 over 0 to pi, so over the band
+    0 to pi/16 its power is 16 sigma^2 / pi times the integral of sin^4(w/2), which is
+    3w/8 - sin(w)/2 + sin(2w)/16.
+    """
+    generator = np.random.default_rng(seed)
+    white = generator.normal(0, sigma, count + 2)
+    shaped = white[2:] - 2 * white[1:-1] + white[:-2]
+    index = np.arange(count)
+    record = amplitude * np.sin(2 * np.pi * tone_bin * index / count + 0.4) + shaped
+    edge = np.pi / 16
+    noise = 16 * sigma ** 2 / np.pi * (3 * edge / 8 - np.sin(edge) / 2 + np.sin(2 * edge) / 16)
+    return record, 10 * np.log10((amplitude ** 2 / 2) / noise)
+
+
+def rectangular_sndr_db(samples, tone_bin, band_bins):
+    """The first reader: no window, every bin from 1 to the band edge but the tone's."""
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    return 10 * np.log10(spectrum[tone_bin] / (spectrum[1:band_bins + 1].sum() - spectrum[tone_bin]))
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_shaped_noise_known_answer(seed):
+    record, expected = shaped_record(8192, 89, seed)
+    assert spectrum.sndr_db(record, 89, 8192 // 32) == pytest.approx(expected, abs=1.0)
+
+
+def test_shaped_noise_rectangular_reader_misses():
+    # the first reader, 256 samples with the tone in bin 1, leaks the out-of-band noise into the band
+    record, expected = shaped_record(256, 1, 1)
+    assert abs(rectangular_sndr_db(record, 1, 8) - expected) > 1.0
 
 
 def test_amplitude_doubling_moves_sndr_by_six_db():
@@ -57,9 +92,11 @@ def test_bad_record_fails(record):
         spectrum.sndr_db(record, TONE, BAND)
 
 
-def test_bins_out_of_order_fail():
+@pytest.mark.parametrize("tone_bin", [BAND + 1, BAND - 1, 4, 1])
+def test_bins_out_of_order_fail(tone_bin):
+    # the tone's lobe must clear the band edge and the lobe around DC
     with pytest.raises(spectrum.SpectrumError):
-        spectrum.sndr_db(tone(), BAND + 1, BAND)
+        spectrum.sndr_db(tone(), tone_bin, BAND)
 
 
 def test_noiseless_record_fails():
