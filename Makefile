@@ -6,7 +6,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CORNER ?= typ
 
-.PHONY: all setup rtl test tone signoff benches clean
+.PHONY: all setup rtl test tone signoff benches records clean
 
 all: rtl
 
@@ -47,6 +47,10 @@ benches: setup rtl
 	for bench in flash ckgen dac1_step trim_switch; do \
 		for corner in typ slow fast; do signoff sim benches/blocks.toml $$bench --corner $$corner; done; \
 	done
+
+# 1024-sample tone records at typical with the first solver setting and the fast one
+records: setup rtl
+	for bench in tone_present tone_fast; do signoff sim benches/records.toml $$bench --corner typ; done
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bias start-up figures"""
+"""Start-up figures of the bias and the flash references"""
 
 import argparse
 import math
@@ -112,12 +112,14 @@ def settle_time(time, signal, start, tolerance=0.02, floor=1e-6, tail=0.25):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="bias start-up figures from startup.dat")
+    parser = argparse.ArgumentParser(description="start-up figures from startup.dat")
     parser.add_argument("trace", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/startup.dat)")
     parser.add_argument("--tolerance", type=float, default=0.02)
     parser.add_argument("--floor", type=float, default=1e-6, help="least final unit current, A")
     parser.add_argument("--pd-start", type=float, default=500e-9, help="power-down window start before enable, s")
     parser.add_argument("--pd-stop", type=float, default=100e-9, help="power-down window end before enable, s")
+    parser.add_argument("--references", nargs="*", default=[],
+                        help="reference nodes written as v_NAME columns; vcm is reported on its own")
     args = parser.parse_args(argv)
 
     path = args.trace
@@ -130,13 +132,21 @@ def main(argv=None):
 
     try:
         print(f"settle: reading {path}", file=sys.stderr)
-        trace = read_trace(path, ["time", "iunit", "isup", "enable"])
+        columns = [f"v_{name}" for name in args.references]
+        trace = read_trace(path, ["time", "iunit", "isup", "enable", *columns])
         time = trace["time"]
         enable_time = rising_edge(time, trace["enable"])
         print(f"settle: enable rises at {enable_time * 1e6:.4f} us", file=sys.stderr)
 
         power_down = mean_over(time, trace["isup"], enable_time - args.pd_start, enable_time - args.pd_stop)
         settle, final = settle_time(time, trace["iunit"], enable_time, args.tolerance, args.floor)
+
+        # reference nodes, each to the same share of its final value
+        nodes = {}
+        for name in args.references:
+            nodes[name], level = settle_time(time, trace[f"v_{name}"], enable_time, args.tolerance, 1e-3)
+            print(f"settle: {name} within {args.tolerance:.0%} of {level:.4f} V after "
+                  f"{nodes[name] * 1e9:.2f} ns", file=sys.stderr)
     except MeasureError as error:
         print(f"settle: error: {error}", file=sys.stderr)
         return 1
@@ -144,6 +154,13 @@ def main(argv=None):
     print(f"iref_ua = {final * 1e6:.4f}")
     print(f"ipd_na = {power_down * 1e9:.3f}")
     print(f"settle_ns = {settle * 1e9:.2f}")
+    if nodes:
+        taps = [value for name, value in nodes.items() if name != "vcm"]
+        if "vcm" in nodes:
+            print(f"vcm_settle_ns = {nodes['vcm'] * 1e9:.2f}")
+        if taps:
+            print(f"ladder_settle_ns = {max(taps) * 1e9:.2f}")
+        print(f"wake_settle_ns = {max(settle, *nodes.values()) * 1e9:.2f}")
     return 0
 
 

@@ -168,3 +168,53 @@ def test_settle_time_function():
     settled, final = settle.settle_time(time, signal, ENABLE_AT)
     assert settled == pytest.approx(10e-9 * math.log(50), abs=0.5e-9)
     assert final == pytest.approx(LEVEL, rel=1e-4)
+
+
+def write_references(path, taus, unit=None):
+    # bias current and reference nodes from 0.2 V to their own levels, each with its own tau
+    unit = unit or exponential(20e-9)
+    levels = {name: 0.45 + 0.05 * index for index, name in enumerate(taus)}
+    count = int(round(STOP / STEP))
+    names = " ".join(f"v_{name}" for name in taus)
+    with open(path, "w") as handle:
+        handle.write(f" time iunit isup enable {names}\n")
+        for index in range(count + 1):
+            t = index * STEP
+            since = max(t - ENABLE_AT, 0.0)
+            values = [levels[name] + (0.2 - levels[name]) * math.exp(-since / tau) for name, tau in taus.items()]
+            fields = [t, unit(t), 50e-9, 1.2 if t >= ENABLE_AT else 0.0, *values]
+            handle.write(" " + " ".join(f"{value:.9e}" for value in fields) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("taus", [{"r6p": 30e-9, "r6n": 10e-9, "vcm": 20e-9},
+                                  {"r6p": 10e-9, "r6n": 30e-9, "vcm": 20e-9}])
+def test_slowest_tap_in_either_order(tmp_path, taus):
+    print(f"checking the slowest ladder tap of {taus}")
+    path = write_references(tmp_path / "taps.dat", taus)
+    result = run_script(path, "--references", *taus)
+    assert result.returncode == 0, result.stderr
+    values = parse_figures(result.stdout)
+
+    # a node from 0.2 V to L is within 2% of L after tau ln((L - 0.2) / 0.02 L)
+    levels = {name: 0.45 + 0.05 * index for index, name in enumerate(taus)}
+    expect = {name: tau * math.log((levels[name] - 0.2) / (0.02 * levels[name])) for name, tau in taus.items()}
+    slowest = max(expect["r6p"], expect["r6n"])
+    assert values["ladder_settle_ns"] == pytest.approx(slowest * 1e9, abs=1.0)
+    assert values["vcm_settle_ns"] == pytest.approx(expect["vcm"] * 1e9, abs=1.0)
+    assert values["wake_settle_ns"] == pytest.approx(max(slowest, expect["vcm"], 20e-9 * math.log(50)) * 1e9, abs=1.0)
+
+
+def test_bias_slower_than_references_sets_the_wake(tmp_path):
+    print("checking that a slow bias sets the wake figure")
+    path = write_references(tmp_path / "bias.dat", {"vcm": 5e-9}, unit=exponential(60e-9))
+    values = parse_figures(run_script(path, "--references", "vcm").stdout)
+    assert values["wake_settle_ns"] == pytest.approx(60 * math.log(50), abs=1.5)
+
+
+def test_missing_reference_column_fails(tmp_path):
+    print("checking a trace without a named reference node")
+    path = write_references(tmp_path / "few.dat", {"vcm": 20e-9})
+    result = run_script(path, "--references", "vcm", "r6p")
+    assert result.returncode != 0
+    assert result.stdout == ""
