@@ -71,7 +71,7 @@ At ss, 1.08 V, -20 C the NMOS and PMOS thresholds add to about 1.2 V, more than 
 Integrators locked at ground in reset
 -------------------------------------
 
-In the first whole-circuit run both amplifiers sat with their outputs at ground through the whole reset, and the loop stayed saturated after release with every code at 0. The reset switches tied each virtual ground to the opposite output, so while the bias came up the output current sinks pulled the outputs low, the switches pulled the NMOS input pair's gates low with them, and the pair stayed off. The reset switches now short the two outputs to each other and the two virtual grounds to each other. The integrators still start from zero charge, and the input common mode stays with the input network at about 0.6 V.
+In the first whole-circuit run both amplifiers sat with their outputs at ground through the whole reset, and the loop stayed saturated after release with every code at 0. The reset switches tie each virtual ground to the opposite output, across the integrating capacitor, so while the bias came up the output current sinks pulled the outputs low, the switches pulled the NMOS input pair's gates low with them, and the pair stayed off. Switches that shorted the outputs to each other and the virtual grounds to each other were in one version and were then put back across the capacitors. Instead, each amplifier now has a common-mode start-up (``circuits/amp1.sp``, ``circuits/amp2.sp``): a skewed inverter on the sensed output common mode trips near 0.3 V and pulls both first-stage outputs down, which turns the output devices on and lifts the outputs and, through the switches, the input pair.
 
 Sequencer left unknown in co-simulation
 ---------------------------------------
