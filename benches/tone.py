@@ -3,9 +3,9 @@
 
 import argparse
 import pathlib
+import resource
 import subprocess
 import sys
-import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
@@ -133,15 +133,15 @@ def main():
     extra += f".param trim0={code & 1} trim1={(code >> 1) & 1} trim2={(code >> 2) & 1} ftone={tone_hz:.8g}\n"
     extra += control(arguments.setting, stop)
     deck.say(f"{samples} samples after valid, tone at {tone_hz / 1e6:.4f} MHz, {arguments.setting} setting")
-    began = time.monotonic()
+    began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     deck.run(setting, "tone", deck.compose(setting, "benches/tone.sp", extra))
-    rate = (time.monotonic() - began) / (stop / PERIOD)
+    rate = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began) / (stop / PERIOD)
     record = rawfile.read(setting["folder"] / "tone.raw")
     result = figures(record, setting["dvdd"], setting["vdd"], samples)
 
     print(f"trim_code = {code}")
     print(f"samples = {samples}")
-    print(f"seconds_per_period = {rate:.3g}")
+    print(f"cpu_s_per_period = {rate:.3g}")
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
 
