@@ -32,33 +32,14 @@ XMRSnp gn rstb outp vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.6
 XMRI rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRIp rstb rst vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* driver enable
-XMEI enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMEIp enb en vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* drive phase, clk90 delayed by two stages so that the retimed data settle first
-XMZ1 rzm clk90 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMZ1p rzm clk90 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMZ2 rz rzm vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMZ2p rz rzm vddd vddd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XMZ3 rzb rz vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMZ3p rzb rz vddd vddd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
-
-* seven RZ units, return levels four to VREFP and three to VREFN with unit 6 alternating
-XU0 d0 vddd rz rzb en enb gp gn vrefp vrefn vddd vss dac2unit
-XU1 d1 vddd rz rzb en enb gp gn vrefp vrefn vddd vss dac2unit
-XU2 d2 vddd rz rzb en enb gp gn vrefp vrefn vddd vss dac2unit
-XU3 d3 vss rz rzb en enb gp gn vrefp vrefn vddd vss dac2unit
-XU4 d4 vss rz rzb en enb gp gn vrefp vrefn vddd vss dac2unit
-XU5 d5 vss rz rzb en enb gp gn vrefp vrefn vddd vss dac2unit
-XU6 d6 alt rz rzb en enb gp gn vrefp vrefn vddd vss dac2unit
+* return-to-zero feedback DAC
+Xdac2 d0 d1 d2 d3 d4 d5 d6 clk90 alt en gp gn gp gn gp gn gp gn gp gn gp gn gp gn vrefp vrefn vddd vss dac2
 
 * wire loads
 XWgp gp vss cparasitic c=15f
 XWgn gn vss cparasitic c=15f
 XWop outp vss cparasitic c=20f
 XWon outn vss cparasitic c=20f
-XWrz rz vss cparasitic c=10f
 
 .ends integ2
 
@@ -109,3 +90,32 @@ XRb3 b2 b3 vss rppd w=1u l=26.97u
 XRb4 b3 b4 vss rppd w=1u l=26.97u
 XRb5 b4 gn vss rppd w=1u l=26.97u
 .ends dac2unit
+
+* seven RZ units and their drive
+.subckt dac2 d0 d1 d2 d3 d4 d5 d6 clk90 alt en g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n vrefp vrefn vddd vss
+
+* driver enable
+XMEI enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMEIp enb en vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* drive phase, clk90 delayed by two stages so that the retimed data settle first
+XMZ1 rzm clk90 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMZ1p rzm clk90 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMZ2 rz rzm vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMZ2p rz rzm vddd vddd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMZ3 rzb rz vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMZ3p rzb rz vddd vddd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+
+* units, four return to VREFP and three to VREFN with unit 6 alternating
+XU0 d0 vddd rz rzb en enb g0p g0n vrefp vrefn vddd vss dac2unit
+XU1 d1 vddd rz rzb en enb g1p g1n vrefp vrefn vddd vss dac2unit
+XU2 d2 vddd rz rzb en enb g2p g2n vrefp vrefn vddd vss dac2unit
+XU3 d3 vss rz rzb en enb g3p g3n vrefp vrefn vddd vss dac2unit
+XU4 d4 vss rz rzb en enb g4p g4n vrefp vrefn vddd vss dac2unit
+XU5 d5 vss rz rzb en enb g5p g5n vrefp vrefn vddd vss dac2unit
+XU6 d6 alt rz rzb en enb g6p g6n vrefp vrefn vddd vss dac2unit
+
+* wire loads
+XWrz rz vss cparasitic c=10f
+
+.ends dac2
