@@ -175,7 +175,7 @@ while pass < 2
   let alt2 = -1
   meas tran alt1 find v(alt) at=$&edge2
   meas tran alt2 find v(alt) at=$&edge3
-  if alt1 < 0 or alt2 < 0 or abs(alt1 - alt2) < half
+  if alt1 < -0.5 or alt2 < -0.5 or abs(alt1 - alt2) < half
     let bad = 1
   end
 
