@@ -199,7 +199,7 @@ while pass < 2
     let q_fc = q / 2 * 1e15
     let charges[count] = q_fc
     let count = count + 1
-    if k < 3
+    if k = 0 or k = 2 or k = 4
       set return = vrefn
     else
       set return = vrefp

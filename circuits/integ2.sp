@@ -150,12 +150,15 @@ XMLF2p sf ph sa vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u p
 XMLO altq sa vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMLOp altq sa vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* units, four return to VREFP and three to VREFN with unit 6 alternating
+* units, return levels alternating along the code with unit 6 alternating in time
+* A unit that returns to VREFP is timed by NMOS edges and one that returns to VREFN by
+* PMOS edges, so the two groups differ by about 1% over supply. Alternating them along
+* the thermometer code keeps that error from bowing the DAC's transfer.
 XU0 d0 vddd ph phb en enb g0p g0n vrefp vrefn vddd vss dac2unit
-XU1 d1 vddd ph phb en enb g1p g1n vrefp vrefn vddd vss dac2unit
+XU1 d1 vss ph phb en enb g1p g1n vrefp vrefn vddd vss dac2unit
 XU2 d2 vddd ph phb en enb g2p g2n vrefp vrefn vddd vss dac2unit
 XU3 d3 vss ph phb en enb g3p g3n vrefp vrefn vddd vss dac2unit
-XU4 d4 vss ph phb en enb g4p g4n vrefp vrefn vddd vss dac2unit
+XU4 d4 vddd ph phb en enb g4p g4n vrefp vrefn vddd vss dac2unit
 XU5 d5 vss ph phb en enb g5p g5n vrefp vrefn vddd vss dac2unit
 XU6 d6 altq ph phb en enb g6p g6n vrefp vrefn vddd vss dac2unit
 
