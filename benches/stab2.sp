@@ -23,16 +23,20 @@ Rhi hi_s hi 100
 Vlo lo_s 0 0
 Rlo lo_s lo 100
 
+* trim gate line at the 1.86 V that trimboost settles to, through its 100 kOhm filter
+Vtg tg_s 0 1.86
+Rtg tg_s tg 100k
+
 * bias
 Xbias en vbn vdda 0 bias
 
 * first integrator
 Xamp1 g1p g1n x1p x1n x1p x1n vcm vbn vdda 0 amp1
-Xinteg1 inp inn g1p g1n x1p x1n x2p x2n hi hi hi hi lo lo lo lo en lo lo hi vrefp vrefn vdda vddd 0 integ1
+Xinteg1 inp inn g1p g1n x1p x1n x2p x2n hi hi hi hi lo lo lo lo en lo lo tg vrefp vrefn vdda vddd 0 integ1
 
 * second integrator with its amplifier, and the quantizer as its load
 Xamp2 a2p a2n y2p y2n x2p x2n vcm vbn vamp 0 amp2
-Xinteg2 x1p x1n g2p g2n x2p x2n hi hi hi hi lo lo lo lo lo lo en lo lo hi vrefp vrefn vdda vddd 0 integ2
+Xinteg2 x1p x1n g2p g2n x2p x2n hi hi hi hi lo lo lo lo lo lo en lo lo tg vrefp vrefn vdda vddd 0 integ2
 Xflash x2p x2n lo en vrefp vrefn vcm t0 t1 t2 t3 t4 t5 t6 vdda vddd 0 flash
 
 * differential probe at the input gates

@@ -27,16 +27,19 @@ Xinteg1 inp inn gp gn x1p x1n vcm vcm 0 0 0 0 0 0 0 0 end tr0 tr1 tr2 vrefp vref
 RFP x1n gp 100k
 RFN x1p gn 100k
 
-* trim code
-VTR0 tr0 0 0
-VTR1 tr1 0 0
-VTR2 tr2 0 0
+* trim gate lines through the booster's 100 kOhm filter
+* An AC run cannot pump, so each line is held at the 1.86 V that trimboost settles to (trim_branch).
+VTR0 tr0_s 0 0
+RTR0 tr0_s tr0 100k
+VTR1 tr1_s 0 0
+RTR1 tr1_s tr1 100k
+VTR2 tr2_s 0 0
+RTR2 tr2_s tr2 100k
 
 .control
 set num_threads=1
 op
-let high = v(vddd)
-set level = "$&high"
+set level = 1.86
 foreach bit2 0 1
   foreach bit1 0 1
     foreach bit0 0 1

@@ -1,12 +1,11 @@
 Trim switch on-resistance at the virtual ground
 
-VDD vdd 0 {vdd}
+VG g 0 1.86
 VA a 0 0.6
 VB b 0 0.601
 
-* the transmission gate of the 2Cnom/14 unit of C1
-XN a vdd b 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XP a 0 b vdd sg13_lv_pmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* the NMOS switch of the 2Cnom/14 unit of C1, gate at the level that trimboost settles to
+XN a g b 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 .control
 op

@@ -5,17 +5,18 @@
 
 .subckt ctdsm VDDA VDDD VSS VREFP VREFN INP INN CLK EN TRIM0 TRIM1 TRIM2 T0 T1 T2 T3 T4 T5 T6 VALID
 
-* clocks and bias
+* clocks, bias and trim gate lines
 Xckgen CLK EN clk0 clk90 alt VDDD VSS ckgen
 Xbias EN vbn VDDA VSS bias
+Xtrimboost clk0 EN TRIM0 TRIM1 TRIM2 tg0 tg1 tg2 VREFP VDDD VSS trimboost
 
 * first integrator
 Xamp1 g1p g1n x1p x1n x1p x1n vcm vbn VDDA VSS amp1
-Xinteg1 INP INN g1p g1n x1p x1n x2p x2n d0 d1 d2 d3 d4 d5 d6 rst EN TRIM0 TRIM1 TRIM2 VREFP VREFN VDDA VDDD VSS integ1
+Xinteg1 INP INN g1p g1n x1p x1n x2p x2n d0 d1 d2 d3 d4 d5 d6 rst EN tg0 tg1 tg2 VREFP VREFN VDDA VDDD VSS integ1
 
 * second integrator
 Xamp2 g2p g2n x2p x2n x2p x2n vcm vbn VDDA VSS amp2
-Xinteg2 x1p x1n g2p g2n x2p x2n d0 d1 d2 d3 d4 d5 d6 clk90 alt rst EN TRIM0 TRIM1 TRIM2 VREFP VREFN VDDA VDDD VSS integ2
+Xinteg2 x1p x1n g2p g2n x2p x2n d0 d1 d2 d3 d4 d5 d6 clk90 alt rst EN tg0 tg1 tg2 VREFP VREFN VDDA VDDD VSS integ2
 
 * quantizer and retiming
 Xflash x2p x2n clk0 EN VREFP VREFN vcm th0 th1 th2 th3 th4 th5 th6 VDDA VDDD VSS flash

@@ -10,19 +10,15 @@ XR21n x1n gn vss rppd w=2u l=54.85u
 XCfp gp outn cap_cmim w=16.07u l=16.07u
 XCfn gn outp cap_cmim w=16.07u l=16.07u
 
-* trim units
-XT0p gp outn trim0 trimb0 vdda vss trimcap2 cs=4.92u wn=3
-XT0n gn outp trim0 trimb0 vdda vss trimcap2 cs=4.92u wn=3
-XT1p gp outn trim1 trimb1 vdda vss trimcap2 cs=6.98u wn=6
-XT1n gn outp trim1 trimb1 vdda vss trimcap2 cs=6.98u wn=6
-XT2p gp outn trim2 trimb2 vdda vss trimcap2 cs=9.9u wn=12
-XT2n gn outp trim2 trimb2 vdda vss trimcap2 cs=9.9u wn=12
-XMIT0 trimb0 trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMIT0p trimb0 trim0 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMIT1 trimb1 trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMIT1p trimb1 trim1 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMIT2 trimb2 trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMIT2p trimb2 trim2 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* trim units Cnom/14, 2Cnom/14, 4Cnom/14 behind NMOS switches at the virtual ground
+* trim0 to trim2 are the gate lines from trimboost, 0 V or about 1.86 V. One um of switch per 50 fF
+* holds each branch near 45 ps (0.013 T) at the corner of slow MOS with fast passives.
+XT0p gp outn trim0 vss trimcap2 cs=4.92u wn=0.75
+XT0n gn outp trim0 vss trimcap2 cs=4.92u wn=0.75
+XT1p gp outn trim1 vss trimcap2 cs=6.98u wn=1.5
+XT1n gn outp trim1 vss trimcap2 cs=6.98u wn=1.5
+XT2p gp outn trim2 vss trimcap2 cs=9.9u wn=3
+XT2n gn outp trim2 vss trimcap2 cs=9.9u wn=3
 
 * reset switches across C2
 XMRSp gp rst outn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -62,11 +58,10 @@ XWrz rz vss cparasitic c=10f
 
 .ends integ2
 
-* trim unit with its transmission gate
-.subckt trimcap2 vg out on off vdda vss cs=4.92u wn=3
+* trim unit with its switch, gate line at about 1.86 V from trimboost when on
+.subckt trimcap2 vg out on vss cs=4.92u wn=0.75
 XC mid out cap_cmim w={cs} l={cs}
-XSN vg on mid vss sg13_lv_nmos w={wn*1u} l=0.13u ng=1 as={wn*0.34p} ad={wn*0.34p} ps={2*wn*1u+0.68u} pd={2*wn*1u+0.68u}
-XSP vg off mid vdda sg13_lv_pmos w={2*wn*1u} l=0.13u ng=1 as={2*wn*0.34p} ad={2*wn*0.34p} ps={4*wn*1u+0.68u} pd={4*wn*1u+0.68u}
+XS vg on mid vss sg13_lv_nmos w={wn*1u} l=0.13u ng=1 as={wn*0.34p} ad={wn*0.34p} ps={2*wn*1u+0.68u} pd={2*wn*1u+0.68u}
 .ends trimcap2
 
 * return-to-zero unit, 35 kOhm per side in five folds
