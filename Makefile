@@ -44,7 +44,7 @@ signoff: setup rtl
 
 # block characterisation benches, outside CI
 benches: setup rtl
-	for bench in flash ckgen dac1_step trim_switch; do \
+	for bench in flash ckgen dac1_step trim_switch trim_branch; do \
 		for corner in typ slow fast; do signoff sim benches/blocks.toml $$bench --corner $$corner; done; \
 	done
 
