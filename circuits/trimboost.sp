@@ -39,6 +39,12 @@ XMRB vrefp fa fb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 XMOA fo fb fa fo sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMOB fo fa fb fo sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
+* rest level, 1 MOhm to VREFP, under 1 uA of load on the pump while it runs
+* It holds every stopped line at VREFP, so the off switches still conduct weakly through power-down
+* and no node of the booster or trim plate of the integrators is left floating.
+XRP1 vrefp rp vss rhigh w=0.5u l=183.8u
+XRP2 rp fo vss rhigh w=0.5u l=183.8u
+
 * ripple filter, 100 kOhm into the line's own load of 40 fF to 80 fF
 * At each clock edge both flying nodes pass below the pumped node and take back about 60 mV of it.
 * The line carries no DC current, so the filter costs only a few ns of start-up.
@@ -47,8 +53,7 @@ XRF2 rf tg vss rhigh w=0.5u l=18.4u
 
 * clamps to VSS for a bit that is off, cascoded on VREFP to keep 2 VREFP off the lower oxide
 * The flying nodes are cleared too, because above the clamped line they would forward-bias the output wells.
-* With EN low nothing is clamped and every node drifts to VREFP through the refresh devices, so the
-* trim plates of the integrators are not left floating through power-down.
+* With EN low nothing is clamped and every node rests at VREFP.
 XMKA fa vrefp ka vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMLA ka clamp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMKB fb vrefp kb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
