@@ -163,7 +163,7 @@ def supply_current(trace, start, stop):
     return float(np.trapezoid(total, grid) / (grid[-1] - grid[0]))
 
 
-def figures(trace, period=PERIOD, idle_after=60e-9):
+def figures(trace, period=PERIOD):
     time = trace["time"]
     rise, fall = enable_edges(time, trace["enable"])
     step, _ = step_time(time, trace["drive"])
@@ -186,9 +186,14 @@ def figures(trace, period=PERIOD, idle_after=60e-9):
     result["gate_ripple_mv"] = ripple * 1e3
     result["gate_settle_ns"] = settle * 1e9
     result["boost_current_ua"] = supply_current(trace, step - period - 10e-9, step - period) * 1e6
-    if fall + idle_after >= time[-1]:
-        raise MeasureError(f"the trace ends less than {idle_after * 1e9:.3g} ns after enable falls")
-    result["pd_current_na"] = supply_current(trace, fall + idle_after, time[-1]) * 1e9
+    result["gate_off_v"] = max(float(trace[name][-1]) for name in GATES)
+
+    # idle current before enable, from the operating point at rest
+    # After enable falls the lines take a few hundred ns to return to VREFP through the rest
+    # resistor, and that charge flows back into VREFP, so the window after the fall is not used.
+    if rise - time[0] < 2e-9:
+        raise MeasureError("enable rises too early to read the idle current before it")
+    result["pd_current_na"] = supply_current(trace, time[0] + 0.5e-9, rise - 0.5e-9) * 1e9
     return result
 
 

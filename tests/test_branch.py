@@ -128,6 +128,23 @@ def test_gate_lines_and_currents():
     assert result["pd_current_na"] == pytest.approx(30.0, rel=1e-3)
 
 
+def test_line_left_high_after_enable_falls():
+    print("checking the highest line at the end, in both orders")
+    for high, low in (("gate0", "gate2"), ("gate2", "gate0")):
+        trace = make_trace()
+        trace[high] = np.where(trace["time"] > FALL, 1.4, trace[high])
+        trace[low] = np.where(trace["time"] > FALL, 1.1, trace[low])
+        assert branch.figures(trace)["gate_off_v"] == pytest.approx(1.4)
+
+
+def test_early_enable_fails():
+    print("checking that an enable at the start leaves no idle window")
+    trace = make_trace()
+    trace["enable"] = np.where(trace["time"] < FALL, 1.2, 0.0)
+    with pytest.raises(branch.MeasureError):
+        branch.figures(trace)
+
+
 def test_reversed_current_fails():
     print("checking that a branch current of the wrong sign fails")
     trace = make_trace()
