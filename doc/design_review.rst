@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and working concrete cases by hand and with a small loop model. A second reading of the plan added two cases (14 and 15) about the loop model and the agreement figure. Each row gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it today. Where nothing covers a case yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reading it against the specification and working concrete cases by hand and with a small loop model. A second reading of the plan added two cases (14 and 15) about the loop model and the agreement figure. Rows 16 to 20 come from a review of the first whole-circuit version, which ran an exact-in-time model of the loop through the project's SNDR reader, small decks on the DAC2 units and the blocks in power-down, and a timing study of the whole-circuit deck. Rows 21 and 22 were found while the DAC2 drive was repaired, and row 23 records the reading of the trim gate booster, a block added by those repairs. Each row gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it today. Where nothing covers a case yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +70,8 @@ The plan was reviewed before design work by reading it against the specification
    * - 12
      - Trim switches sit at the 0.6 V virtual grounds. With fast passives every switch is on, and the series resistance adds a proportional term of up to 14% of T.
      - medium
-     - Switches sized for an on-resistance times capacitance under 3% of T at the slow corner. The trim switch bench (``benches/trim_switch.sp``, schematic) measures a transmission gate of 10 um and 20 um at 10.2 kOhm at the slow corner (against 2.7 kOhm in the plan) and 0.47 kOhm at typical, so that sizing is out of reach with transmission gates at 0.6 V.
-     - Still open and listed. The crossing run of the trim search at slow MOS with fast passives has not been run.
+     - Replaced by the fix of row 18. Each trim unit now sits behind one NMOS switch whose gate line the trim gate booster pumps to about 1.86 V.
+     - The trim branch bench (``benches/trim_branch.sp``, ``make benches``) and the trim search at the crossing of slow MOS with fast passives (``benches/crossings.toml``), as in row 18.
    * - 13
      - A whole-circuit tone run takes 1.7 s to 2.5 s per period, 35 to 50 minutes per corner, past the default run limit.
      - medium

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module wake_seq #(
-    parameter int BiasCycles   = 160,
+    parameter int BiasCycles   = 56,
     parameter int SettleCycles = 32
 ) (
     input  logic clk,

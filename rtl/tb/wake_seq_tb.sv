@@ -5,7 +5,7 @@
 module wake_seq_tb;
 
   localparam real Period = 3.472;
-  localparam int ReleaseEdge = 2 + 160;
+  localparam int ReleaseEdge = 2 + 56;
   localparam int ValidEdge = ReleaseEdge + 32;
 
   logic clk = 1'b0;
