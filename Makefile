@@ -48,8 +48,9 @@ benches: setup rtl
 		for corner in typ slow fast; do signoff sim benches/blocks.toml $$bench --corner $$corner; done; \
 	done
 
-# 1024-sample tone records at typical with the first solver setting and the fast one
+# long tone records at every corner, and 1024 samples at typical with both solver settings
 records: setup rtl
+	for corner in typ slow fast; do signoff sim benches/records.toml tone_long --corner $$corner; done
 	for bench in tone_present tone_fast; do signoff sim benches/records.toml $$bench --corner typ; done
 
 clean:

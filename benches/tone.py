@@ -14,13 +14,16 @@ from measure import rawfile, spectrum, trim, waveform  # noqa: E402
 
 PERIOD = 1 / 288e6
 EN_AT = 20e-9
-WAKE_ALLOWANCE = 0.8e-6
+WAKE_ALLOWANCE = 0.35e-6
 # last level plus half a step: 291 + 48.5 mV
 OVERLOAD_V = 0.3395
 
-# record length after valid, and the coherent tone's bin near 3 MHz
-RECORDS = {"typ": 1024}
-RECORD_OTHER = 512
+# record length after valid, and the coherent tone's bin
+# CI takes the short record, which fits its hour at about 9 s per period. The long
+# records (make records) give the steadier reading.
+SHORT = 256
+LONG = {"typ": 1024}
+LONG_OTHER = 512
 TONE_BINS = {1024: 11, 512: 5, 256: 5}
 
 # solver settings; xtrtol undoes the trtol of 1 that any XSPICE element imposes
@@ -117,11 +120,16 @@ write tone.raw {nodes}
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--setting", choices=sorted(SETTINGS), default="fast")
+    parser.add_argument("--setting", choices=sorted(SETTINGS), default="present")
+    parser.add_argument("--long", action="store_true", help="1024 samples at typ, 512 elsewhere")
     parser.add_argument("--samples", type=int, choices=sorted(TONE_BINS))
     arguments = parser.parse_args()
     setting = deck.environment()
-    samples = arguments.samples or RECORDS.get(setting["corner"], RECORD_OTHER)
+    samples = SHORT
+    if arguments.long:
+        samples = LONG.get(setting["corner"], LONG_OTHER)
+    if arguments.samples:
+        samples = arguments.samples
 
     code = search_trim(setting)
     deck.say(f"trim code {code} chosen")

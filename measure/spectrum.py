@@ -2,8 +2,9 @@
 
 import numpy as np
 
-# half-width of the Hann window's main lobe, in bins
-LOBE = 2
+# bins left out around DC, and on each side of the tone
+DC_BINS = 3
+TONE_SIDE = 1
 
 
 class SpectrumError(ValueError):
@@ -13,14 +14,16 @@ class SpectrumError(ValueError):
 def sndr_db(samples, tone_bin, band_bins):
     """SNDR in dB of a record holding a coherent tone in bin tone_bin, under a Hann window.
 
-    The signal is the tone's main lobe (tone_bin - 2 to tone_bin + 2). The noise and
-    distortion are the other bins up to band_bins, less the main lobe around DC (bins 0 to 2).
+    A coherent tone under the periodic Hann window fills exactly bins tone_bin - 1 to
+    tone_bin + 1, which are the signal. The noise and distortion are the other bins up to
+    band_bins, less the window's main lobe around DC (bins 0 to 2), which holds the record's
+    offset and slow drift.
     """
     samples = np.asarray(samples, dtype=float)
     count = samples.size
     if count < 16 or samples.ndim != 1:
         raise SpectrumError("the record must be one-dimensional with 16 samples or more")
-    if not (LOBE < tone_bin - LOBE and tone_bin + LOBE < band_bins < count // 2):
+    if not (DC_BINS <= tone_bin - TONE_SIDE and tone_bin + TONE_SIDE < band_bins < count // 2):
         raise SpectrumError(f"bins out of order: tone {tone_bin}, band {band_bins}, record {count}")
     if not np.all(np.isfinite(samples)):
         raise SpectrumError("the record holds NaN or infinity")
@@ -30,9 +33,8 @@ def sndr_db(samples, tone_bin, band_bins):
     spectrum = np.abs(np.fft.rfft(window * (samples - samples.mean()))) ** 2
 
     # tone lobe against the rest of the band
-    lobe = slice(tone_bin - LOBE, tone_bin + LOBE + 1)
-    signal = spectrum[lobe].sum()
-    noise = spectrum[LOBE + 1:band_bins + 1].sum() - signal
+    signal = spectrum[tone_bin - TONE_SIDE:tone_bin + TONE_SIDE + 1].sum()
+    noise = spectrum[DC_BINS:band_bins + 1].sum() - signal
     if signal <= 0:
         raise SpectrumError("no power in the tone bin")
     if noise <= 0:

@@ -29,11 +29,11 @@ def test_harmonic_outside_band_is_ignored():
 
 
 def test_white_noise_in_band():
-    # 25 bins count as noise: 3 to 32 less the tone's five, which scatter by about 1.1 dB from record to record
+    # 27 bins count as noise: 3 to 32 less the tone's three, which scatter by about 1.1 dB from record to record
     generator = np.random.default_rng(7)
     sigma = 1e-3
     record = tone() + generator.normal(0, sigma, COUNT)
-    expected = 10 * np.log10((0.5 ** 2 / 2) / (sigma ** 2 * 25 / (COUNT / 2)))
+    expected = 10 * np.log10((0.5 ** 2 / 2) / (sigma ** 2 * 27 / (COUNT / 2)))
     assert spectrum.sndr_db(record, TONE, BAND) == pytest.approx(expected, abs=1.5)
 
 
@@ -92,9 +92,9 @@ def test_bad_record_fails(record):
         spectrum.sndr_db(record, TONE, BAND)
 
 
-@pytest.mark.parametrize("tone_bin", [BAND + 1, BAND - 1, 4, 1])
+@pytest.mark.parametrize("tone_bin", [BAND + 1, BAND, 3, 1])
 def test_bins_out_of_order_fail(tone_bin):
-    # the tone's lobe must clear the band edge and the lobe around DC
+    # the tone's bins must clear the band edge and the lobe around DC
     with pytest.raises(spectrum.SpectrumError):
         spectrum.sndr_db(tone(), tone_bin, BAND)
 
