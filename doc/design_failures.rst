@@ -77,3 +77,28 @@ Sequencer left unknown in co-simulation
 ---------------------------------------
 
 In the first CI run the tone bench failed at every corner because VALID never rose, and the integrators were never held in reset. The RTL clears its registers on the falling edge of EN, and d_cosim starts its inputs at 0 with no edge, while ckgen holds clk0 low with EN low, so the registers stayed unknown and the bridges drove both outputs low. The kit-cell netlist of the pd bench clears on the level and was not affected. The tone bench now pulses EN high from 1 ns to 2 ns before the enable at 20 ns, which gives the RTL its clearing edge. The Icarus reset test sets EN from unknown to 0 at time 0, which is such an edge, so it did not show the problem.
+
+DAC2 charge set by the return reference
+---------------------------------------
+
+The first DAC2 units formed their outputs from a drive phase and a return phase that came from two inverters in a row, so units returning to VREFN and to VREFP delivered charges 2.7% to 4.8% apart. Each unit is now a multiplexer driven by one phase pair with matched buffers and a weak cross-coupled pair between them. This brought the spread at typical from 9.30% (which included the odd unit's alternation below) to 1.25%. The rest comes from the phase edges: ph and phb swing about VDDD/2, while a unit returning to VREFP is timed by NMOS devices and one returning to VREFN by PMOS devices, both turning near 0.6 V. The error changes sign with the supply (2.88% at slow, 1.36% at fast). Phase buffers supplied from the references were tried, but the split of one edge into two phases in that domain gave 100 ps to 120 ps of skew, and the phase devices would have had 0.8 V of gate drive. The return levels now alternate along the thermometer code so the error does not bow the DAC's transfer, and the 0.5% goal stays open.
+
+DAC2 odd unit raced by alt
+--------------------------
+
+Unit 6 returned to the level given by alt, which toggles 185 ps to 297 ps after clk90 falls, at the same moment as the return edge. Its charge alternated by 4.7% from one period to the next. alt is now taken into a flip-flop on the rising edge of the drive phase.
+
+DAC2 drive ahead of the data
+----------------------------
+
+The drive phase rose two inverters after clk90, while the retimed data settle about 200 ps after clk90 at typical, so each RZ pulse started with the previous code. clk90 now passes five inverters before the phase pair, which leaves 119 ps (typical) and 181 ps (slow) between the data and the drive edge.
+
+Trim gate booster
+-----------------
+
+The first booster's two clock phases were skewed, so the gate line discharged backwards into a flying node and sat at 1.75 V with 90 mV of ripple. A pass gate now stands in for the first inverter of one phase, as in ckgen, and larger flying capacitors (96 fF) bring the line to 1.86 V. A 100 kOhm rhigh filter takes the remaining 60 mV of ripple at each edge down to 5 mV to 11 mV. With the lines clamped to VSS in power-down the trim plates floated and the trim branch bench found no operating point at the slow corner, so the stopped lines now rest at VREFP through 1 MOhm.
+
+Faster solver setting stopped
+-----------------------------
+
+The trap integration with ``set xtrtol=7``, which a short timing study had run at 2.5 s per period, was tried on a 1024-sample record at typical (``make records``, bench ``tone_fast``, schematic of the circuit before the DAC2, trim and power-down repairs). It ran at about 6 s per period with six other simulations on the machine and stopped with "timestep too small" at 3.67 us of 4.39 us. A 72-period run of the same deck took 5.7 s per period with trap and ``xtrtol=7``, 7.0 s with gear and ``xtrtol=7``, and over 8.5 s with the gear setting that the tone bench keeps. The bench keeps gear at a relative tolerance of 1e-3 with KLU until a long record shows that a faster setting reads the same SNDR.

@@ -45,8 +45,8 @@ The plan was reviewed before design work by reading it against the specification
    * - 7
      - Releasing the integrators at 448 ns precedes the 500 ns that the bias may take to start, and with EN high during a supply ramp the flip-flops start in any state.
      - medium
-     - The bias wait is 160 cycles (556 ns) and VALID follows 32 cycles later. EN must be low while the supplies ramp, which also clears the sequencer.
-     - The startup bench (supply ramp with EN low), the wake row of the tone bench, and the logic bench, which cuts EN mid-sequence in 40 fixed-seed random pulses.
+     - The first cut waited 160 cycles. The startup bench now also measures the flash ladder's taps and VCM, and the slowest of the three settles in 92.2 ns (the ladder at ss, 1.08 V, 85 C). The bias wait is 56 cycles (194 ns), at least twice that, and VALID follows 32 cycles later, about 313 ns after EN. EN must be low while the supplies ramp, which also clears the sequencer.
+     - The startup bench (supply ramp with EN low) at every corner and at the five crossings of ``benches/crossings.toml``, the wake row of the tone bench, and the logic bench, which cuts EN mid-sequence in 40 fixed-seed random pulses.
    * - 8
      - Long rppd resistors are distributed RC lines that the kit's model lumps at the ends. A DAC1 unit delays its current by about 0.13 T, and an rppd Rres would move the NTF zeros.
      - medium
@@ -87,3 +87,44 @@ The plan was reviewed before design work by reading it against the specification
      - high
      - The sampled responses must be turned into the numerator coefficients of the discrete-time loop filter, removing the known resonator recursion, and those compared within 5% (the late case then gives about 19%).
      - Not covered yet: the pulse bench is not built. The rule stands in its pending row.
+   * - 16
+     - The SNDR reader took a rectangular window over 256 samples with the tone in bin 1, so every low bin picked up leakage from the first integrator's drift. On the ideal loop forty consecutive records read 40.3 dB to 66.9 dB, and the tone figures of the first version said nothing about the circuit.
+     - high
+     - The reader takes a periodic Hann window, counts the tone's three bins as signal, and leaves bins 0 to 2 (the window's lobe around DC) out of the noise. The tone sits at bin 11 of 1024 or bin 5 of 512 and 256.
+     - ``tests/test_spectrum.py``: a coherent sine plus white noise shaped by (1 - z^-1)^2 from fixed seeds, whose in-band SNR is known in closed form (64.3 dB), reads within 1 dB from 8192 samples, and the rectangular 256-point reading of the same kind of record misses by more than 1 dB. The same records read with a scatter of 3.8 dB (256 samples), 2.3 dB (512) and 1.6 dB (1024) from seed to seed, so the 256-sample figures of CI are rough.
+   * - 17
+     - DAC2 unit charge depended on the reference that the unit returned to, because the return phase came from a second inverter 160 ps to 260 ps after the drive phase. The units differed by 2.7% to 4.8%, which alone limits the ideal loop to 55.6 dB to 59.4 dB.
+     - high
+     - Every unit's edges now come from one phase pair (ph, phb) with matched buffers, and each unit is a multiplexer whose phase devices sit next to its outputs, so every edge of a unit is made by one phase device. The return levels alternate along the thermometer code, so the remaining difference between the two groups does not bow the DAC's transfer.
+     - The DAC charge bench (``benches/dac_charge.sp``, ``make benches``, schematic) prints each unit's charge. The spread is 1.25% at typical, 2.88% at slow and 1.36% at fast, against 0.5% required, so the row stays open. The remaining error comes from the phase edges, which swing about VDDD/2 while the unit switches turn at about 0.6 V whatever the supply.
+   * - 18
+     - At slow MOS with fast passives every trim switch is on, and a transmission gate at the 0.6 V virtual ground measures 10.2 kOhm, so each trim branch has a time constant near 0.38 T. In the ideal loop the overloads rise from 11 to 226 in 8192 samples.
+     - high
+     - Each trim unit sits behind one NMOS switch whose gate line the trim gate booster (``circuits/trimboost.sp``) pumps to about 1.86 V from VREFP while its bit and EN are high. One um of switch per 50 fF gives each branch the same time constant.
+     - The trim branch bench (``benches/trim_branch.sp``, schematic) reads 29 ps to 41 ps (0.010 T to 0.012 T) at typical, slow, fast and at slow MOS with fast passives, against 104 ps. The trim search at that crossing picks code 6. The short tone run at that crossing has not been run yet.
+   * - 19
+     - In power-down 5.3 uA flowed from INP and INN through Rin and the closed reset switches into the amplifiers' output sinks, which the pd bench did not count, and the floating ladder taps drew up to 4.3 uA from VDDD at equilibrium, long after the bench read its figure.
+     - high
+     - EN-gated footers under the current sources, and the ladder's bottom switch closed in power-down so that the taps sit at VREFN.
+     - The pd bench counts VDDA, VDDD, VREFP, VREFN, INP and INN after the circuit has settled with EN low, with the clock stopped high and then low.
+   * - 20
+     - The whole-circuit run cost 8.5 s per period at the slow corner, so a 1024-sample record would take hours per corner and CI could not fit a machine with two cores.
+     - high
+     - The wake-up is shortened (row 7), so each run simulates about 100 fewer periods. The faster solver setting (trap with ``set xtrtol=7``) was tried on a 1024-sample record at typical and stopped with "timestep too small" at 3.67 us, after 5.7 s to 6.2 s per period with the other runs of the machine, so it is not used. CI takes 256 samples at each corner and the long records are a make target.
+     - CI prints its wall time and total CPU. ``make records`` runs the long records and the solver comparison.
+   * - 21
+     - DAC2's odd unit took its return level from alt, which toggles 185 ps (typical) to 297 ps (slow) after clk90 falls and so raced the return edge. The unit's charge alternated by 4.7% from period to period, a weight error at fs/2 on one unit.
+     - medium
+     - alt is taken into a flip-flop on the rising edge of the drive phase, so the unit's return level only moves while it drives.
+     - The DAC charge bench reads unit 6 at each return level, one period each.
+   * - 22
+     - The DAC2 drive phase rose two inverters after clk90, about 200 ps before the retimed data had settled, so every RZ pulse began with the previous code. A bench with static codes cannot see this intersymbol error.
+     - medium
+     - clk90 is delayed by five stages before the phase pair, so the data settle 119 ps (typical) and 181 ps (slow) before the drive phase starts.
+     - The margins come from a probe deck that was not kept. No committed bench measures them yet.
+   * - 23
+     - The trim gate booster is a block added by the repairs. Its pumped lines reach 1.87 V, above VDDA, and could overstress the thin oxide, draw current in power-down, or disturb the virtual grounds.
+     - medium
+     - Read against the specification by a developer who did not design it. The gate-to-channel voltage of every switch stays at or below 1.32 V, within the 1.65 V gate rating that the kit's process specification gives for the thin-oxide devices. Gate to bulk reaches 1.87 V on the switches and about 1.94 V on the refresh pair, above the 1.6 V operating-area check of the kit's model file, while their channels are inverted. The lines rest at VREFP while EN is low and the booster then draws under 30 nA. The AC benches (trim search, stab1, stab2) hold the lines at 1.86 V through 100 kOhm, because an AC analysis cannot run the pump.
+     - The trim branch bench prints the line levels (1.84 V to 1.87 V), their ripple (5 mV to 11 mV peak to peak), start-up (under 48 ns) and idle current at each corner. The gate-to-bulk voltage of the refresh pair was measured on an earlier version only.
+
