@@ -51,7 +51,7 @@ benches: setup rtl
 # long tone records at every corner, and 1024 samples at typical with both solver settings
 records: setup rtl
 	for corner in typ slow fast; do signoff sim benches/records.toml tone_long --corner $$corner; done
-	for bench in tone_present tone_fast; do signoff sim benches/records.toml $$bench --corner typ; done
+	for bench in tone_first tone_gear7; do signoff sim benches/records.toml $$bench --corner typ; done
 
 clean:
 	rm -rf build

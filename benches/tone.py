@@ -19,17 +19,19 @@ WAKE_ALLOWANCE = 0.35e-6
 OVERLOAD_V = 0.3395
 
 # record length after valid, and the coherent tone's bin
-# CI takes the short record, which fits its hour at about 9 s per period. The long
+# CI takes the short record, which fits its hour at 4 s to 7 s per period. The long
 # records (make records) give the steadier reading.
 SHORT = 256
 LONG = {"typ": 1024}
 LONG_OTHER = 512
 TONE_BINS = {1024: 11, 512: 5, 256: 5}
 
-# solver settings; xtrtol undoes the trtol of 1 that any XSPICE element imposes
+# solver settings
+# Any XSPICE element makes ngspice lower trtol to 1, which about doubles the time points.
+# CI runs gear7, which restores trtol 7 and takes about half the time of the first setting.
 SETTINGS = {
-    "present": (".options method=gear reltol=1e-3 klu", ""),
-    "fast": (".options method=trap reltol=1e-3 klu", "set xtrtol=7"),
+    "first": (".options method=gear reltol=1e-3 klu", ""),
+    "gear7": (".options method=gear reltol=1e-3 klu", "set xtrtol=7"),
 }
 
 
@@ -120,7 +122,7 @@ write tone.raw {nodes}
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--setting", choices=sorted(SETTINGS), default="present")
+    parser.add_argument("--setting", choices=sorted(SETTINGS), default="gear7")
     parser.add_argument("--long", action="store_true", help="1024 samples at typ, 512 elsewhere")
     parser.add_argument("--samples", type=int, choices=sorted(TONE_BINS))
     arguments = parser.parse_args()
