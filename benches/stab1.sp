@@ -27,11 +27,11 @@ Rlo lo_s lo 100
 Xbias en vbn vdda 0 bias
 
 * first integrator with its amplifier
-Xamp1 a1p a1n y1p y1n x1p x1n vcm vbn vamp 0 amp1
+Xamp1 a1p a1n y1p y1n x1p x1n vcm vbn en vamp 0 amp1
 Xinteg1 inp inn g1p g1n x1p x1n x2p x2n hi hi hi hi lo lo lo lo en lo lo hi vrefp vrefn vdda vddd 0 integ1
 
 * second integrator and quantizer as its load
-Xamp2 g2p g2n x2p x2n x2p x2n vcm vbn vdda 0 amp2
+Xamp2 g2p g2n x2p x2n x2p x2n vcm vbn en vdda 0 amp2
 Xinteg2 x1p x1n g2p g2n x2p x2n hi hi hi hi lo lo lo lo lo lo en lo lo hi vrefp vrefn vdda vddd 0 integ2
 Xflash x2p x2n lo en vrefp vrefn vcm t0 t1 t2 t3 t4 t5 t6 vdda vddd 0 flash
 
@@ -52,6 +52,9 @@ Icn 0 x1n dc 0 ac 0
 .nodeset v(x1p)=0.6 v(x1n)=0.6 v(x2p)=0.6 v(x2n)=0.6 v(a1p)=0.6 v(a1n)=0.6 v(y1p)=0.6 v(y1n)=0.6
 .nodeset v(xamp1.tail)=0.17 v(xamp1.o1n)=0.55 v(xamp1.o1p)=0.55 v(xamp1.cmg)=0.6 v(xamp1.cms)=0.6
 .nodeset v(xamp2.tail)=0.17 v(xamp2.o1n)=0.55 v(xamp2.o1p)=0.55 v(xamp2.cmg)=0.6 v(xamp2.cms)=0.6
+.nodeset v(xamp1.tailf)=0.004 v(xamp1.sinkfp)=0.004 v(xamp1.sinkfn)=0.004 v(xamp1.ctailf)=0.004
+.nodeset v(xamp2.tailf)=0.004 v(xamp2.sinkfp)=0.004 v(xamp2.sinkfn)=0.004 v(xamp2.ctailf)=0.004
+.nodeset v(xbias.vn)=0.415 v(xbias.vp)=0.617 v(xbias.src)=0.098 v(xbias.vbnf)=0.003 v(xbias.vnf)=0.0015 v(xbias.srcf)=0.0015
 
 .control
 set num_threads=1

@@ -8,9 +8,10 @@ REN enp en 500
 * device under test
 XBIAS en vbn vdda 0 bias
 
-* amplifier mirror load, 160 reference units and the vbn route
+* amplifier mirror load, 160 reference units with their enable footers, and the vbn route
 VLOAD load 0 0.6
-XMLOAD load vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=160 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMLOAD load vbn loadf 0 sg13_lv_nmos w=2u l=1u ng=1 m=160 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMLOADF loadf en 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=160 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XCWIRE vbn 0 cparasitic c=100f
 
 .control

@@ -20,7 +20,7 @@ VINP inp_s 0 dc 0.6 ac 0.5
 RINP inp_s inp 50
 VINN inn_s 0 dc 0.6 ac -0.5
 RINN inn_s inn 50
-Xamp1 gp gn x1p x1n x1p x1n vcm vbn vdda 0 amp1
+Xamp1 gp gn x1p x1n x1p x1n vcm vbn ena vdda 0 amp1
 Xinteg1 inp inn gp gn x1p x1n vcm vcm 0 0 0 0 0 0 0 0 end tr0 tr1 tr2 vrefp vrefn vdda vddd 0 integ1
 
 * DC feedback of 100 kOhm per side so the operating point holds, as measure/trim.py assumes

@@ -1,6 +1,6 @@
 * First integrator amplifier
 
-.subckt amp1 inp inn outp outn senp senn vcm vbn vdda vss
+.subckt amp1 inp inn outp outn senp senn vcm vbn en vdda vss
 
 * input pair
 * l=0.5u because the shortest devices lose about 0.1 V to the halo threshold,
@@ -9,7 +9,7 @@ XM1 o1n inp tail vss sg13_lv_nmos w=48u l=0.5u ng=8 as=10.9p ad=9.12p ps=63.6u p
 XM2 o1p inn tail vss sg13_lv_nmos w=48u l=0.5u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u
 
 * tail, 60 reference units for 0.6 mA
-XM5 tail vbn vss vss sg13_lv_nmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145u pd=125u
+XM5 tail vbn tailf vss sg13_lv_nmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145u pd=125u
 
 * first-stage loads, three times the common-mode diode
 * Minimum length keeps the gate load on cmg small. The mirror pole sets the
@@ -26,8 +26,8 @@ XMX2 o1p o1n vdda vdda sg13_lv_pmos w=2.1u l=0.2u ng=1 as=0.714p ad=0.714p ps=4.
 * output stage, 0.6 mA a side
 XM6 outp o1n vdda vdda sg13_lv_pmos w=64u l=0.2u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u
 XM7 outn o1p vdda vdda sg13_lv_pmos w=64u l=0.2u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u
-XM8 outp vbn vss vss sg13_lv_nmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145u pd=125u
-XM9 outn vbn vss vss sg13_lv_nmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145u pd=125u
+XM8 outp vbn sinkfp vss sg13_lv_nmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145u pd=125u
+XM9 outn vbn sinkfn vss sg13_lv_nmos w=120u l=1u ng=12 as=25.8p ad=22.8p ps=145u pd=125u
 
 * Miller compensation, 0.29 pF with a nulling resistor near 2.5/gm6 that puts the
 * zero in the left half-plane
@@ -43,11 +43,21 @@ XCsp senp cms cap_cmim w=6u l=6u
 XCsn senn cms cap_cmim w=6u l=6u
 
 * common-mode amplifier, 0.2 mA, diode loads mirrored into the first-stage loads
-XM10 ctail vbn vss vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+XM10 ctail vbn ctailf vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 XM11 cmg cms ctail vss sg13_lv_nmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 XM12 cmd vcm ctail vss sg13_lv_nmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
 XM13 cmg cmg vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 XM14 cmd cmd vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+
+* enable footers under every current source
+* Each footer is as wide as its source at minimum length, about 4 mV at
+* ss, 1.08 V, -20 C, and the bias reference diode has the same footer, so the
+* mirror ratios hold. Minimum length leaks least here: at ff, 85 C a 0.13 um
+* device leaks 4 nA/um against over 20 nA/um at 0.3 um and above.
+XMF5 tailf en vss vss sg13_lv_nmos w=120u l=0.13u ng=12 as=25.8p ad=22.8p ps=145u pd=125u
+XMF8 sinkfp en vss vss sg13_lv_nmos w=120u l=0.13u ng=12 as=25.8p ad=22.8p ps=145u pd=125u
+XMF9 sinkfn en vss vss sg13_lv_nmos w=120u l=0.13u ng=12 as=25.8p ad=22.8p ps=145u pd=125u
+XMF10 ctailf en vss vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 
 * power-down clamp
 * With vbn at vss the first-stage outputs float about 0.17 V below vdda, and the
@@ -65,7 +75,8 @@ XMD6 o1p run vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 * output sinks can pull both outputs low, turn the input pair off and hold them there.
 * A low output common mode now pulls the first-stage outputs down, which turns the
 * output devices on. The skewed inverter trips near 0.3 V and is idle at 0.6 V.
-XMA1 low cms vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMA1 low cms lowf vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMAF lowf en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the inverter draws 0.45 uA at 0.6 V
 XMA2 low cms vdda vdda sg13_lv_pmos w=0.22u l=5u ng=1 as=0.0748p ad=0.0748p ps=1.12u pd=1.12u
 XMA3 o1n low kick vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA4 o1p low kick vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -10,11 +10,11 @@ Xckgen CLK EN clk0 clk90 alt VDDD VSS ckgen
 Xbias EN vbn VDDA VSS bias
 
 * first integrator
-Xamp1 g1p g1n x1p x1n x1p x1n vcm vbn VDDA VSS amp1
+Xamp1 g1p g1n x1p x1n x1p x1n vcm vbn EN VDDA VSS amp1
 Xinteg1 INP INN g1p g1n x1p x1n x2p x2n d0 d1 d2 d3 d4 d5 d6 rst EN TRIM0 TRIM1 TRIM2 VREFP VREFN VDDA VDDD VSS integ1
 
 * second integrator
-Xamp2 g2p g2n x2p x2n x2p x2n vcm vbn VDDA VSS amp2
+Xamp2 g2p g2n x2p x2n x2p x2n vcm vbn EN VDDA VSS amp2
 Xinteg2 x1p x1n g2p g2n x2p x2n d0 d1 d2 d3 d4 d5 d6 clk90 alt rst EN TRIM0 TRIM1 TRIM2 VREFP VREFN VDDA VDDD VSS integ2
 
 * quantizer and retiming
