@@ -68,8 +68,11 @@ XM1 enb en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u p
 XM2 enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ladder switches, their 5 mV drop is taken from the end sections
+* Only the top switch opens in power-down. The bottom one stays on to hold the
+* taps and their decoupling at VREFN, because floating taps drift and draw
+* several uA from VDDD through the comparators.
 XM3 top enb vrefp vdda sg13_lv_pmos w=30u l=0.13u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u
-XM4 bottom en vrefn vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XM4 bottom vdda vrefn vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
 * ladder, 48.5 mV units, each end section (switch, a longer unit and four units) 0.2545 V
 XR1 top e1 vss rppd w=1u l=3.95u b=0
