@@ -60,15 +60,18 @@ CLK must run whenever EN is high, because nothing in the macro notices a stopped
 | Block | File | Topology |
 |---|---|---|
 | ckgen | circuits/ckgen.sp | CMOS input buffer, divide-by-two of two static latches in a ring (clk0, clk90 a quarter period later), alt toggle for DAC2's odd unit |
+| trimboost | circuits/trimboost.sp | one cross-coupled doubler on VREFP per trim bit, clocked by clk0, pumping the trim switches' gate lines to about 1.86 V while the bit and EN are high |
 | bias | circuits/bias.sp | constant-gm (beta-multiplier) reference on rppd, with start-up and power-down |
 | amp1, amp2 | circuits/amp1.sp, circuits/amp2.sp | two-stage Miller fully differential amplifier, NMOS input pair, continuous-time CMFB with resistive sense |
-| integ1 | circuits/integ1.sp | Rin 10 kOhm, C1 0.9 pF with 3-bit trim, Rres 278 kOhm (rhigh), reset switches, seven NRZ DAC1 units of 70 kOhm |
-| integ2 | circuits/integ2.sp | R21 7.14 kOhm, C2 0.52 pF with 3-bit trim, reset switches, seven RZ DAC2 units of 35 kOhm driven while clk90 is high |
+| integ1 | circuits/integ1.sp | Rin 10 kOhm, C1 0.9 pF with 3-bit trim behind NMOS switches, Rres 278 kOhm (rhigh), reset switches, seven NRZ DAC1 units of 70 kOhm |
+| integ2 | circuits/integ2.sp | R21 7.14 kOhm, C2 0.52 pF with 3-bit trim behind NMOS switches, reset switches, seven RZ DAC2 units of 35 kOhm driven by one phase pair delayed from clk90 |
 | flash | circuits/flash.sp | seven differential-difference StrongARM comparators with latches, rppd ladder opened at both ends in power-down |
 | retime | circuits/retime.sp | seven transmission-gate latches, transparent while clk90 is high |
-| wake_seq | rtl/wake_seq.sv | two-flop enable synchroniser, 160 cycles of integrator reset, VALID 32 cycles later |
+| wake_seq | rtl/wake_seq.sv | two-flop enable synchroniser, 56 cycles of integrator reset, VALID 32 cycles later |
 
-A DAC unit is a complementary resistive cell: two rppd resistors, each written as five series segments, driven from VREFP or VREFN by gates supplied from the references. In the RZ return phase both ends of a DAC2 unit go to the same reference, so no switch sits at mid-rail, and every driver is in high impedance while EN is low.
+A DAC unit is a complementary resistive cell: two rppd resistors, each written as five series segments, driven from VREFP or VREFN by gates supplied from the references. In the RZ return phase both ends of a DAC2 unit go to the same reference, so no switch sits at mid-rail, and every driver is in high impedance while EN is low. Each DAC2 unit is a multiplexer between its data and its return level, switched by one phase pair (ph, phb) that every unit shares. The return levels alternate along the thermometer code (units 0, 2 and 4 return to VREFN, units 1, 3 and 5 to VREFP), and unit 6 alternates from period to period.
+
+Each trim unit of C1 and C2 sits behind one NMOS switch at the virtual ground, sized at 1 um per 50 fF. Its gate line is pumped by trimboost to about 1.86 V, which keeps the gate-to-channel voltage near 1.26 V, within the 1.65 V gate rating of the thin-oxide devices, and every branch's time constant near 0.012 T. While EN is low the lines rest at VREFP.
 
 ## Testbenches
 
