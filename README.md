@@ -9,35 +9,32 @@ ctdsm is a second-order continuous-time delta-sigma modulator for the baseband o
               |    Rres      |                |              |                                           |
               +----/\/\------|----------------|--------------+                                           |
               |              |                |                                                          |
-            DAC1 (NRZ) <-----|----------------+-- DAC2 (RZ, T/4 to 3T/4) <-------------------------------+
+            DAC1 (NRZ) <-----|----------------+-- DAC2 (RZ, phase pair from clk90) <---------------------+
                              |
- CLK 576 MHz --> ckgen --> clk0, clk90 (a quarter period later), alt        EN --> bias, wake_seq --> VALID
+ CLK 576 MHz --> ckgen --> clk0, clk90, alt     TRIM --> trimboost --> trim gate lines     EN --> bias, wake_seq --> VALID
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), simulated in ngspice 45 by the bench named in the last column. The benches ran in one `.ci/run` on a clean clone. The tone figures were read from that run's records by `measure/` with the integrators running from the start, because the RTL sequencer had not been cleared there (d_cosim started EN at 0 with no falling edge). The tone bench now pulses EN at 1 ns to clear it, and the wake figure comes from a separate, shorter run of the tone deck with that pulse (64 samples after VALID at typ and slow, which also gave 0 overloads, and 5.58 mW and 3.78 mW).
+Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice 45 by the bench named in the last column. The whole-circuit figures come from one `.ci/run` on a clean clone (RESULTS_RUN). The block figures come from `make benches` and `signoff sim` runs of the named bench at each corner.
 
-| Row | Limit | typ | slow | fast | Bench |
-|---|---|---|---|---|---|
-| SNDR, -3 dBFS, 256 samples | 58 dB at typ, 55 dB at all | 56.4 (not met) | 56.3 | 46.5 (not met) | tone |
-| Samples beyond overload | 0 | 0 | 0 | 0 | tone |
-| Power at 288 MHz | 9 mW at typ | 5.59 | 3.78 | 8.31 | tone |
-| Peak swing per side, x1 / x2 | 250 mV (design) | 223 / 250 | 216 / 251 | 218 / 241 | tone |
-| Valid after enable | 1000 ns | 672.8 | 673.1 | not run yet | tone |
-| Power-down current | 5 uA at fast | | | 6.56 (not met) | pd |
-| amp1 phase margin, differential | 50 deg | 61.8 | 66.7 | 60.8 | stab1 |
-| amp1 phase margin, common mode | 50 deg | 62.9 | 65.8 | 58.4 | stab1 |
-| amp2 phase margin, differential | 50 deg | 73.1 | 78.4 | 72.8 | stab2 |
-| amp2 phase margin, common mode | 50 deg | 62.9 | 65.5 | 58.3 | stab2 |
-| Bias start-up to 2% | 500 ns | 40.9 | 45.0 | 42.8 | startup |
-| Sequencer bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic |
-| Sequencer setup and hold slack, 5% derate | 0 ns | | 1.745, 0.246 | 2.358, 0.075 | flow |
-| Sequencer routing and antenna violations | 0 | 0 | | | flow |
+RESULTS_TABLE
 
-The loop model rows (SNDR after trim, mismatch, loop-delay loss) and the coefficient agreement are not built yet, and `signoff/pending` lists them with every row above that is not met. The amplifier loop UGF at the slow corner is 803 MHz for amp1 and 559 MHz for amp2 (stab1, stab2), under the planned 900 MHz and 600 MHz. The flash decides in 640 ps at the slow corner with 1 mV overdrive (flash bench, `make benches`), under the 868 ps at which the retime latches open but over the planned 450 ps.
+The loop model rows (SNDR after trim, mismatch, loop-delay loss, the stretch goal) and the coefficient agreement are not built yet, and `signoff/pending` lists them with every row above that is not met.
 
-The whole CI run took 76 minutes on 8 cores, most of it in the three tone runs (63 to 74 minutes each). A 20-period timing run of the tone deck at the slow corner took 8.5 s per period.
+The SNDR figures of CI come from 256 samples after VALID, because the whole circuit runs at RATE_NOTE and a 1024-sample record does not fit CI's hour. On noise shaped by (1 - z^-1)^2 the Hann reader scatters by 3.8 dB from one 256-sample record to the next, 2.3 dB at 512 and 1.6 dB at 1024, so these figures are rough. `make records` runs the long records (1024 samples at typical, 512 at slow and fast) and the solver comparison below, and none of them has been run to its end on the present circuit yet.
+
+### Solver setting
+
+Any XSPICE element (here d_cosim and its bridges) makes ngspice lower trtol to 1, which about doubles the time points of the whole-circuit run. `set xtrtol=7` restores it. A 72-period run of the tone deck at typical, with six other simulations on the machine, took the following CPU time per period (schematic of the circuit before the DAC2, trim and power-down repairs).
+
+| Setting | s per period | Time points per period |
+|---|---|---|
+| gear, reltol 1e-3, KLU (first setting) | 14.8 | 260 |
+| gear with `set xtrtol=7` (CI) | 7.0 | 119 |
+| trap with `set xtrtol=7` | 5.7 | 88 |
+
+The trap setting was run on a 1024-sample record at typical and stopped with "timestep too small" at 3.67 us of 4.39 us, so it is not used. CI runs the gear setting with `set xtrtol=7`, because the first setting cannot fit CI's budget. Its 1024-sample comparison with the first setting, which must agree within 1 dB, is still open and listed in `signoff/pending`.
 
 ## Ports
 
@@ -49,7 +46,7 @@ The whole CI run took 76 minutes on 8 cores, most of it in the three tone runs (
 | INP, INN | input | differential input, common mode 0.6 V +- 50 mV |
 | CLK | input | 576 MHz, 50% duty, VDDD levels |
 | EN | input | enable, asynchronous, high to run |
-| TRIM0, TRIM1, TRIM2 | input | capacitor trim code, C = Cnom (0.75 + code/14) in both integrators |
+| TRIM0, TRIM1, TRIM2 | input | capacitor trim code at VDDD levels, C = Cnom (0.75 + code/14) in both integrators. Hold it steady while EN is high |
 | T0 to T6 | output | retimed thermometer code, one sample per 288 MHz period |
 | VALID | output | high once the output is valid after enable |
 
@@ -77,13 +74,17 @@ Each trim unit of C1 and C2 sits behind one NMOS switch at the virtual ground, s
 
 | Bench | File | What it runs |
 |---|---|---|
-| tone | benches/tone.py, benches/tone.sp, benches/trim.sp | trim search on the first integrator, then the whole circuit with the sequencer RTL in d_cosim, EN at 20 ns and a -3 dBFS tone in bin 1 of a 256-sample record after VALID |
-| pd | benches/pd.sp | whole circuit with the sequencer as kit cells, EN low after a short run, then the clock stopped high and then low |
+| tone | benches/tone.py, benches/tone.sp, benches/trim.sp | trim search on the first integrator, then the whole circuit with the sequencer RTL in d_cosim, EN at 20 ns and a -3 dBFS coherent tone, 256 samples after VALID with the tone in bin 5 (5.625 MHz), read through a Hann window |
+| pd | benches/pd.sp | whole circuit with the sequencer as kit cells, EN low after a short run, then the clock stopped high for 20 us and low for 20 us. The figure is the sum of the magnitudes of every pin current (VDDA, VDDD, VREFP, VREFN, INP, INN, CLK, EN, TRIM) over the last 2 us of each hold |
 | stab1, stab2 | benches/stab1.sp, benches/stab2.sp | each amplifier in its integrator with the next stage as load, Tian probe at the input gates, common-mode probe at the outputs |
-| startup | benches/startup.sp | bias cell after a 10 us supply ramp with EN low, then EN |
+| startup | benches/startup.sp | bias cell and flash ladder after a 10 us supply ramp with EN low, then EN. It prints the bias settling (the row) and the settling of the ladder taps and VCM, each to 2% of its final value, which set the sequencer's wait |
 | logic | benches/logic.py | self-checking sequencer bench against a reference model, and a reset test, in Icarus |
 | flow | benches/flow.py | sequencer through the kit's stock OpenROAD flow, slack at slow and fast with a 5% derate |
-| flash, ckgen | benches/flash.sp, benches/ckgen.sp | block characterisation, run by `make benches` outside CI |
+| flash, ckgen, dac1_step, trim_switch | benches/blocks.toml | block characterisation, run by `make benches` outside CI |
+| dac_charge | benches/dac_charge.sp | the real ckgen, retime, seven DAC1 units and the DAC2 drive with static codes, each unit into its own held virtual ground. It prints every unit's charge per period, the DAC2 spread and the DAC edge times (`make benches`) |
+| trim_branch | benches/trim_branch.sp | trimboost running with every bit set and both integrators as its load, and a copy of every trim branch between a held virtual ground and a stepped output. It prints each branch's time constant from its current, the gate lines' level, ripple and start-up, and the booster's current (`make benches`) |
+| crossings | benches/crossings.toml | startup, trim_branch and the trim search at the five crossings of the ranges (slow and hot, fast and hot at 1.08 V, fast and cold at 1.32 V, slow MOS with fast passives, fast MOS with slow passives) |
+| records | benches/records.toml | the long tone records, 1024 samples at typical and 512 at slow and fast, and the solver comparison (`make records`) |
 
 The measurements (SNDR, edges, power, phase margin, settling, trim choice) are Python in `measure/`, with their tests in `tests/`.
 
@@ -104,4 +105,6 @@ make test     # the same set-up, then the measurement tests
 
 `signoff` is the project's sign-off tool and must be installed. `signoff run signoff/ctdsm.toml` runs every bench at every corner of the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The limits come from the specification and are kept unchanged in `signoff/ctdsm.limits.toml`.
 
-CI (`.ci/run`) installs the Python packages, builds the RTL, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints the pending list.
+`signoff/integ1.toml` is the analog configuration of the first integrator, whose row (the phase margin of amp1 on the extracted layout) stays open until amp1 and integ1 are drawn.
+
+CI (`.ci/run`) installs the Python packages, builds the RTL, runs `make test`, then `signoff run` on every configuration in `signoff/`, prints the pending list, and ends with its wall time and total CPU time.
