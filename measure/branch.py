@@ -2,7 +2,6 @@
 """Trim branch time constants and gate lines"""
 
 import argparse
-import math
 import os
 import pathlib
 import sys
@@ -11,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from measure import waveform  # noqa: E402
+from measure import settle, waveform  # noqa: E402
 
 PERIOD = 1 / 288e6
 GATES = ("gate0", "gate1", "gate2")
@@ -28,37 +27,10 @@ class MeasureError(Exception):
 def read_table(path, columns=COLUMNS):
     """{name: array} from a wrdata table with a header row."""
     try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if len(lines) < 3:
-        raise MeasureError(f"{path} holds no trace")
-
-    header = lines[0]
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise MeasureError(f"{path} lacks columns {missing}")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise MeasureError(f"{path} line {number}: expected {len(header)} fields")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise MeasureError(f"{path} line {number}: {error}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path} line {number}: value not finite")
-        rows.append(values)
-    table = np.array(rows)
-    trace = {name: table[:, index] for index, name in enumerate(header)}
-
-    # ngspice repeats a time point at a breakpoint, so only a step back is an error
-    if np.any(np.diff(trace[header[0]]) < 0):
-        raise MeasureError(f"{path}: time is not increasing")
-    trace["time"] = trace[header[0]]
-    return trace
+        trace = settle.read_trace(path, columns)
+    except settle.MeasureError as error:
+        raise MeasureError(str(error)) from error
+    return {name: np.asarray(values) for name, values in trace.items()}
 
 
 def enable_edges(time, enable):
