@@ -59,6 +59,8 @@ Icn 0 x2n dc 0 ac 0
 .nodeset v(xamp1.tailf)=0.004 v(xamp1.sinkfp)=0.004 v(xamp1.sinkfn)=0.004 v(xamp1.ctailf)=0.004
 .nodeset v(xamp2.tailf)=0.004 v(xamp2.sinkfp)=0.004 v(xamp2.sinkfn)=0.004 v(xamp2.ctailf)=0.004
 .nodeset v(xbias.vn)=0.415 v(xbias.vp)=0.617 v(xbias.src)=0.098 v(xbias.vbnf)=0.003 v(xbias.vnf)=0.0015 v(xbias.srcf)=0.0015
+.nodeset v(xinteg1.xt0p.mid)=0.6 v(xinteg1.xt0n.mid)=0.6 v(xinteg1.xt1p.mid)=0.6 v(xinteg1.xt1n.mid)=0.6 v(xinteg1.xt2p.mid)=0.6 v(xinteg1.xt2n.mid)=0.6
+.nodeset v(xinteg2.xt0p.mid)=0.6 v(xinteg2.xt0n.mid)=0.6 v(xinteg2.xt1p.mid)=0.6 v(xinteg2.xt1n.mid)=0.6 v(xinteg2.xt2p.mid)=0.6 v(xinteg2.xt2n.mid)=0.6
 
 .control
 set num_threads=1
@@ -70,7 +72,7 @@ option numdgt=7
 * stepping fail on the two-integrator loop
 * Started from zero instead of from the stepping's last state, that transient
 * stalled, and 100 ns steps stalled at the fast corner.
-optran 1 1 1 20n 2u 0
+optran 1 1 1 5n 4u 0
 
 * supply current of the amplifier
 tran 20p 30n

@@ -46,7 +46,7 @@ Cascoded first-stage loads were tried and dropped. Their bias left the loads in 
 Operating point of the two-integrator loop
 ------------------------------------------
 
-Gmin and source stepping fail on the stability benches, and the transient fallback stalled three times (100 ns steps at the fast corner, a start from zero, and once at typical with "timestep too small"). The benches now use ``optran 1 1 1 20n 2u 0`` with node sets as starting guesses. All six runs pass with them, but convergence stays fragile.
+Gmin and source stepping fail on the stability benches, and the transient fallback stalled three times (100 ns steps at the fast corner, a start from zero, and once at typical with "timestep too small"). The benches then used ``optran 1 1 1 20n 2u 0`` with node sets as starting guesses. After the enable footers and the trim switches with their gate lines were added, the fallback failed again at typical with "Transient op failed, timestep too small". The benches now step the fallback transient at 5 ns over 4 us and give node sets for the trim units' middle nodes, which float behind a switch that is off. Convergence stays fragile.
 
 Amplifier leakage in power-down
 -------------------------------
