@@ -18,7 +18,26 @@ ctdsm is a second-order continuous-time delta-sigma modulator for the baseband o
 
 Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice 45 by the bench named in the last column. The whole-circuit figures come from one `.ci/run` on a clean clone (RESULTS_RUN). The block figures come from `make benches` and `signoff sim` runs of the named bench at each corner.
 
-RESULTS_TABLE
+| Row | Limit | typ | slow | fast | Bench |
+|---|---|---|---|---|---|
+| SNDR, -3 dBFS, 256 samples after VALID | 58 dB at typ, 55 dB at every corner | TONE_SNDR | tone |
+| Samples beyond overload | 0 | TONE_OVER | tone |
+| Valid after enable | 1000 ns | TONE_VALID | tone |
+| Power at 288 MHz | 9 mW at typ | TONE_POWER | tone |
+| Peak swing per side, x1 / x2 | 250 mV (design) | TONE_SWING | tone |
+| Power-down current, every pin | 5 uA at fast | | | 1.98 (clock high), 1.98 (clock low) | pd |
+| amp1 phase margin, differential / common mode | 50 deg | 63.0 / 65.3 | 65.5 / 68.2 | 61.4 / 60.3 | stab1 |
+| amp2 phase margin, differential / common mode | 50 deg | 73.0 / 65.0 | 74.7 / 68.1 | 72.1 / 59.9 | stab2 |
+| amp1 and amp2 loop UGF | 900 MHz and 600 MHz (design) | 1111 / 788 | 956 / 672 | 1254 / 896 | stab1, stab2 |
+| Bias start-up to 2% | 500 ns | 42.2 | 47.9 | 43.6 | startup |
+| Ladder taps and VCM to 2% (sets the sequencer's wait) | | 76.4 | 91.4 | 63.1 | startup |
+| Sequencer bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic |
+| Sequencer setup and hold slack, 5% derate | 0 ns | | 1.852, 0.249 | 2.358, 0.076 | flow |
+| Sequencer routing and antenna violations | 0 | 0 | | | flow |
+| DAC2 unit charge spread | 0.5% (design) | 1.25% | 2.88% | 1.36% | dac_charge |
+| Worst trim branch time constant | 104 ps, 0.03 T (design) | 38.3 | 41.4 | 36.2 | trim_branch |
+
+The trim branch bench also ran at the crossing of slow MOS with fast passives (ss, 1.08 V, -20 C, bcs resistors and capacitors), where its worst branch reads 34.8 ps and the trim search picks code 6. The startup bench ran at the five crossings of `benches/crossings.toml`, where the ladder is slowest at ss, 1.08 V, 85 C (92.2 ns). The sequencer waits 56 cycles (194 ns) for the bias and the references, at least twice that. The DAC charge and trim branch figures come from the block runs named in the testbenches table, not from CI.
 
 The loop model rows (SNDR after trim, mismatch, loop-delay loss, the stretch goal) and the coefficient agreement are not built yet, and `signoff/pending` lists them with every row above that is not met.
 
