@@ -106,7 +106,7 @@ The plan was reviewed before design work by reading it against the specification
      - In power-down 5.3 uA flowed from INP and INN through Rin and the closed reset switches into the amplifiers' output sinks, which the pd bench did not count, and the floating ladder taps drew up to 4.3 uA from VDDD at equilibrium, long after the bench read its figure.
      - high
      - EN-gated footers under the current sources, and the ladder's bottom switch closed in power-down so that the taps sit at VREFN.
-     - The pd bench counts every pin (VDDA, VDDD, VREFP, VREFN, INP, INN, CLK, EN, TRIM) over the last 2 us of a 20 us hold with the clock stopped high and then low. It reads 1.98 uA at the fast corner in CI (schematic), where the old circuit read 11.86 uA on the same bench. A 2 ms run of the bench read the same figure within 0.01 uA.
+     - The pd bench counts every pin (VDDA, VDDD, VREFP, VREFN, INP, INN, CLK, EN, TRIM) over the last 2 us of a 20 us hold with the clock stopped high and then low. It reads 1.98 uA at the fast corner in CI (schematic), where the old circuit read 11.86 uA on the same bench. On the circuit before the trim gate booster was added, a 2 ms run read 1.874 uA against the 20 us bench's 1.875 uA.
    * - 20
      - The whole-circuit run cost 8.5 s per period at the slow corner, so a 1024-sample record would take hours per corner and CI could not fit a machine with two cores.
      - high
