@@ -16,15 +16,15 @@ ctdsm is a second-order continuous-time delta-sigma modulator for the baseband o
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice 45 by the bench named in the last column. The pd, stab1, stab2, startup, logic and flow figures come from one `.ci/run` on a clean clone of this version. The tone figures of that run had not been read when this table was written, so their row stays empty here. CI prints them on every run. The block figures come from `make benches` and `signoff sim` runs of the named bench at each corner.
+Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice 45 by the bench named in the last column. The tone, pd, stab1, stab2, startup, logic and flow figures come from one `.ci/run` on a clean clone of this version, whose sign-off differed from this one only in two pending rows (tone_typ and tone_all) that the run showed met. The block figures come from `make benches` and `signoff sim` runs of the named bench at each corner.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
-| SNDR, -3 dBFS, 256 samples after VALID | 58 dB at typ, 55 dB at every corner | not recorded | |  | tone |
-| Samples beyond overload | 0 | not recorded | |  | tone |
-| Valid after enable | 1000 ns | not recorded | |  | tone |
-| Power at 288 MHz | 9 mW at typ | not recorded | |  | tone |
-| Peak swing per side, x1 / x2 | 250 mV (design) | not recorded | |  | tone |
+| SNDR, -3 dBFS, 256 samples after VALID | 58 dB at typ, 55 dB at every corner | 64.1 | 57.8 | 67.5 | tone |
+| Samples beyond overload | 0 | 0 | 0 | 0 | tone |
+| Valid after enable | 1000 ns | 311.7 | 313.7 | 311.5 | tone |
+| Power at 288 MHz | 9 mW at typ | 5.67 | 3.82 | 8.40 | tone |
+| Peak swing per side, x1 / x2 | 250 mV (design) | 227 / 246 | 224 / 247 | 223 / 242 | tone |
 | Power-down current, every pin | 5 uA at fast | | | 1.98 (clock high), 1.98 (clock low) | pd |
 | amp1 phase margin, differential / common mode | 50 deg | 63.0 / 65.3 | 65.5 / 68.2 | 61.4 / 60.3 | stab1 |
 | amp2 phase margin, differential / common mode | 50 deg | 73.0 / 65.0 | 74.7 / 68.1 | 72.1 / 59.9 | stab2 |
@@ -41,7 +41,7 @@ The trim branch bench also ran at the crossing of slow MOS with fast passives (s
 
 The loop model rows (SNDR after trim, mismatch, loop-delay loss, the stretch goal) and the coefficient agreement are not built yet, and `signoff/pending` lists them with every row above that is not met.
 
-The SNDR figures of CI come from 256 samples after VALID, because the whole circuit runs at 5 s to 8 s per period and a 1024-sample record does not fit CI's hour. On noise shaped by (1 - z^-1)^2 the Hann reader scatters by 3.8 dB from one 256-sample record to the next, 2.3 dB at 512 and 1.6 dB at 1024, so these figures are rough. `make records` runs the long records (1024 samples at typical, 512 at slow and fast) and the solver comparison below, and none of them has been run to its end on the present circuit yet.
+The SNDR figures of CI come from 256 samples after VALID, because the whole circuit ran at 6.6 s (slow) to 8.6 s (fast) of CPU per period in that run and a 1024-sample record does not fit CI's hour. On noise shaped by (1 - z^-1)^2 the Hann reader scatters by 3.8 dB from one 256-sample record to the next, 2.3 dB at 512 and 1.6 dB at 1024, so these figures are rough. `make records` runs the long records (1024 samples at typical, 512 at slow and fast) and the solver comparison below, and none of them has been run to its end on the present circuit yet.
 
 ### Solver setting
 
