@@ -41,6 +41,8 @@ The trim branch bench also ran at the crossing of slow MOS with fast passives (s
 
 The loop model rows (SNDR after trim, mismatch, loop-delay loss, the stretch goal) and the coefficient agreement are not built yet, and `signoff/pending` lists them with every row above that is not met.
 
+That CI run took 60 min 5 s of wall time and 198 min 51 s of total CPU time on 8 cores, so it sits at the edge of the budget (an hour of wall time, 200 CPU minutes) and 5 s over the hour. Most of it is the three tone runs (40 to 53 CPU minutes each) and the six stability runs. Its ctdsm sign-off ended SIGNOFF FAIL only because the pending rows of tone_typ and tone_all covered no failure, and this version drops those rows. integ1 ended SIGNOFF OPEN.
+
 The SNDR figures of CI come from 256 samples after VALID, because the whole circuit ran at 6.6 s (slow) to 8.6 s (fast) of CPU per period in that run and a 1024-sample record does not fit CI's hour. On noise shaped by (1 - z^-1)^2 the Hann reader scatters by 3.8 dB from one 256-sample record to the next, 2.3 dB at 512 and 1.6 dB at 1024, so these figures are rough. `make records` runs the long records (1024 samples at typical, 512 at slow and fast) and the solver comparison below, and none of them has been run to its end on the present circuit yet.
 
 ### Solver setting
