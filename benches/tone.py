@@ -19,7 +19,7 @@ WAKE_ALLOWANCE = 0.35e-6
 OVERLOAD_V = 0.3395
 
 # record length after valid, and the coherent tone's bin
-# CI takes the short record, which fits its hour at 4 s to 7 s per period. The long
+# CI takes the short record, which fits its hour at the 6.6 s to 8.6 s per period measured there. The long
 # records (make records) give the steadier reading.
 SHORT = 256
 LONG = {"typ": 1024}
