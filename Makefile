@@ -6,7 +6,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CORNER ?= typ
 
-.PHONY: all setup rtl test tone signoff benches records clean
+.PHONY: all setup rtl test tone signoff benches records crossings clean
 
 all: rtl
 
@@ -52,6 +52,16 @@ benches: setup rtl
 records: setup rtl
 	for corner in typ slow fast; do signoff sim benches/records.toml tone_long --corner $$corner; done
 	for bench in tone_first tone_gear7; do signoff sim benches/records.toml $$bench --corner typ; done
+
+# every block's shortest bench at the five crossings, and the tone run where the trim code is highest
+CROSSINGS := slow_hot fast_low fast_cold slow_mos_fast_rc fast_mos_slow_rc
+crossings: setup rtl
+	for corner in $(CROSSINGS); do \
+		for bench in startup trim_branch trim stab1 stab2 flash ckgen dac_charge; do \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner; \
+		done; \
+	done
+	signoff sim benches/crossings.toml tone --corner slow_mos_fast_rc --out build/crossings/tone-slow_mos_fast_rc
 
 clean:
 	rm -rf build
