@@ -68,11 +68,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 
-* shorten the transient that ngspice falls back to when gmin and source
-* stepping fail on the two-integrator loop
-* Started from zero instead of from the stepping's last state, that transient
-* stalled, and 100 ns steps stalled at the fast corner.
-optran 1 1 1 5n 4u 0
+* operating point by a short transient from source stepping's last state
+* Gmin stepping never converges on the two-integrator loop and took half the
+* run, and at ss, 1.08 V, 85 C its last state left the transient stalled.
+* Started from zero the transient stalls too, and 100 ns steps stalled at the
+* fast corner. 12 us gave the same figures as 4 us at slow.
+optran 1 0 1 5n 4u 0
 
 * supply current of the amplifier
 tran 20p 30n

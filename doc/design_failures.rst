@@ -46,7 +46,7 @@ Cascoded first-stage loads were tried and dropped. Their bias left the loads in 
 Operating point of the two-integrator loop
 ------------------------------------------
 
-Gmin and source stepping fail on the stability benches, and the transient fallback stalled three times (100 ns steps at the fast corner, a start from zero, and once at typical with "timestep too small"). The benches then used ``optran 1 1 1 20n 2u 0`` with node sets as starting guesses. After the enable footers and the trim switches with their gate lines were added, the fallback failed again at typical with "Transient op failed, timestep too small". The benches now step the fallback transient at 5 ns over 4 us and give node sets for the trim units' middle nodes, which float behind a switch that is off. Convergence stays fragile.
+Gmin and source stepping fail on the stability benches, and the transient fallback stalled three times (100 ns steps at the fast corner, a start from zero, and once at typical with "timestep too small"). The benches then used ``optran 1 1 1 20n 2u 0`` with node sets as starting guesses. After the enable footers and the trim switches with their gate lines were added, the fallback failed again at typical with "Transient op failed, timestep too small". The benches now step the fallback transient at 5 ns over 4 us and give node sets for the trim units' middle nodes, which float behind a switch that is off. Convergence stays fragile. At the crossing of ss, 1.08 V and 85 C (``make crossings``) stab2 then found no operating point for its first AC analysis after 19 minutes, because every analysis solves the operating point again and the fallback transient stalled from gmin stepping's last state. The benches now skip gmin stepping (``optran 1 0 1 5n 4u 0``), so the transient starts from source stepping's last state. That crossing then ran in 2 minutes, stab2 at typical took half its former time with the same figures, and stab1 at slow gave the same figures from a 4 us and a 12 us transient (65.6 degrees, 0.2 degrees above the former setting).
 
 Amplifier leakage in power-down
 -------------------------------
