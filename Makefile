@@ -6,7 +6,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CORNER ?= typ
 
-.PHONY: all setup rtl test tone signoff benches records clean
+.PHONY: all setup rtl layout layout-plot test tone signoff benches records clean
 
 all: rtl
 
@@ -31,6 +31,17 @@ build/rtl/wake_seq.json: rtl/wake_seq.sv
 build/rtl/wake_seq_logic.sp: build/rtl/wake_seq.json scripts/gate_spice.py
 	$(PYTHON) scripts/gate_spice.py $< --top wake_seq --name wake_seq_logic \
 		--library $(STDCELLS)/spice/sg13g2_stdcell.spice --output $@
+
+# amp1 and integ1 from the kit's PCells
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	klayout -zz -r layout/integ1.py
+
+# picture of both cells for doc/layout.rst
+layout-plot: layout
+	klayout -zz -r layout/plot.py
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests

@@ -82,11 +82,4 @@ XMA3 o1n low kick vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMA4 o1p low kick vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA5 kick run vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* wire loads
-XWo1n o1n vss cparasitic c=10f
-XWo1p o1p vss cparasitic c=10f
-XWop outp vss cparasitic c=15f
-XWon outn vss cparasitic c=15f
-XWcmg cmg vss cparasitic c=5f
-
 .ends amp1

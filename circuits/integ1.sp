@@ -19,8 +19,12 @@ XRresn4 rn3 rn4 vss rhigh w=0.5u l=17.04u
 XRresn5 rn4 gp vss rhigh w=0.5u l=17.04u
 
 * integrating capacitors, 0.75 Cnom fixed
-XCfp gp outn cap_cmim w=21.16u l=21.16u
-XCfn gn outp cap_cmim w=21.16u l=21.16u
+* Each side is two halves of 14.96 um (the area of one 21.16 um square), placed
+* diagonally in the common-centroid array.
+XCfp1 gp outn cap_cmim w=14.96u l=14.96u
+XCfp2 gp outn cap_cmim w=14.96u l=14.96u
+XCfn1 gn outp cap_cmim w=14.96u l=14.96u
+XCfn2 gn outp cap_cmim w=14.96u l=14.96u
 
 * trim units Cnom/14, 2Cnom/14, 4Cnom/14 behind NMOS switches at the virtual ground
 * trim0 to trim2 are the gate lines from trimboost, 0 V or about 1.86 V. One um of switch per 50 fF
@@ -52,12 +56,6 @@ XU3 d3 en enb gp gn vrefp vrefn vddd vss dac1unit
 XU4 d4 en enb gp gn vrefp vrefn vddd vss dac1unit
 XU5 d5 en enb gp gn vrefp vrefn vddd vss dac1unit
 XU6 d6 en enb gp gn vrefp vrefn vddd vss dac1unit
-
-* wire loads
-XWgp gp vss cparasitic c=15f
-XWgn gn vss cparasitic c=15f
-XWop outp vss cparasitic c=20f
-XWon outn vss cparasitic c=20f
 
 .ends integ1
 

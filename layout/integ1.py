@@ -1,0 +1,524 @@
+# First integrator layout
+
+import os
+import sys
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds")
+GRID = 0.005
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0),
+    "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
+    "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0), "nwell": (31, 0),
+}
+CUTS = {"m1": ("via1", "m2"), "m2": ("via2", "m3"), "m3": ("via3", "m4"), "m4": ("via4", "m5")}
+
+# wire widths and pitches
+WIRE = 0.29
+PAD = 0.4
+TRACK_PITCH = 0.6
+TRUNK_PITCH = 0.6
+GAP = 1.0
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, name):
+        self.name = name
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
+        self.metal = {key: [] for key in ("m1", "m2", "m3", "m4", "m5")}
+        self.channels = []
+
+    def box(self, layer, x0, y0, x1, y1, net=None):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.top.shapes(self.index[layer]).insert(pya.DBox(x0, y0, x1, y1))
+        if net is not None and layer in self.metal:
+            self.metal[layer].append((x0, y0, x1, y1, net))
+
+    def rect(self, layer, x, y, width, height, net=None):
+        self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2, net)
+
+    def place(self, device, params, x, y):
+        cell = self.layout.create_cell(device, "SG13_dev", params)
+        if cell is None:
+            sys.exit(f"no PCell {device}")
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+    def via(self, lower, x, y, net, lower_pad=(WIRE, WIRE), upper_pad=(WIRE, WIRE)):
+        cut, upper = CUTS[lower]
+        self.rect(lower, x, y, *lower_pad, net)
+        self.rect(cut, x, y, 0.19, 0.19)
+        self.rect(upper, x, y, *upper_pad, net)
+
+    def label(self, x, y, net):
+        for datatype in (2, 25):
+            index = self.layout.layer(50, datatype)
+            self.top.shapes(index).insert(pya.DText(net, snap(x), snap(y)))
+        self.rect_pin(x, y)
+
+    def rect_pin(self, x, y):
+        index = self.layout.layer(50, 2)
+        self.top.shapes(index).insert(pya.DBox(snap(x - WIRE / 2), snap(y - WIRE / 2), snap(x + WIRE / 2), snap(y + WIRE / 2)))
+
+    def check(self):
+        # Stop on two nets closer than the metal spacing, so the drawing never leaves with a short.
+        problems = []
+        for layer, boxes in self.metal.items():
+            space = 0.18 if layer == "m1" else 0.21
+            boxes = sorted(boxes)
+            for i, first in enumerate(boxes):
+                for second in boxes[i + 1:]:
+                    if second[0] >= first[2] + space:
+                        if second[0] > first[2] + 200:
+                            break
+                        continue
+                    if first[4] == second[4]:
+                        continue
+                    if second[1] < first[3] + space and first[1] < second[3] + space:
+                        problems.append(f"{layer} {first[4]} at {first[:4]} meets {second[4]} at {second[:4]}")
+        if problems:
+            sys.exit(f"{self.name}: {len(problems)} spacing faults\n" + "\n".join(problems[:30]))
+
+    def write(self):
+        os.makedirs(OUT, exist_ok=True)
+        path = os.path.join(OUT, f"{self.name}.gds")
+        self.layout.write(path)
+        box = self.top.dbbox()
+        print(f"wrote {path}, {box.width():.1f} um x {box.height():.1f} um")
+
+
+class Channel:
+    """Horizontal Metal4 tracks, one for each net, reached from the devices by Metal3 straps."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.straps = []
+        self.tracks = {}
+        self.raised = set()
+        drawing.channels.append(self)
+
+    def connect(self, net, x, y, raised=False):
+        self.straps.append((net, snap(x), snap(y)))
+        if raised:
+            self.raised.add((snap(x), snap(y)))
+
+    def height(self):
+        for net, _, _ in self.straps:
+            self.tracks.setdefault(net, None)
+        return TRACK_PITCH * (len(self.tracks) + 1)
+
+    def build(self, y):
+        self.height()
+        for index, net in enumerate(self.tracks):
+            self.tracks[net] = snap(y + TRACK_PITCH * (index + 1))
+        for net, x, start in self.straps:
+            track = self.tracks[net]
+            if (x, start) not in self.raised:
+                self.drawing.via("m2", x, start, net)
+            self.drawing.box("m3", x - WIRE / 2, min(start, track) - WIRE / 2, x + WIRE / 2, max(start, track) + WIRE / 2, net)
+            self.drawing.via("m3", x, track, net)
+        return y + self.height()
+
+    def span(self, net):
+        return [x for other, x, _ in self.straps if other == net]
+
+
+def finish(drawing, ports):
+    """Draw the tracks, join a net's tracks in different channels by one Metal5 trunk, and label the ports."""
+    nets = {}
+    for channel in drawing.channels:
+        for net in channel.tracks:
+            nets.setdefault(net, []).append(channel)
+    left = min(x for channel in drawing.channels for _, x, _ in channel.straps)
+    taken, trunks = set(), {}
+    for net, channels in nets.items():
+        if len(channels) < 2:
+            continue
+        xs = [x for channel in channels for x in channel.span(net)]
+        centre = sum(xs) / len(xs)
+        slots = (snap(left + TRUNK_PITCH * k) for k in range(1000))
+        trunks[net] = min((slot for slot in slots if slot not in taken), key=lambda slot: abs(slot - centre))
+        taken.add(trunks[net])
+    for channel in drawing.channels:
+        for net, y in channel.tracks.items():
+            xs = channel.span(net) + ([trunks[net]] if net in trunks else [])
+            drawing.box("m4", min(xs) - WIRE / 2, y - WIRE / 2, max(max(xs), min(xs) + 0.6) + WIRE / 2, y + WIRE / 2, net)
+            if net in trunks:
+                drawing.via("m4", trunks[net], y, net)
+    for net, x in trunks.items():
+        ys = [channel.tracks[net] for channel in nets[net]]
+        drawing.box("m5", x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, max(ys) + WIRE / 2, net)
+    for net in ports:
+        if net not in nets:
+            sys.exit(f"{drawing.name}: port {net} is not drawn")
+        channel = nets[net][0]
+        drawing.label(channel.span(net)[0], channel.tracks[net], net)
+    drawing.check()
+    drawing.write()
+
+
+class Row:
+    """Devices placed left to right on one baseline, their terminals strapped up into one channel."""
+
+    def __init__(self, drawing, x, y):
+        self.drawing = drawing
+        self.x = x
+        self.y = y
+        self.top = y
+        self.channel = Channel(drawing)
+        self.wells = []
+
+    def mos(self, kind, w, l, ng, drain, gate, source):
+        x = self.x + 0.8
+        pitch = l + 0.38
+        finger = w / ng
+        self.drawing.place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": ng}, x, self.y)
+        stripes = [snap(x + 0.15 + pitch * k) for k in range(ng + 1)]
+        top = self.y + finger
+
+        # gate fingers joined above the channel, contact left of the first stripe
+        gate_x = stripes[0] - 0.6
+        self.drawing.box("poly", gate_x - 0.2, top + 0.18, stripes[-1] - 0.19, top + 0.54)
+        self.drawing.rect("cont", gate_x, top + 0.36, 0.16, 0.16)
+        self.drawing.via("m1", gate_x, top + 0.36, gate, (PAD, PAD), (PAD, PAD))
+        self.channel.connect(gate, gate_x, top + 0.36)
+
+        # source on the even stripes, drain on the odd ones
+        if ng == 1:
+            for stripe, net in zip(stripes, (source, drain)):
+                self.drawing.via("m1", stripe, self.y + finger / 2, net, (WIRE, 0.5), (WIRE, 0.5))
+                self.channel.connect(net, stripe, self.y + finger / 2)
+        else:
+            for parity, net, level in ((0, source, 0.25), (1, drain, 0.75)):
+                height = snap(self.y + finger * level)
+                picked = stripes[parity::2]
+                for stripe in picked:
+                    self.drawing.via("m1", stripe, height, net)
+                tall = WIRE if len(picked) > 1 else 0.5
+                self.drawing.box("m2", picked[0] - WIRE / 2, height - tall / 2, picked[-1] + WIRE / 2, height + tall / 2, net)
+                self.channel.connect(net, picked[0], height)
+        self.x = stripes[-1] + 0.15 + GAP
+        self.top = max(self.top, top + 0.8)
+
+    def tap(self, kind, net):
+        x = self.x + 0.3
+        self.drawing.place(kind, {"w": "1u", "l": "1u"}, x, self.y)
+        self.drawing.via("m1", x + 0.5, self.y + 0.5, net, (PAD, PAD), (PAD, PAD))
+        self.channel.connect(net, x + 0.5, self.y + 0.5)
+        self.x = x + 1.0 + GAP
+
+    def skip(self, space):
+        self.x += space
+
+    def well(self, start):
+        """An NWell from x start to here, over the row's PMOS devices and their tap."""
+        self.wells.append((start, self.x))
+
+    def close(self):
+        for start, end in self.wells:
+            self.drawing.box("nwell", start - 0.4, self.y - 0.7, end - GAP + 0.4, self.top + 0.2)
+        return self.channel.build(self.top + 0.4)
+
+
+def resistor(drawing, kind, x, y, w, l):
+    """A straight kit resistor; returns the centres of its bottom and top heads."""
+    drawing.place(kind, {"w": f"{w}u", "l": f"{l}u", "b": 0}, x, y)
+    return (snap(x + w / 2), snap(y - 0.28)), (snap(x + w / 2), snap(y + l + 0.28))
+
+
+def head(drawing, channel, point, net, offset=0.0):
+    """Bring a resistor head up to Metal2, optionally beside the head on a Metal1 tab."""
+    x, y = point
+    if offset:
+        drawing.box("m1", x, y - 0.15, x + offset, y + 0.15, net)
+    drawing.via("m1", x + offset, y, net, (PAD, PAD), (PAD, PAD))
+    channel.connect(net, x + offset, y)
+
+
+def link(drawing, first, second):
+    """Join two resistor heads at the same height on Metal1."""
+    drawing.box("m1", first[0], first[1] - 0.15, second[0], second[1] + 0.15)
+
+
+def capacitor(drawing, channel, x, y, side, top_net, bottom_net, shift=0.0):
+    """A MIM unit with both plates brought out below it: bottom on Metal5, top through TopMetal1."""
+    drawing.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
+    pin = snap(y - 2.6)
+    shift = min(shift, snap((side - 3.5) / 2))
+
+    # bottom plate tab
+    bottom_x = snap(x + 0.8 + shift)
+    drawing.box("m5", bottom_x - 0.3, y - 0.6, bottom_x + 0.3, pin - 0.3, bottom_net)
+    drawing.via("m4", bottom_x, pin, bottom_net, (PAD, PAD), (WIRE, WIRE))
+    drawing.via("m3", bottom_x, pin, bottom_net, (WIRE, WIRE), (PAD, PAD))
+    channel.connect(bottom_net, bottom_x, pin, raised=True)
+
+    # top plate tab through TopVia1
+    top_x = snap(x + side - 1.6 - shift)
+    drawing.box("tm1", top_x - 0.84, y + 1.0, top_x + 0.84, pin - 0.84)
+    drawing.rect("topvia1", top_x, pin, 0.42, 0.42)
+    drawing.rect("m5", top_x, pin, 0.62, 0.62, top_net)
+    drawing.via("m4", top_x, pin, top_net, (PAD, PAD), (WIRE, WIRE))
+    drawing.via("m3", top_x, pin, top_net, (WIRE, WIRE), (PAD, PAD))
+    channel.connect(top_net, top_x, pin, raised=True)
+
+
+def cap_rows(drawing, x, y, rows, slot):
+    """Rows of MIM units, each centred in a square slot, with their pins in one channel below."""
+    channel = Channel(drawing)
+    nets = {net for row in rows for unit in row if unit for net in unit[1:]}
+    base = snap(y + TRACK_PITCH * (len(nets) + 1) + 3.4)
+    for level, row in enumerate(rows):
+        bottom = base + (slot + 6.0) * level
+        for column, unit in enumerate(row):
+            if unit:
+                side, top_net, bottom_net = unit
+                offset = snap((slot - side) / 2)
+                capacitor(drawing, channel, x + (slot + 2.5) * column + offset, bottom + offset,
+                          side, top_net, bottom_net, shift=2.0 * level)
+    channel.build(y)
+    return base + (slot + 6.0) * len(rows)
+
+
+def amp1():
+    drawing = Drawing("amp1")
+
+    # output sinks, tail and their enable footers
+    row = Row(drawing, 0, 0)
+    row.tap("ptap1", "vss")
+    row.mos("nmos", 120, 0.13, 12, "sinkfp", "en", "vss")
+    row.mos("nmos", 120, 1, 12, "outp", "vbn", "sinkfp")
+    row.tap("ptap1", "vss")
+    row.mos("nmos", 120, 1, 12, "tail", "vbn", "tailf")
+    row.mos("nmos", 120, 0.13, 12, "tailf", "en", "vss")
+    row.tap("ptap1", "vss")
+    row.mos("nmos", 120, 1, 12, "outn", "vbn", "sinkfn")
+    row.mos("nmos", 120, 0.13, 12, "sinkfn", "en", "vss")
+    row.tap("ptap1", "vss")
+    y = row.close() + 1.0
+
+    # common-mode amplifier, input pair A B B A between dummies, start-up and clamp
+    row = Row(drawing, 0, y)
+    row.tap("ptap1", "vss")
+    row.mos("nmos", 40, 0.13, 4, "ctailf", "en", "vss")
+    row.mos("nmos", 40, 1, 4, "ctail", "vbn", "ctailf")
+    row.mos("nmos", 16, 0.3, 4, "cmg", "cms", "ctail")
+    row.mos("nmos", 16, 0.3, 4, "cmd", "vcm", "ctail")
+    row.tap("ptap1", "vss")
+    row.mos("nmos", 6, 0.5, 1, "vss", "vss", "vss")
+    row.mos("nmos", 24, 0.5, 4, "o1n", "inp", "tail")
+    row.mos("nmos", 24, 0.5, 4, "o1p", "inn", "tail")
+    row.mos("nmos", 24, 0.5, 4, "o1p", "inn", "tail")
+    row.mos("nmos", 24, 0.5, 4, "o1n", "inp", "tail")
+    row.mos("nmos", 6, 0.5, 1, "vss", "vss", "vss")
+    row.tap("ptap1", "vss")
+    row.mos("nmos", 1, 1, 1, "pdn", "vbn", "vss")
+    row.mos("nmos", 0.5, 0.13, 1, "run", "pdn", "vss")
+    row.mos("nmos", 1, 0.5, 1, "low", "cms", "lowf")
+    row.mos("nmos", 1, 0.13, 1, "lowf", "en", "vss")
+    row.mos("nmos", 1, 0.13, 1, "o1n", "low", "kick")
+    row.mos("nmos", 1, 0.13, 1, "o1p", "low", "kick")
+    row.mos("nmos", 2, 0.13, 1, "kick", "run", "vss")
+    row.tap("ptap1", "vss")
+    y = row.close() + 1.5
+
+    # first-stage loads, cross-coupled pair, output devices and the mirror diodes
+    row = Row(drawing, 0, y)
+    start = row.x
+    row.tap("ntap1", "vdda")
+    row.mos("pmos", 24, 0.13, 4, "o1n", "cmg", "vdda")
+    row.mos("pmos", 2.1, 0.2, 1, "o1n", "o1p", "vdda")
+    row.mos("pmos", 64, 0.2, 8, "outp", "o1n", "vdda")
+    row.mos("pmos", 8, 0.13, 2, "cmg", "cmg", "vdda")
+    row.tap("ntap1", "vdda")
+    row.mos("pmos", 8, 0.13, 2, "cmd", "cmd", "vdda")
+    row.mos("pmos", 64, 0.2, 8, "outn", "o1p", "vdda")
+    row.mos("pmos", 2.1, 0.2, 1, "o1p", "o1n", "vdda")
+    row.mos("pmos", 24, 0.13, 4, "o1p", "cmg", "vdda")
+    row.tap("ntap1", "vdda")
+    row.mos("pmos", 0.3, 20, 1, "pdn", "vss", "vdda")
+    row.mos("pmos", 1, 0.13, 1, "run", "pdn", "vdda")
+    row.mos("pmos", 2, 0.13, 1, "o1n", "run", "vdda")
+    row.mos("pmos", 2, 0.13, 1, "o1p", "run", "vdda")
+    row.mos("pmos", 0.22, 5, 1, "low", "cms", "vdda")
+    row.tap("ntap1", "vdda")
+    row.well(start)
+    y = row.close() + 1.0
+
+    # nulling and common-mode sense resistors, mirrored about the centre
+    channel = Channel(drawing)
+    x = 4.0
+    for kind, w, l, first, second in (("rhigh", 1, 29, "senp", "cms"), ("rppd", 2, 3.1, "zp", "outp"),
+                                      ("rppd", 2, 3.1, "zn", "outn"), ("rhigh", 1, 29, "senn", "cms")):
+        bottom, top = resistor(drawing, kind, x, y + 1.0, w, l)
+        head(drawing, channel, bottom, first, offset=-(w / 2 + 0.9))
+        head(drawing, channel, top, second)
+        x += w + 4.0
+    y = channel.build(y + 31.0)
+
+    # Miller and common-mode feed-forward capacitors
+    cap_rows(drawing, 2.0, y, [[(6, "senp", "cms"), (14, "o1n", "zp"), (14, "o1p", "zn"), (6, "senn", "cms")]], 14)
+
+    finish(drawing, ["inp", "inn", "outp", "outn", "senp", "senn", "vcm", "vbn", "en", "vdda", "vss"])
+
+
+def dac_array(drawing, x, y):
+    """Seven DAC1 units of two five-segment resistors each, segment by segment interleaved, between dummies."""
+    pitch, length = 1.85, 54.22
+    columns = [None] * 2 + [(unit, side, segment) for segment in range(5)
+                            for unit in range(7) for side in range(2)] + [None] * 2
+    lower = Channel(drawing)
+    links = 14 * TRACK_PITCH
+    base = snap(y + TRACK_PITCH * 16 + 1.6 + links)
+    upper = Channel(drawing)
+    heads = {}
+    for index, column in enumerate(columns):
+        bottom, top = resistor(drawing, "rppd", x + pitch * index, base, 1, length)
+        if column is None:
+            head(drawing, lower, bottom, "vss")
+            head(drawing, upper, top, "vss")
+            continue
+        unit, side, segment = column
+        heads[column] = (bottom, top)
+        if segment == 0:
+            head(drawing, lower, bottom, f"{'ab'[side]}{unit}")
+        if segment == 4:
+            head(drawing, upper, top, ("gp", "gn")[side])
+
+    # segment links on Metal2 tracks, the odd segments' tops and the even segments' bottoms
+    for (unit, side, segment), (bottom, top) in heads.items():
+        if segment == 4:
+            continue
+        track = 2 * unit + side
+        after = heads[unit, side, segment + 1]
+        if segment % 2 == 0:
+            first, second, height = top, after[1], top[1] + 0.8 + TRACK_PITCH * track
+        else:
+            first, second, height = bottom, after[0], bottom[1] - 0.8 - TRACK_PITCH * track
+        for point in (first, second):
+            drawing.box("m1", point[0] - 0.15, point[1], point[0] + 0.15, height)
+            drawing.via("m1", point[0], height, f"link{unit}{side}{segment}")
+        drawing.box("m2", first[0], height - WIRE / 2, second[0], height + WIRE / 2, f"link{unit}{side}{segment}")
+    lower.build(y)
+    return upper.build(snap(base + length + 1.6 + links))
+
+
+def input_resistors(drawing, x, y):
+    """Rres in five rhigh folds and Rin in two rppd folds on each side, the n side mirrored."""
+    lower = Channel(drawing)
+    base = snap(y + TRACK_PITCH * 6 + 1.5)
+    upper = Channel(drawing)
+    rres, rin = (0.5, 17.04, 1.5), (2, 38.55, 3.0)
+    centre = x + 5 * rres[2] + 2 * rin[2] + 1.0
+
+    def fold(kind, size, count, start, sign, ends, top_end):
+        w, l, pitch = size
+        points = []
+        for index in range(count):
+            left = start + sign * pitch * index - (w if sign < 0 else 0)
+            points.append(resistor(drawing, kind, left, base, w, l))
+        for index in range(count - 1):
+            level = 1 if index % 2 == 0 else 0
+            link(drawing, points[index][level], points[index + 1][level])
+        head(drawing, lower, points[0][0], ends[0])
+        head(drawing, upper if top_end else lower, points[-1][1 if top_end else 0], ends[1])
+
+    fold("rhigh", rres, 5, x, 1, ("x2p", "gn"), True)
+    fold("rppd", rin, 2, x + 5 * rres[2] + 0.5, 1, ("inp", "gp"), False)
+    fold("rppd", rin, 2, 2 * centre - x - 5 * rres[2] - 0.5, -1, ("inn", "gn"), False)
+    fold("rhigh", rres, 5, 2 * centre - x, -1, ("x2n", "gp"), True)
+    lower.build(y)
+    return upper.build(snap(base + rin[1] + 1.2))
+
+
+def integ1():
+    drawing = Drawing("integ1")
+
+    # DAC1 unit inverters and driver NMOS, then the trim and reset switches
+    row = Row(drawing, 0, 0)
+    for unit in range(7):
+        row.tap("ptap1", "vss")
+        row.mos("nmos", 0.5, 0.13, 1, f"db{unit}", f"d{unit}", "vss")
+        row.mos("nmos", 2, 0.13, 1, f"a{unit}", f"d{unit}", f"an{unit}")
+        row.mos("nmos", 2, 0.13, 1, f"an{unit}", "en", "vrefn")
+        row.mos("nmos", 2, 0.13, 1, f"bn{unit}", "en", "vrefn")
+        row.mos("nmos", 2, 0.13, 1, f"b{unit}", f"db{unit}", f"bn{unit}")
+    row.tap("ptap1", "vss")
+    for code, width in ((2, 5), (1, 2.5), (0, 1.25)):
+        row.mos("nmos", width, 0.13, 1, "gp", f"trim{code}", f"t{code}p")
+    row.mos("nmos", 2, 0.13, 1, "gp", "rst", "outn")
+    row.tap("ptap1", "vss")
+    row.mos("nmos", 2, 0.13, 1, "gn", "rst", "outp")
+    for code, width in ((0, 1.25), (1, 2.5), (2, 5)):
+        row.mos("nmos", width, 0.13, 1, "gn", f"trim{code}", f"t{code}n")
+    row.tap("ptap1", "vss")
+    row.mos("nmos", 0.5, 0.13, 1, "rstb", "rst", "vss")
+    row.mos("nmos", 0.5, 0.13, 1, "enb", "en", "vss")
+    row.tap("ptap1", "vss")
+    y = row.close() + 1.5
+
+    # DAC1 driver PMOS on VREFP
+    row = Row(drawing, 0, y)
+    start = row.x
+    for unit in range(7):
+        row.tap("ntap1", "vrefp")
+        row.mos("pmos", 4, 0.13, 1, f"ap{unit}", "enb", "vrefp")
+        row.mos("pmos", 4, 0.13, 1, f"a{unit}", f"d{unit}", f"ap{unit}")
+        row.mos("pmos", 4, 0.13, 1, f"b{unit}", f"db{unit}", f"bp{unit}")
+        row.mos("pmos", 4, 0.13, 1, f"bp{unit}", "enb", "vrefp")
+    row.tap("ntap1", "vrefp")
+    row.well(start)
+    y = row.close() + 1.5
+
+    # inverters on VDDD, reset PMOS on VDDA
+    row = Row(drawing, 0, y)
+    start = row.x
+    row.tap("ntap1", "vddd")
+    for unit in range(7):
+        row.mos("pmos", 1, 0.13, 1, f"db{unit}", f"d{unit}", "vddd")
+    row.mos("pmos", 1, 0.13, 1, "rstb", "rst", "vddd")
+    row.mos("pmos", 1, 0.13, 1, "enb", "en", "vddd")
+    row.tap("ntap1", "vddd")
+    row.well(start)
+    row.skip(3.0)
+    start = row.x
+    row.tap("ntap1", "vdda")
+    row.mos("pmos", 4, 0.13, 1, "gp", "rstb", "outn")
+    row.mos("pmos", 4, 0.13, 1, "gn", "rstb", "outp")
+    row.tap("ntap1", "vdda")
+    row.well(start)
+    y = row.close() + 1.5
+
+    y = dac_array(drawing, 2.0, y) + 1.0
+    y = input_resistors(drawing, 20.0, y) + 1.0
+
+    # C1 halves and trim units, each pair point-symmetric about the array centre
+    unit = {name: 14.96 for name in ("fp", "fn")} | {"0": 6.49, "1": 9.21, "2": 13.04}
+    top = [(unit["2"], "t2p", "outn"), (unit["1"], "t1n", "outp"), (unit["0"], "t0p", "outn"),
+           (unit["fp"], "gp", "outn"), (unit["fn"], "gn", "outp")]
+    bottom = [(unit["fn"], "gn", "outp"), (unit["fp"], "gp", "outn"), (unit["0"], "t0n", "outp"),
+              (unit["1"], "t1p", "outn"), (unit["2"], "t2n", "outp")]
+    cap_rows(drawing, 20.0, y, [bottom, top], 14.96)
+
+    finish(drawing, ["inp", "inn", "gp", "gn", "outp", "outn", "x2p", "x2n"] + [f"d{unit}" for unit in range(7)]
+           + ["rst", "en", "trim0", "trim1", "trim2", "vrefp", "vrefn", "vdda", "vddd", "vss"])
+
+
+# KLayout ends a script that calls sys.exit quietly and with status 0, so leave by os._exit.
+try:
+    amp1()
+    integ1()
+except SystemExit as stop:
+    print(stop, file=sys.stderr)
+    os._exit(1)
