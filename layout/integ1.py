@@ -20,7 +20,7 @@ CUTS = {"m1": ("via1", "m2"), "m2": ("via2", "m3"), "m3": ("via3", "m4"), "m4": 
 WIRE = 0.29
 PAD = 0.4
 TRACK_PITCH = 0.6
-TRUNK_PITCH = 0.6
+TRUNK_PITCH = 1.2
 GAP = 1.0
 
 
@@ -29,8 +29,11 @@ def snap(value):
 
 
 class Drawing:
-    def __init__(self, name):
+    def __init__(self, name, offsets=None, pairs=()):
         self.name = name
+        self.offsets = offsets or {}
+        self.axes = {}
+        self.partner = {first: second for first, second in pairs} | {second: first for first, second in pairs}
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
@@ -49,11 +52,12 @@ class Drawing:
     def rect(self, layer, x, y, width, height, net=None):
         self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2, net)
 
-    def place(self, device, params, x, y):
+    def place(self, device, params, x, y, mirror=False):
         cell = self.layout.create_cell(device, "SG13_dev", params)
         if cell is None:
             sys.exit(f"no PCell {device}")
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+        trans = pya.DTrans(2, True, snap(x), snap(y)) if mirror else pya.DTrans(snap(x), snap(y))
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
     def via(self, lower, x, y, net, lower_pad=(WIRE, WIRE), upper_pad=(WIRE, WIRE)):
         cut, upper = CUTS[lower]
@@ -101,10 +105,11 @@ class Drawing:
 class Channel:
     """Horizontal Metal4 tracks, one for each net, reached from the devices by Metal3 straps."""
 
-    def __init__(self, drawing):
+    def __init__(self, drawing, order=()):
         self.drawing = drawing
         self.straps = []
         self.tracks = {}
+        self.order = order
         self.raised = set()
         drawing.channels.append(self)
 
@@ -114,8 +119,16 @@ class Channel:
             self.raised.add((snap(x), snap(y)))
 
     def height(self):
-        for net, _, _ in self.straps:
+        # mirrored nets on neighbouring tracks, so both sides' straps are as long
+        nets = [net for net, _, _ in self.straps]
+        for net in self.order:
+            if net in nets:
+                self.tracks.setdefault(net, None)
+        for net in nets:
             self.tracks.setdefault(net, None)
+            partner = self.drawing.partner.get(net)
+            if partner in nets:
+                self.tracks.setdefault(partner, None)
         return TRACK_PITCH * (len(self.tracks) + 1)
 
     def build(self, y):
@@ -140,16 +153,30 @@ def finish(drawing, ports):
     for channel in drawing.channels:
         for net in channel.tracks:
             nets.setdefault(net, []).append(channel)
+
+    # trunk slots mirrored about the drawing's axis, mirrored nets first
+    axis = max(drawing.axes.values())
     left = min(x for channel in drawing.channels for _, x, _ in channel.straps)
+    count = int((axis - left) / TRUNK_PITCH) + 1
+    slots = [snap(axis + TRUNK_PITCH * (k + 0.5)) for k in range(-count, 3 * count)]
     taken, trunks = set(), {}
-    for net, channels in nets.items():
-        if len(channels) < 2:
+
+    def centre(net):
+        xs = [x for channel in nets[net] for x in channel.span(net)]
+        return sum(xs) / len(xs)
+
+    order = sorted((net for net in nets if len(nets[net]) > 1), key=lambda net: net not in drawing.partner)
+    for net in order:
+        if net in trunks:
             continue
-        xs = [x for channel in channels for x in channel.span(net)]
-        centre = sum(xs) / len(xs)
-        slots = (snap(left + TRUNK_PITCH * k) for k in range(1000))
-        trunks[net] = min((slot for slot in slots if slot not in taken), key=lambda slot: abs(slot - centre))
-        taken.add(trunks[net])
+        partner = drawing.partner.get(net)
+        if partner in nets and len(nets[partner]) > 1:
+            free = [slot for slot in slots if slot not in taken and snap(2 * axis - slot) not in taken | {slot}]
+            trunks[net] = min(free, key=lambda slot: abs(slot - centre(net)))
+            trunks[partner] = snap(2 * axis - trunks[net])
+        else:
+            trunks[net] = min((slot for slot in slots if slot not in taken), key=lambda slot: abs(slot - centre(net)))
+        taken |= {trunks[net], trunks.get(partner)}
     for channel in drawing.channels:
         for net, y in channel.tracks.items():
             xs = channel.span(net) + ([trunks[net]] if net in trunks else [])
@@ -171,25 +198,35 @@ def finish(drawing, ports):
 class Row:
     """Devices placed left to right on one baseline, their terminals strapped up into one channel."""
 
-    def __init__(self, drawing, x, y):
+    def __init__(self, drawing, name, x, y):
         self.drawing = drawing
-        self.x = x
+        self.name = name
+        self.x = x + drawing.offsets.get(name, 0.0)
         self.y = y
         self.top = y
         self.channel = Channel(drawing)
         self.wells = []
 
-    def mos(self, kind, w, l, ng, drain, gate, source):
-        x = self.x + 0.8
+    def mos(self, kind, w, l, ng, drain, gate, source, mirror=False):
         pitch = l + 0.38
         finger = w / ng
-        self.drawing.place(kind, {"w": f"{w}u", "l": f"{l}u", "ng": ng}, x, self.y)
-        stripes = [snap(x + 0.15 + pitch * k) for k in range(ng + 1)]
+        params = {"w": f"{w}u", "l": f"{l}u", "ng": ng}
+        if mirror:
+            right = self.x + ng * pitch + 0.3
+            self.drawing.place(kind, params, right, self.y, mirror=True)
+            stripes = [snap(right - 0.15 - pitch * k) for k in range(ng + 1)]
+            self.x = right + 0.8 + GAP
+        else:
+            x = self.x + 0.8
+            self.drawing.place(kind, params, x, self.y)
+            stripes = [snap(x + 0.15 + pitch * k) for k in range(ng + 1)]
+            self.x = stripes[-1] + 0.15 + GAP
         top = self.y + finger
+        side = 1 if mirror else -1
 
-        # gate fingers joined above the channel, contact left of the first stripe
-        gate_x = stripes[0] - 0.6
-        self.drawing.box("poly", gate_x - 0.2, top + 0.18, stripes[-1] - 0.19, top + 0.54)
+        # gate fingers joined above the channel, contact beside the first stripe
+        gate_x = stripes[0] + 0.6 * side
+        self.drawing.box("poly", gate_x + 0.2 * side, top + 0.18, stripes[-1] - 0.19 * side, top + 0.54)
         self.drawing.rect("cont", gate_x, top + 0.36, 0.16, 0.16)
         self.drawing.via("m1", gate_x, top + 0.36, gate, (PAD, PAD), (PAD, PAD))
         self.channel.connect(gate, gate_x, top + 0.36)
@@ -206,10 +243,13 @@ class Row:
                 for stripe in picked:
                     self.drawing.via("m1", stripe, height, net)
                 tall = WIRE if len(picked) > 1 else 0.5
-                self.drawing.box("m2", picked[0] - WIRE / 2, height - tall / 2, picked[-1] + WIRE / 2, height + tall / 2, net)
+                self.drawing.box("m2", min(picked) - WIRE / 2, height - tall / 2, max(picked) + WIRE / 2, height + tall / 2, net)
                 self.channel.connect(net, picked[0], height)
-        self.x = stripes[-1] + 0.15 + GAP
         self.top = max(self.top, top + 0.8)
+
+    def axis(self, tap=False):
+        """Mark the row's axis of symmetry: the middle of the next tap, or the gap just left."""
+        self.drawing.axes[self.name] = self.x + 0.8 if tap else self.x - GAP / 2
 
     def tap(self, kind, net):
         x = self.x + 0.3
@@ -251,21 +291,21 @@ def link(drawing, first, second):
     drawing.box("m1", first[0], first[1] - 0.15, second[0], second[1] + 0.15)
 
 
-def capacitor(drawing, channel, x, y, side, top_net, bottom_net, shift=0.0):
+def capacitor(drawing, channel, x, y, side, top_net, bottom_net, shift=0.0, mirror=False):
     """A MIM unit with both plates brought out below it: bottom on Metal5, top through TopMetal1."""
     drawing.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
     pin = snap(y - 2.6)
     shift = min(shift, snap((side - 3.5) / 2))
+    bottom_x = snap(x + side - 0.8 - shift if mirror else x + 0.8 + shift)
+    top_x = snap(x + 1.6 + shift if mirror else x + side - 1.6 - shift)
 
     # bottom plate tab
-    bottom_x = snap(x + 0.8 + shift)
     drawing.box("m5", bottom_x - 0.3, y - 0.6, bottom_x + 0.3, pin - 0.3, bottom_net)
     drawing.via("m4", bottom_x, pin, bottom_net, (PAD, PAD), (WIRE, WIRE))
     drawing.via("m3", bottom_x, pin, bottom_net, (WIRE, WIRE), (PAD, PAD))
     channel.connect(bottom_net, bottom_x, pin, raised=True)
 
     # top plate tab through TopVia1
-    top_x = snap(x + side - 1.6 - shift)
     drawing.box("tm1", top_x - 0.84, y + 1.0, top_x + 0.84, pin - 0.84)
     drawing.rect("topvia1", top_x, pin, 0.42, 0.42)
     drawing.rect("m5", top_x, pin, 0.62, 0.62, top_net)
@@ -274,9 +314,12 @@ def capacitor(drawing, channel, x, y, side, top_net, bottom_net, shift=0.0):
     channel.connect(top_net, top_x, pin, raised=True)
 
 
-def cap_rows(drawing, x, y, rows, slot):
+def cap_rows(drawing, name, x, y, rows, slot, order):
     """Rows of MIM units, each centred in a square slot, with their pins in one channel below."""
-    channel = Channel(drawing)
+    x += drawing.offsets.get(name, 0.0)
+    columns = max(len(row) for row in rows)
+    drawing.axes[name] = x + (columns * slot + (columns - 1) * 2.5) / 2
+    channel = Channel(drawing, order)
     nets = {net for row in rows for unit in row if unit for net in unit[1:]}
     base = snap(y + TRACK_PITCH * (len(nets) + 1) + 3.4)
     for level, row in enumerate(rows):
@@ -286,42 +329,48 @@ def cap_rows(drawing, x, y, rows, slot):
                 side, top_net, bottom_net = unit
                 offset = snap((slot - side) / 2)
                 capacitor(drawing, channel, x + (slot + 2.5) * column + offset, bottom + offset,
-                          side, top_net, bottom_net, shift=2.0 * level)
+                          side, top_net, bottom_net, shift=2.0 * level, mirror=2 * column > columns - 1)
     channel.build(y)
     return base + (slot + 6.0) * len(rows)
 
 
-def amp1():
-    drawing = Drawing("amp1")
+def amp1(offsets=None):
+    drawing = Drawing("amp1", offsets, [("o1n", "o1p"), ("outp", "outn"), ("inp", "inn"), ("sinkfp", "sinkfn"),
+                                        ("zp", "zn"), ("senp", "senn")])
 
-    # output sinks, tail and their enable footers
-    row = Row(drawing, 0, 0)
+    # output sinks and their footers either side of the tail, each device's n-side twin mirrored
+    row = Row(drawing, "sinks", 0, 0)
     row.tap("ptap1", "vss")
     row.mos("nmos", 120, 0.13, 12, "sinkfp", "en", "vss")
     row.mos("nmos", 120, 1, 12, "outp", "vbn", "sinkfp")
     row.tap("ptap1", "vss")
-    row.mos("nmos", 120, 1, 12, "tail", "vbn", "tailf")
-    row.mos("nmos", 120, 0.13, 12, "tailf", "en", "vss")
+    row.mos("nmos", 60, 1, 6, "tail", "vbn", "tailf")
+    row.mos("nmos", 60, 0.13, 6, "tailf", "en", "vss")
+    row.axis()
+    row.mos("nmos", 60, 0.13, 6, "tailf", "en", "vss", mirror=True)
+    row.mos("nmos", 60, 1, 6, "tail", "vbn", "tailf", mirror=True)
     row.tap("ptap1", "vss")
-    row.mos("nmos", 120, 1, 12, "outn", "vbn", "sinkfn")
-    row.mos("nmos", 120, 0.13, 12, "sinkfn", "en", "vss")
+    row.mos("nmos", 120, 1, 12, "outn", "vbn", "sinkfn", mirror=True)
+    row.mos("nmos", 120, 0.13, 12, "sinkfn", "en", "vss", mirror=True)
     row.tap("ptap1", "vss")
     y = row.close() + 1.0
 
-    # common-mode amplifier, input pair A B B A between dummies, start-up and clamp
-    row = Row(drawing, 0, y)
+    # input pair A B B A between dummies, inside the common-mode pair, then start-up and clamp
+    row = Row(drawing, "pair", 0, y)
     row.tap("ptap1", "vss")
     row.mos("nmos", 40, 0.13, 4, "ctailf", "en", "vss")
     row.mos("nmos", 40, 1, 4, "ctail", "vbn", "ctailf")
     row.mos("nmos", 16, 0.3, 4, "cmg", "cms", "ctail")
-    row.mos("nmos", 16, 0.3, 4, "cmd", "vcm", "ctail")
     row.tap("ptap1", "vss")
     row.mos("nmos", 6, 0.5, 1, "vss", "vss", "vss")
     row.mos("nmos", 24, 0.5, 4, "o1n", "inp", "tail")
     row.mos("nmos", 24, 0.5, 4, "o1p", "inn", "tail")
-    row.mos("nmos", 24, 0.5, 4, "o1p", "inn", "tail")
-    row.mos("nmos", 24, 0.5, 4, "o1n", "inp", "tail")
-    row.mos("nmos", 6, 0.5, 1, "vss", "vss", "vss")
+    row.axis()
+    row.mos("nmos", 24, 0.5, 4, "o1p", "inn", "tail", mirror=True)
+    row.mos("nmos", 24, 0.5, 4, "o1n", "inp", "tail", mirror=True)
+    row.mos("nmos", 6, 0.5, 1, "vss", "vss", "vss", mirror=True)
+    row.tap("ptap1", "vss")
+    row.mos("nmos", 16, 0.3, 4, "cmd", "vcm", "ctail", mirror=True)
     row.tap("ptap1", "vss")
     row.mos("nmos", 1, 1, 1, "pdn", "vbn", "vss")
     row.mos("nmos", 0.5, 0.13, 1, "run", "pdn", "vss")
@@ -334,18 +383,19 @@ def amp1():
     y = row.close() + 1.5
 
     # first-stage loads, cross-coupled pair, output devices and the mirror diodes
-    row = Row(drawing, 0, y)
+    row = Row(drawing, "loads", 0, y)
     start = row.x
     row.tap("ntap1", "vdda")
     row.mos("pmos", 24, 0.13, 4, "o1n", "cmg", "vdda")
     row.mos("pmos", 2.1, 0.2, 1, "o1n", "o1p", "vdda")
     row.mos("pmos", 64, 0.2, 8, "outp", "o1n", "vdda")
     row.mos("pmos", 8, 0.13, 2, "cmg", "cmg", "vdda")
+    row.axis(tap=True)
     row.tap("ntap1", "vdda")
-    row.mos("pmos", 8, 0.13, 2, "cmd", "cmd", "vdda")
-    row.mos("pmos", 64, 0.2, 8, "outn", "o1p", "vdda")
-    row.mos("pmos", 2.1, 0.2, 1, "o1p", "o1n", "vdda")
-    row.mos("pmos", 24, 0.13, 4, "o1p", "cmg", "vdda")
+    row.mos("pmos", 8, 0.13, 2, "cmd", "cmd", "vdda", mirror=True)
+    row.mos("pmos", 64, 0.2, 8, "outn", "o1p", "vdda", mirror=True)
+    row.mos("pmos", 2.1, 0.2, 1, "o1p", "o1n", "vdda", mirror=True)
+    row.mos("pmos", 24, 0.13, 4, "o1p", "cmg", "vdda", mirror=True)
     row.tap("ntap1", "vdda")
     row.mos("pmos", 0.3, 20, 1, "pdn", "vss", "vdda")
     row.mos("pmos", 1, 0.13, 1, "run", "pdn", "vdda")
@@ -356,20 +406,25 @@ def amp1():
     row.well(start)
     y = row.close() + 1.0
 
-    # nulling and common-mode sense resistors, mirrored about the centre
+    # nulling and common-mode sense resistors, mirrored
     channel = Channel(drawing)
-    x = 4.0
-    for kind, w, l, first, second in (("rhigh", 1, 29, "senp", "cms"), ("rppd", 2, 3.1, "zp", "outp"),
-                                      ("rppd", 2, 3.1, "zn", "outn"), ("rhigh", 1, 29, "senn", "cms")):
-        bottom, top = resistor(drawing, kind, x, y + 1.0, w, l)
-        head(drawing, channel, bottom, first, offset=-(w / 2 + 0.9))
+    axis = 12.0 + drawing.offsets.get("resistors", 0.0)
+    drawing.axes["resistors"] = axis
+    for kind, w, l, first, second, place in (("rhigh", 1, 29, "senp", "cms", -9), ("rppd", 2, 3.1, "zp", "outp", -3),
+                                             ("rppd", 2, 3.1, "zn", "outn", 3), ("rhigh", 1, 29, "senn", "cms", 9)):
+        bottom, top = resistor(drawing, kind, axis + place - w / 2, y + 1.0, w, l)
+        outward = 1 if place > 0 else -1
+        head(drawing, channel, bottom, first, offset=outward * (w / 2 + 0.9))
         head(drawing, channel, top, second)
-        x += w + 4.0
     y = channel.build(y + 31.0)
 
     # Miller and common-mode feed-forward capacitors
-    cap_rows(drawing, 2.0, y, [[(6, "senp", "cms"), (14, "o1n", "zp"), (14, "o1p", "zn"), (6, "senn", "cms")]], 14)
+    # tracks stacked as mirror images about the channel's middle
+    cap_rows(drawing, "caps", 2.0, y, [[(6, "senp", "cms"), (14, "o1n", "zp"), (14, "o1p", "zn"), (6, "senn", "cms")]], 14,
+             ["senp", "zp", "o1n", "cms", "o1p", "zn", "senn"])
 
+    if offsets is None:
+        return drawing.axes
     finish(drawing, ["inp", "inn", "outp", "outn", "senp", "senn", "vcm", "vbn", "en", "vdda", "vss"])
 
 
@@ -378,6 +433,8 @@ def dac_array(drawing, x, y):
     pitch, length = 1.85, 54.22
     columns = [None] * 2 + [(unit, side, segment) for segment in range(5)
                             for unit in range(7) for side in range(2)] + [None] * 2
+    x += drawing.offsets.get("dac", 0.0)
+    drawing.axes["dac"] = x + pitch * (len(columns) - 1) / 2 + 0.5
     lower = Channel(drawing)
     links = 14 * TRACK_PITCH
     base = snap(y + TRACK_PITCH * 16 + 1.6 + links)
@@ -420,7 +477,9 @@ def input_resistors(drawing, x, y):
     base = snap(y + TRACK_PITCH * 6 + 1.5)
     upper = Channel(drawing)
     rres, rin = (0.5, 17.04, 1.5), (2, 38.55, 3.0)
+    x += drawing.offsets.get("resistors", 0.0)
     centre = x + 5 * rres[2] + 2 * rin[2] + 1.0
+    drawing.axes["resistors"] = centre
 
     def fold(kind, size, count, start, sign, ends, top_end):
         w, l, pitch = size
@@ -442,11 +501,12 @@ def input_resistors(drawing, x, y):
     return upper.build(snap(base + rin[1] + 1.2))
 
 
-def integ1():
-    drawing = Drawing("integ1")
+def integ1(offsets=None):
+    drawing = Drawing("integ1", offsets, [("gp", "gn"), ("outn", "outp"), ("t0p", "t0n"), ("t1p", "t1n"),
+                                          ("t2p", "t2n"), ("inp", "inn"), ("x2p", "x2n")])
 
     # DAC1 unit inverters and driver NMOS, then the trim and reset switches
-    row = Row(drawing, 0, 0)
+    row = Row(drawing, "drivers", 0, 0)
     for unit in range(7):
         row.tap("ptap1", "vss")
         row.mos("nmos", 0.5, 0.13, 1, f"db{unit}", f"d{unit}", "vss")
@@ -455,21 +515,12 @@ def integ1():
         row.mos("nmos", 2, 0.13, 1, f"bn{unit}", "en", "vrefn")
         row.mos("nmos", 2, 0.13, 1, f"b{unit}", f"db{unit}", f"bn{unit}")
     row.tap("ptap1", "vss")
-    for code, width in ((2, 5), (1, 2.5), (0, 1.25)):
-        row.mos("nmos", width, 0.13, 1, "gp", f"trim{code}", f"t{code}p")
-    row.mos("nmos", 2, 0.13, 1, "gp", "rst", "outn")
-    row.tap("ptap1", "vss")
-    row.mos("nmos", 2, 0.13, 1, "gn", "rst", "outp")
-    for code, width in ((0, 1.25), (1, 2.5), (2, 5)):
-        row.mos("nmos", width, 0.13, 1, "gn", f"trim{code}", f"t{code}n")
-    row.tap("ptap1", "vss")
-    row.mos("nmos", 0.5, 0.13, 1, "rstb", "rst", "vss")
     row.mos("nmos", 0.5, 0.13, 1, "enb", "en", "vss")
     row.tap("ptap1", "vss")
     y = row.close() + 1.5
 
     # DAC1 driver PMOS on VREFP
-    row = Row(drawing, 0, y)
+    row = Row(drawing, "references", 0, y)
     start = row.x
     for unit in range(7):
         row.tap("ntap1", "vrefp")
@@ -482,26 +533,51 @@ def integ1():
     y = row.close() + 1.5
 
     # inverters on VDDD, reset PMOS on VDDA
-    row = Row(drawing, 0, y)
+    row = Row(drawing, "inverters", 0, y)
     start = row.x
     row.tap("ntap1", "vddd")
     for unit in range(7):
         row.mos("pmos", 1, 0.13, 1, f"db{unit}", f"d{unit}", "vddd")
-    row.mos("pmos", 1, 0.13, 1, "rstb", "rst", "vddd")
     row.mos("pmos", 1, 0.13, 1, "enb", "en", "vddd")
     row.tap("ntap1", "vddd")
-    row.well(start)
-    row.skip(3.0)
-    start = row.x
-    row.tap("ntap1", "vdda")
-    row.mos("pmos", 4, 0.13, 1, "gp", "rstb", "outn")
-    row.mos("pmos", 4, 0.13, 1, "gn", "rstb", "outp")
-    row.tap("ntap1", "vdda")
     row.well(start)
     y = row.close() + 1.5
 
     y = dac_array(drawing, 2.0, y) + 1.0
     y = input_resistors(drawing, 20.0, y) + 1.0
+
+    # trim and reset switches next to the capacitor array, mirrored
+    row = Row(drawing, "switches", 30.0, y)
+    row.tap("ptap1", "vss")
+    for code, width in ((2, 5), (1, 2.5), (0, 1.25)):
+        row.mos("nmos", width, 0.13, 1, "gp", f"trim{code}", f"t{code}p")
+    row.mos("nmos", 2, 0.13, 1, "gp", "rst", "outn")
+    row.axis(tap=True)
+    row.tap("ptap1", "vss")
+    row.mos("nmos", 2, 0.13, 1, "gn", "rst", "outp", mirror=True)
+    for code, width in ((0, 1.25), (1, 2.5), (2, 5)):
+        row.mos("nmos", width, 0.13, 1, "gn", f"trim{code}", f"t{code}n", mirror=True)
+    row.tap("ptap1", "vss")
+    row.mos("nmos", 0.5, 0.13, 1, "rstb", "rst", "vss")
+    row.tap("ptap1", "vss")
+    y = row.close() + 1.5
+
+    # reset PMOS on VDDA and the reset inverter on VDDD
+    row = Row(drawing, "resets", 40.0, y)
+    start = row.x
+    row.tap("ntap1", "vdda")
+    row.mos("pmos", 4, 0.13, 1, "gp", "rstb", "outn")
+    row.axis()
+    row.mos("pmos", 4, 0.13, 1, "gn", "rstb", "outp", mirror=True)
+    row.tap("ntap1", "vdda")
+    row.well(start)
+    row.skip(3.0)
+    start = row.x
+    row.tap("ntap1", "vddd")
+    row.mos("pmos", 1, 0.13, 1, "rstb", "rst", "vddd")
+    row.tap("ntap1", "vddd")
+    row.well(start)
+    y = row.close() + 1.0
 
     # C1 halves and trim units, each pair point-symmetric about the array centre
     unit = {name: 14.96 for name in ("fp", "fn")} | {"0": 6.49, "1": 9.21, "2": 13.04}
@@ -509,16 +585,26 @@ def integ1():
            (unit["fp"], "gp", "outn"), (unit["fn"], "gn", "outp")]
     bottom = [(unit["fn"], "gn", "outp"), (unit["fp"], "gp", "outn"), (unit["0"], "t0n", "outp"),
               (unit["1"], "t1p", "outn"), (unit["2"], "t2n", "outp")]
-    cap_rows(drawing, 20.0, y, [bottom, top], 14.96)
+    cap_rows(drawing, "caps", 20.0, y, [bottom, top], 14.96,
+             ["outn", "t0p", "t1p", "t2p", "gp", "gn", "t2n", "t1n", "t0n", "outp"])
 
+    if offsets is None:
+        return drawing.axes
     finish(drawing, ["inp", "inn", "gp", "gn", "outp", "outn", "x2p", "x2n"] + [f"d{unit}" for unit in range(7)]
            + ["rst", "en", "trim0", "trim1", "trim2", "vrefp", "vrefn", "vdda", "vddd", "vss"])
 
 
+def centred(floorplan):
+    """Place the rows once to find their axes, then again with the axes lined up."""
+    axes = floorplan()
+    target = max(axes.values())
+    floorplan({name: snap(target - axis) for name, axis in axes.items()})
+
+
 # KLayout ends a script that calls sys.exit quietly and with status 0, so leave by os._exit.
 try:
-    amp1()
-    integ1()
+    centred(amp1)
+    centred(integ1)
 except SystemExit as stop:
     print(stop, file=sys.stderr)
     os._exit(1)
