@@ -102,3 +102,23 @@ Faster solver setting stopped
 -----------------------------
 
 The trap integration with ``set xtrtol=7``, which a short timing study had run at 2.5 s per period, was tried on a 1024-sample record at typical (``make records``, bench ``tone_fast``, schematic of the circuit before the DAC2, trim and power-down repairs). It ran at about 6 s per period with six other simulations on the machine and stopped with "timestep too small" at 3.67 us of 4.39 us. A 72-period run of the same deck took 5.7 s per period with trap and ``xtrtol=7``, 7.0 s with gear and ``xtrtol=7``, and over 8.5 s with the gear setting that the tone bench keeps. The bench keeps gear at a relative tolerance of 1e-3 with KLU until a long record shows that a faster setting reads the same SNDR.
+
+Small MIM top plates left open
+------------------------------
+
+In the first layout of amp1, LVS found the top plates of Csp and Csn on no net. The cmim PCell insets its TopMetal1 plate by 0.1 um to 0.55 um depending on the unit's size, and the TopMetal1 tab that brings the plate out started 0.2 um inside the MIM, so it missed the plate of the 6 um units. The tab now reaches 1 um into the unit. Where it stuck out past the plate's side it also broke TM1.a, so it now ends 0.76 um inside the unit's edge.
+
+DAC1 array at too fine a pitch
+------------------------------
+
+At a column pitch of 1.8 um the SalBlock of neighbouring 1 um rppd segments was 0.40 um apart, against 0.42 um (Sal.b), which gave 73 DRC errors. The pitch is now 1.85 um.
+
+Lone Metal2 and Metal4 pads
+---------------------------
+
+A two-finger device has a single drain stripe, whose Metal2 pad (0.29 um square) was under the minimum area of 0.144 um^2 (M2.d), and a net with one strap in a channel got a Metal4 track of the same size (M4.d). A single-stripe pad is now 0.5 um tall, and every track is at least 0.6 um long.
+
+Virtual grounds loaded by long trunks
+-------------------------------------
+
+In the first integ1 layout the trim and reset switches sat in the bottom row with the DAC1 drivers, 230 um from C1. The trunks of gp, gn and the trim units' middle nodes then ran side by side over that height, which gave 157 fF of wiring on gp and 174 fF on gn, and 37 fF from gp to the middle node of an n-side trim unit. stab1 on that extraction read 57.2 degrees at typical and 56.0 at fast. The switches now sit next to the capacitor array, the trunks are 1.2 um apart, the n side is mirrored and the capacitor channel stacks its tracks as mirror images, which brought gp to 72 fF and gn to 76 fF.

@@ -355,12 +355,13 @@ def amp1(offsets=None):
     row.tap("ptap1", "vss")
     y = row.close() + 1.0
 
-    # input pair A B B A between dummies, inside the common-mode pair, then start-up and clamp
+    # common-mode pair, input pair A B B A between dummies, then start-up and clamp
     row = Row(drawing, "pair", 0, y)
     row.tap("ptap1", "vss")
     row.mos("nmos", 40, 0.13, 4, "ctailf", "en", "vss")
     row.mos("nmos", 40, 1, 4, "ctail", "vbn", "ctailf")
     row.mos("nmos", 16, 0.3, 4, "cmg", "cms", "ctail")
+    row.mos("nmos", 16, 0.3, 4, "cmd", "vcm", "ctail", mirror=True)
     row.tap("ptap1", "vss")
     row.mos("nmos", 6, 0.5, 1, "vss", "vss", "vss")
     row.mos("nmos", 24, 0.5, 4, "o1n", "inp", "tail")
@@ -369,8 +370,6 @@ def amp1(offsets=None):
     row.mos("nmos", 24, 0.5, 4, "o1p", "inn", "tail", mirror=True)
     row.mos("nmos", 24, 0.5, 4, "o1n", "inp", "tail", mirror=True)
     row.mos("nmos", 6, 0.5, 1, "vss", "vss", "vss", mirror=True)
-    row.tap("ptap1", "vss")
-    row.mos("nmos", 16, 0.3, 4, "cmd", "vcm", "ctail", mirror=True)
     row.tap("ptap1", "vss")
     row.mos("nmos", 1, 1, 1, "pdn", "vbn", "vss")
     row.mos("nmos", 0.5, 0.13, 1, "run", "pdn", "vss")
@@ -421,7 +420,7 @@ def amp1(offsets=None):
     # Miller and common-mode feed-forward capacitors
     # tracks stacked as mirror images about the channel's middle
     cap_rows(drawing, "caps", 2.0, y, [[(6, "senp", "cms"), (14, "o1n", "zp"), (14, "o1p", "zn"), (6, "senn", "cms")]], 14,
-             ["senp", "zp", "o1n", "cms", "o1p", "zn", "senn"])
+             ["o1n", "zp", "senp", "cms", "senn", "zn", "o1p"])
 
     if offsets is None:
         return drawing.axes
