@@ -19,8 +19,8 @@ XRresn4 rn3 rn4 vss rhigh w=0.5u l=17.04u
 XRresn5 rn4 gp vss rhigh w=0.5u l=17.04u
 
 * integrating capacitors, 0.75 Cnom fixed
-* Each side is two halves of 14.96 um (the area of one 21.16 um square), placed
-* diagonally in the common-centroid array.
+* Each side is two 14.96 um halves (the area of one 21.16 um square) on a diagonal
+* of the common-centroid array, written as drawn because LVS merges only equal units.
 XCfp1 gp outn cap_cmim w=14.96u l=14.96u
 XCfp2 gp outn cap_cmim w=14.96u l=14.96u
 XCfn1 gn outp cap_cmim w=14.96u l=14.96u

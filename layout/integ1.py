@@ -66,14 +66,11 @@ class Drawing:
         self.rect(upper, x, y, *upper_pad, net)
 
     def label(self, x, y, net):
-        for datatype in (2, 25):
-            index = self.layout.layer(50, datatype)
+        """A port on Metal4: pin shape and text (50/2) and a plain text (50/25)."""
+        pin, text = self.layout.layer(50, 2), self.layout.layer(50, 25)
+        self.top.shapes(pin).insert(pya.DBox(snap(x - WIRE / 2), snap(y - WIRE / 2), snap(x + WIRE / 2), snap(y + WIRE / 2)))
+        for index in (pin, text):
             self.top.shapes(index).insert(pya.DText(net, snap(x), snap(y)))
-        self.rect_pin(x, y)
-
-    def rect_pin(self, x, y):
-        index = self.layout.layer(50, 2)
-        self.top.shapes(index).insert(pya.DBox(snap(x - WIRE / 2), snap(y - WIRE / 2), snap(x + WIRE / 2), snap(y + WIRE / 2)))
 
     def check(self):
         # Stop on two nets closer than the metal spacing, so the drawing never leaves with a short.
@@ -84,9 +81,7 @@ class Drawing:
             for i, first in enumerate(boxes):
                 for second in boxes[i + 1:]:
                     if second[0] >= first[2] + space:
-                        if second[0] > first[2] + 200:
-                            break
-                        continue
+                        break
                     if first[4] == second[4]:
                         continue
                     if second[1] < first[3] + space and first[1] < second[3] + space:

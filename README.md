@@ -16,7 +16,7 @@ ctdsm is a second-order continuous-time delta-sigma modulator for the baseband o
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice 45 by the bench named in the last column. The tone, pd, stab1, stab2, startup, logic and flow figures come from one `.ci/run` on a clean clone of this version, whose sign-off differed from this one only in two pending rows (tone_typ and tone_all) that the run showed met. The block figures come from `make benches` and `signoff sim` runs of the named bench at each corner.
+Every figure below comes from the schematic, simulated in ngspice 45 by the bench named in the last column, and from the version before amp1 and integ1 were drawn, when their schematics still carried wire loads. The drawn first integrator and its figures on the extracted layout are described in `doc/layout.rst`. The tone, pd, stab1, stab2, startup, logic and flow figures come from one `.ci/run` on a clean clone of that version, whose sign-off differed from its own only in two pending rows (tone_typ and tone_all) that the run showed met. The block figures come from `make benches` and `signoff sim` runs of the named bench at each corner.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -113,19 +113,19 @@ The phase margin of each loop is taken at its highest 0 dB crossing, which is th
 
 ## Getting started
 
-The macro needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, Python 3 with pip, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command. These two commands do all set-up on a fresh machine:
+The macro needs ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, KLayout, Python 3 with pip, the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command. These two commands do all set-up on a fresh machine:
 
 ```
 make tone     # installs the Python packages, builds the RTL, runs the whole modulator at typical
 make test     # the same set-up, then the measurement tests
 ```
 
-`make tone CORNER=slow` runs another corner. `make signoff` runs the full sign-off, and `make benches` the block characterisation benches.
+`make tone CORNER=slow` runs another corner. `make signoff` runs the full sign-off, and `make benches` the block characterisation benches. `make layout` draws amp1 and integ1 into `build/gds`, which `signoff/integ1.toml` needs.
 
 ## Sign-off
 
 `signoff` is the project's sign-off tool and must be installed. `signoff run signoff/ctdsm.toml` runs every bench at every corner of the specification and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The limits come from the specification and are kept unchanged in `signoff/ctdsm.limits.toml`.
 
-`signoff/integ1.toml` is the analog configuration of the first integrator, whose row (the phase margin of amp1 on the extracted layout) stays open until amp1 and integ1 are drawn.
+`signoff/integ1.toml` is the analog configuration of the drawn first integrator. It checks DRC and LVS of amp1 and integ1 (`make layout` draws them) and the phase margin of amp1 on their extraction, and it plants a missing via to check that LVS catches it.
 
 CI (`.ci/run`) installs the Python packages, builds the RTL, runs `make test`, then `signoff run` on every configuration in `signoff/`, prints the pending list, and ends with its wall time and total CPU time.
