@@ -114,7 +114,7 @@ class Channel:
             self.raised.add((snap(x), snap(y)))
 
     def height(self):
-        # mirrored nets on neighbouring tracks, so both sides' straps are as long
+        # mirrored nets on neighbouring tracks, so both sides' straps are about as long
         nets = [net for net, _, _ in self.straps]
         for net in self.order:
             if net in nets:
@@ -171,7 +171,7 @@ def finish(drawing, ports):
             trunks[partner] = snap(2 * axis - trunks[net])
         else:
             trunks[net] = min((slot for slot in slots if slot not in taken), key=lambda slot: abs(slot - centre(net)))
-        taken |= {trunks[net], trunks.get(partner)}
+        taken |= {trunks[net], trunks.get(partner, trunks[net])}
     for channel in drawing.channels:
         for net, y in channel.tracks.items():
             xs = channel.span(net) + ([trunks[net]] if net in trunks else [])
