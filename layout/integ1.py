@@ -423,10 +423,14 @@ def amp1(offsets=None):
 
 
 def dac_array(drawing, x, y):
-    """Seven DAC1 units of two five-segment resistors each, segment by segment interleaved, between dummies."""
+    """Seven DAC1 units of two five-segment resistors each, interleaved segment by segment, between dummies.
+
+    The odd segments run in the reverse order, which brings the strings' centroids within 2.6 columns of each other.
+    """
     pitch, length = 1.85, 54.22
+    strings = [(unit, side) for unit in range(7) for side in range(2)]
     columns = [None] * 2 + [(unit, side, segment) for segment in range(5)
-                            for unit in range(7) for side in range(2)] + [None] * 2
+                            for unit, side in (strings if segment % 2 == 0 else strings[::-1])] + [None] * 2
     x += drawing.offsets.get("dac", 0.0)
     drawing.axes["dac"] = x + pitch * (len(columns) - 1) / 2 + 0.5
     lower = Channel(drawing)
