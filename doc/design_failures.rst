@@ -121,4 +121,4 @@ A two-finger device has a single drain stripe, whose Metal2 pad (0.29 um square)
 Virtual grounds loaded by long trunks
 -------------------------------------
 
-In the first integ1 layout the trim and reset switches sat in the bottom row with the DAC1 drivers, 230 um from C1. The trunks of gp, gn and the trim units' middle nodes then ran side by side over that height, which gave 157 fF of wiring on gp and 174 fF on gn, and 37 fF from gp to the middle node of an n-side trim unit. stab1 on that extraction read 57.2 degrees at typical and 56.0 at fast. The switches now sit next to the capacitor array, the trunks are 1.2 um apart, the n side is mirrored and the capacitor channel stacks its tracks as mirror images, which brought gp to 72 fF and gn to 76 fF and the margin to 59.3 degrees at typical and 57.9 at fast (``signoff run signoff/integ1.toml``).
+In the first integ1 layout the trim and reset switches sat in the bottom row with the DAC1 drivers, 230 um from C1. The trunks of gp, gn and the trim units' middle nodes then ran side by side over that height, which gave 157 fF of wiring on gp and 174 fF on gn, and 37 fF from gp to the middle node of an n-side trim unit. stab1 on that extraction read 57.2 degrees at typical and 56.0 at fast. The switches now sit next to the capacitor array, the trunks are 1.2 um apart, the n side is mirrored and the capacitor channel stacks its tracks as mirror images, which brought gp to 72 fF and gn to 76 fF and the margin to 59.2 degrees at typical and 57.7 at fast (``signoff run signoff/integ1.toml``).
