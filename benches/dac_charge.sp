@@ -65,7 +65,7 @@ VH6P h6p 0 0.6
 VH6N h6n 0 0.6
 
 * DAC2, each unit into its own held virtual grounds
-Xdac2 d0 d1 d2 d3 d4 d5 d6 clk90 alt en g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n vrefp vrefn vddd 0 dac2
+Xdac2 d0 d1 d2 d3 d4 d5 d6 clk90 en g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n vrefp vrefn vddd 0 dac2
 VG0P g0p 0 0.6
 VG0N g0n 0 0.6
 VG1P g1p 0 0.6
@@ -85,7 +85,7 @@ VG6N g6n 0 0.6
 
 .control
 set num_threads=1
-save clk0 clk90 alt
+save clk0 clk90
 save vh0p#branch vh0n#branch vh1p#branch vh1n#branch vh2p#branch vh2n#branch vh3p#branch vh3n#branch
 save vh4p#branch vh4n#branch vh5p#branch vh5n#branch vh6p#branch vh6n#branch
 save vg0p#branch vg0n#branch vg1p#branch vg1n#branch vg2p#branch vg2n#branch vg3p#branch vg3n#branch
@@ -93,7 +93,7 @@ save vg4p#branch vg4n#branch vg5p#branch vg5n#branch vg6p#branch vg6n#branch
 
 let half = 0.5 * supply
 let bad = 0
-let charges = vector(16)
+let charges = vector(28)
 let count = 0
 
 * code 0 stepped to 7, then code 7 stepped to 0
@@ -170,15 +170,6 @@ while pass < 2
   echo "dac2_return_{$level}_ps = $&dac2_return_ps"
   echo "dac2_width_{$level}_ps = $&dac2_width_ps"
 
-  * return level of unit 6 after each pulse, alt high for VREFN
-  let alt1 = -1
-  let alt2 = -1
-  meas tran alt1 find v(alt) at=$&edge2
-  meas tran alt2 find v(alt) at=$&edge3
-  if alt1 < -0.5 or alt2 < -0.5 or abs(alt1 - alt2) < half
-    let bad = 1
-  end
-
   * DAC1 units over both periods
   let k = 0
   while k < 7
@@ -190,42 +181,23 @@ while pass < 2
     let k = k + 1
   end
 
-  * DAC2 units with a fixed return level, over both periods
+  * DAC2 units, each period on its own
   let k = 0
-  while k < 6
+  while k < 7
     let current = sign * (i(vg{$&k}n) - i(vg{$&k}p))
-    let q = 0
-    meas tran q integ current from=$&edge1 to=$&edge3
-    let q_fc = q / 2 * 1e15
-    let charges[count] = q_fc
-    let count = count + 1
-    if k = 0 or k = 2 or k = 4
-      set return = vrefn
-    else
-      set return = vrefp
-    end
-    echo "dac2_u{$&k}_{$return}_{$level}_fc = $&q_fc"
+    let qa = 0
+    let qb = 0
+    meas tran qa integ current from=$&edge1 to=$&edge2
+    meas tran qb integ current from=$&edge2 to=$&edge3
+    let qa_fc = qa * 1e15
+    let qb_fc = qb * 1e15
+    let charges[count] = qa_fc
+    let charges[count + 1] = qb_fc
+    let count = count + 2
+    echo "dac2_u{$&k}_first_{$level}_fc = $&qa_fc"
+    echo "dac2_u{$&k}_second_{$level}_fc = $&qb_fc"
     let k = k + 1
   end
-
-  * unit 6, one period for each return level
-  let current = sign * (i(vg6n) - i(vg6p))
-  let qa = 0
-  let qb = 0
-  meas tran qa integ current from=$&edge1 to=$&edge2
-  meas tran qb integ current from=$&edge2 to=$&edge3
-  if alt1 > half
-    let qn = qa * 1e15
-    let qp = qb * 1e15
-  else
-    let qn = qb * 1e15
-    let qp = qa * 1e15
-  end
-  let charges[count] = qn
-  let charges[count + 1] = qp
-  let count = count + 2
-  echo "dac2_u6_vrefn_{$level}_fc = $&qn"
-  echo "dac2_u6_vrefp_{$level}_fc = $&qp"
 
   let pass = pass + 1
 end
