@@ -51,32 +51,32 @@ XS vg on mid vss sg13_lv_nmos w={wn*1u} l=0.13u ng=1 as={wn*0.34p} ad={wn*0.34p}
 * and their charges differ with the supply. Every unit holds one half of each, so
 * all units carry the same error and it only scales k2.
 .subckt dac2unit d ph phb en enb gp gn vrefp vrefn vddd vss
-XMI db d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMIp db d vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* data inverter, sized so that d loads the retime latch as the earlier unit did and the DAC1 edges keep their time
+XMI db d vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMIp db d vddd vddd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
 XN d db ph phb en enb gp gn vrefp vrefn vss dac2half_n
 XP d db ph phb en enb gp gn vrefp vrefn vss dac2half_p
 .ends dac2unit
 
 * half unit returning to VREFN, 70 kOhm per side in five folds
-* Half the width of a whole unit at twice its resistance, so the stacks keep the same share of the drive.
+* The drive branches have no enable device. They are off while EN is low because
+* the enable holds ph low and phb high. Only the return branches need one.
 .subckt dac2half_n d db ph phb en enb gp gn vrefp vrefn vss
 * a = ph ? not d : VREFN
-XMAn1 a ph an1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMAn2 an1 d an vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMAn3 a phb an vss sg13_lv_nmos w=1.5u l=0.26u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ twice as long, to match the two-high drive branch and to load phb as much as ph
-XMAn4 an en vrefn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMAp3 ap enb vrefp vrefp sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMAp2 ap1 d ap vrefp sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMAp1 a phb ap1 vrefp sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMAn1 a ph an vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMAn2 an d vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMAp1 a phb ap vrefp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAp2 ap d vrefp vrefp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAn3 a phb ar vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, so ph and phb carry the same gate area
+XMAn4 ar en vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * b = ph ? not db : VREFN
-XMBn1 b ph bn1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMBn2 bn1 db bn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMBn3 b phb bn vss sg13_lv_nmos w=1.5u l=0.26u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMBn4 bn en vrefn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMBp3 bp enb vrefp vrefp sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMBp2 bp1 db bp vrefp sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMBp1 b phb bp1 vrefp sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMBn1 b ph bn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBn2 bn db vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBp1 b phb bp vrefp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBp2 bp db vrefp vrefp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBn3 b phb br vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBn4 br en vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * unit resistors, 0.5 um wide to keep the area of one 35 kOhm unit
 XRa1 a a1 vss rppd w=0.5u l=27.29u
@@ -94,22 +94,20 @@ XRb5 b4 gn vss rppd w=0.5u l=27.29u
 * half unit returning to VREFP
 .subckt dac2half_p d db ph phb en enb gp gn vrefp vrefn vss
 * a = ph ? not d : VREFP
-XMAn1 a ph an1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMAn2 an1 d an vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMAn3 an en vrefn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMAp4 ap enb vrefp vrefp sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMAp2 ap1 d ap vrefp sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMAp1 a phb ap1 vrefp sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMAp3 a ph ap vrefp sg13_lv_pmos w=3u l=0.26u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMAn1 a ph an vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMAn2 an d vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMAp1 a phb ap vrefp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAp2 ap d vrefp vrefp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAp3 a ph ar vrefp sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAp4 ar enb vrefp vrefp sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * b = ph ? not db : VREFP
-XMBn1 b ph bn1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMBn2 bn1 db bn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMBn3 bn en vrefn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMBp4 bp enb vrefp vrefp sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMBp2 bp1 db bp vrefp sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMBp1 b phb bp1 vrefp sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMBp3 b ph bp vrefp sg13_lv_pmos w=3u l=0.26u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMBn1 b ph bn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBn2 bn db vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBp1 b phb bp vrefp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBp2 bp db vrefp vrefp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBp3 b ph br vrefp sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBp4 br enb vrefp vrefp sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * unit resistors
 XRa1 a a1 vss rppd w=0.5u l=27.29u
@@ -132,10 +130,13 @@ XMEI enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XMEIp enb en vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * delay clk90 by five stages so that d and its complement settle before ph rises
+* The second stage is a NOR with enb, which holds ph low and phb high while EN is low.
 XMD1 c1 clk90 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMD1p c1 clk90 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMD2 c2 c1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMD2p c2 c1 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD2e c2 enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD2p c2 c1 c2p vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMD2q c2p enb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMD3 c3 c2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMD3p c3 c2 vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMD4 c4 c3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
