@@ -85,7 +85,7 @@ VG6N g6n 0 0.6
 
 .control
 set num_threads=1
-save clk0 clk90
+save clk0 clk90 d6 xdac2.xu6.db xdac2.ph
 save vh0p#branch vh0n#branch vh1p#branch vh1n#branch vh2p#branch vh2n#branch vh3p#branch vh3n#branch
 save vh4p#branch vh4n#branch vh5p#branch vh5n#branch vh6p#branch vh6n#branch
 save vg0p#branch vg0n#branch vg1p#branch vg1n#branch vg2p#branch vg2n#branch vg3p#branch vg3n#branch
@@ -132,6 +132,23 @@ while pass < 2
   end
   let dac1_delay_ps = (step1 - step90) * 1e12
   echo "dac1_delay_{$level}_ps = $&dac1_delay_ps"
+
+  * retimed data and its complement against the DAC2 drive phase
+  let data6 = -1
+  let comp6 = -1
+  let drive = -1
+  meas tran data6 when v(d6)=$&half cross=1 td=$&step90
+  meas tran comp6 when v(xdac2.xu6.db)=$&half cross=1 td=$&step90
+  meas tran drive when v(xdac2.ph)=$&half rise=1 td=$&step90
+  if data6 < step90 or comp6 < step90 or drive < step90
+    let bad = 1
+  end
+  let settled = data6
+  if comp6 > data6
+    let settled = comp6
+  end
+  let dac2_margin_ps = (drive - settled) * 1e12
+  echo "dac2_data_margin_{$level}_ps = $&dac2_margin_ps"
 
   * two whole periods between clk0 rising edges, after the step has settled
   let edge1 = -1

@@ -50,35 +50,33 @@ XS vg on mid vss sg13_lv_nmos w={wn*1u} l=0.13u ng=1 as={wn*0.34p} ad={wn*0.34p}
 * A half that returns to VREFN is timed by phb and one that returns to VREFP by ph,
 * and their charges differ with the supply. Every unit holds one half of each, so
 * all units carry the same error and it only scales k2.
-.subckt dac2unit d ph phb en enb gp gn vrefp vrefn vddd vss
-* data inverter, sized so that d loads the retime latch as the earlier unit did and the DAC1 edges keep their time
+.subckt dac2unit d ph phb rn rp gp gn vrefp vrefn vddd vss
+* data inverter, sized so that d loads the retime latch as before and DAC1 keeps its timing
 XMI db d vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XMIp db d vddd vddd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XN d db ph phb en enb gp gn vrefp vrefn vss dac2half_n
-XP d db ph phb en enb gp gn vrefp vrefn vss dac2half_p
+XN d db ph phb rn gp gn vrefp vrefn vss dac2half_n
+XP d db ph phb rp gp gn vrefp vrefn vss dac2half_p
 .ends dac2unit
 
 * half unit returning to VREFN, 70 kOhm per side in five folds
-* The drive branches have no enable device. They are off while EN is low because
-* the enable holds ph low and phb high. Only the return branches need one.
-.subckt dac2half_n d db ph phb en enb gp gn vrefp vrefn vss
+* No branch has an enable device. While EN is low the drive holds ph and rn low and
+* phb and rp high, which leaves every branch off.
+.subckt dac2half_n d db ph phb rn gp gn vrefp vrefn vss
 * a = ph ? not d : VREFN
 XMAn1 a ph an vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMAn2 an d vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMAp1 a phb ap vrefp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMAp2 ap d vrefp vrefp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMAn3 a phb ar vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long, so ph and phb carry the same gate area
-XMAn4 ar en vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAn3 a rn vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ return device, its strength sets the RZ width (1767 ps at typical)
 
 * b = ph ? not db : VREFN
 XMBn1 b ph bn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBn2 bn db vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBp1 b phb bp vrefp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBp2 bp db vrefp vrefp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBn3 b phb br vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBn4 br en vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBn3 b rn vrefn vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
-* unit resistors, 0.5 um wide to keep the area of one 35 kOhm unit
+* unit resistors, two 70 kOhm halves 0.5 um wide in the area of one 35 kOhm unit 1 um wide
 XRa1 a a1 vss rppd w=0.5u l=27.29u
 XRa2 a1 a2 vss rppd w=0.5u l=27.29u
 XRa3 a2 a3 vss rppd w=0.5u l=27.29u
@@ -92,22 +90,20 @@ XRb5 b4 gn vss rppd w=0.5u l=27.29u
 .ends dac2half_n
 
 * half unit returning to VREFP
-.subckt dac2half_p d db ph phb en enb gp gn vrefp vrefn vss
+.subckt dac2half_p d db ph phb rp gp gn vrefp vrefn vss
 * a = ph ? not d : VREFP
 XMAn1 a ph an vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMAn2 an d vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMAp1 a phb ap vrefp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMAp2 ap d vrefp vrefp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMAp3 a ph ar vrefp sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMAp4 ar enb vrefp vrefp sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMAp3 a rp vrefp vrefp sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * b = ph ? not db : VREFP
 XMBn1 b ph bn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBn2 bn db vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBp1 b phb bp vrefp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMBp2 bp db vrefp vrefp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBp3 b ph br vrefp sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBp4 br enb vrefp vrefp sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBp3 b rp vrefp vrefp sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * unit resistors
 XRa1 a a1 vss rppd w=0.5u l=27.29u
@@ -150,11 +146,22 @@ XMSTp ct c5 vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XMSP c5 vddd cp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSPp c5 vss cp vddd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* matched phase buffers, 28 half-unit driver sides each
-XMF1 ph cp vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=1.52p ps=11.5u pd=11.5u
-XMF1p ph cp vddd vddd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.04p ad=3.04p ps=23u pd=23u
-XMF2 phb ct vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=1.52p ps=11.5u pd=11.5u
-XMF2p phb ct vddd vddd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.04p ad=3.04p ps=23u pd=23u
+* phase buffers, ph for the NMOS and phb for the PMOS drive devices
+XMF1 ph cp vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMF1p ph cp vddd vddd sg13_lv_pmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMF2 phb ct vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMF2p phb ct vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.52p ad=1.52p ps=11.5u pd=11.5u
+
+* return phases, rn as phb and rp as ph while EN is high
+* Sized so that rn crosses 0.6 V within 20 ps of phb and rp within 20 ps of ph at typical.
+XMRN1 rn ct vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+XMRN2 rn enb vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+XMRN1p rn ct rnp vddd sg13_lv_pmos w=5.6u l=0.13u ng=1 as=1.904p ad=1.904p ps=11.88u pd=11.88u
+XMRN2p rnp enb vddd vddd sg13_lv_pmos w=5.6u l=0.13u ng=1 as=1.904p ad=1.904p ps=11.88u pd=11.88u
+XMRP1 rp cp rpn vss sg13_lv_nmos w=2.8u l=0.13u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XMRP2 rpn en vss vss sg13_lv_nmos w=2.8u l=0.13u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XMRP1p rp cp vddd vddd sg13_lv_pmos w=3.4u l=0.13u ng=1 as=1.156p ad=1.156p ps=7.48u pd=7.48u
+XMRP2p rp en vddd vddd sg13_lv_pmos w=3.4u l=0.13u ng=1 as=1.156p ad=1.156p ps=7.48u pd=7.48u
 
 * cross-coupled pair, pulls the crossing of ph and phb together
 XMX1 phb ph vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -163,16 +170,18 @@ XMX2 ph phb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XMX2p ph phb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * units
-XU0 d0 ph phb en enb g0p g0n vrefp vrefn vddd vss dac2unit
-XU1 d1 ph phb en enb g1p g1n vrefp vrefn vddd vss dac2unit
-XU2 d2 ph phb en enb g2p g2n vrefp vrefn vddd vss dac2unit
-XU3 d3 ph phb en enb g3p g3n vrefp vrefn vddd vss dac2unit
-XU4 d4 ph phb en enb g4p g4n vrefp vrefn vddd vss dac2unit
-XU5 d5 ph phb en enb g5p g5n vrefp vrefn vddd vss dac2unit
-XU6 d6 ph phb en enb g6p g6n vrefp vrefn vddd vss dac2unit
+XU0 d0 ph phb rn rp g0p g0n vrefp vrefn vddd vss dac2unit
+XU1 d1 ph phb rn rp g1p g1n vrefp vrefn vddd vss dac2unit
+XU2 d2 ph phb rn rp g2p g2n vrefp vrefn vddd vss dac2unit
+XU3 d3 ph phb rn rp g3p g3n vrefp vrefn vddd vss dac2unit
+XU4 d4 ph phb rn rp g4p g4n vrefp vrefn vddd vss dac2unit
+XU5 d5 ph phb rn rp g5p g5n vrefp vrefn vddd vss dac2unit
+XU6 d6 ph phb rn rp g6p g6n vrefp vrefn vddd vss dac2unit
 
 * wire loads
 XWph ph vss cparasitic c=10f
 XWphb phb vss cparasitic c=10f
+XWrn rn vss cparasitic c=10f
+XWrp rp vss cparasitic c=10f
 
 .ends dac2

@@ -81,17 +81,44 @@ In the first CI run the tone bench failed at every corner because VALID never ro
 DAC2 charge set by the return reference
 ---------------------------------------
 
-The first DAC2 units formed their outputs from a drive phase and a return phase that came from two inverters in a row, so units returning to VREFN and to VREFP delivered charges 2.7% to 4.8% apart. Each unit is now a multiplexer driven by one phase pair with matched buffers and a weak cross-coupled pair between them. This brought the spread at typical from 9.30% (which included the odd unit's alternation below) to 1.25%. The rest comes from the phase edges: ph and phb swing about VDDD/2, while a unit returning to VREFP is timed by NMOS devices and one returning to VREFN by PMOS devices, both turning near 0.6 V. The error changes sign with the supply (2.88% at slow, 1.36% at fast). Phase buffers supplied from the references were tried, but the split of one edge into two phases in that domain gave 100 ps to 120 ps of skew, and the phase devices would have had 0.8 V of gate drive. The return levels now alternate along the thermometer code so the error does not bow the DAC's transfer, and the 0.5% goal stays open.
+The first DAC2 units formed their outputs from a drive phase and a return phase that came from two inverters in a row, so units returning to VREFN and to VREFP delivered charges 2.7% to 4.8% apart. The attempts against the 0.5% goal are listed below. Each spread is the largest difference between unit charges over their mean, from ``benches/dac_charge.sp`` on the schematic at the named corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 64 12 12 12
+
+   * - Attempt
+     - typ
+     - slow
+     - fast
+   * - Each unit a multiplexer on one phase pair (ph, phb) with matched buffers and a weak cross-coupled pair, with the return levels alternating along the code
+     - 1.25%
+     - 2.88%
+     - 1.36%
+   * - Phase buffers supplied from the references, dropped before a charge run because the two phases were 100 ps to 120 ps apart and the phase devices had 0.8 V of gate drive
+     - not run
+     - not run
+     - not run
+   * - Each unit split into a half that returns to VREFN and a half that returns to VREFP
+     - 0.015%
+     - 0.076%
+     - 0.012%
+
+The multiplexer units failed because a unit returning to VREFP makes its pulse on the edges of ph and one returning to VREFN on the edges of phb. The phases swing about VDDD/2 while the unit devices turn near 0.6 V, so the two kinds of unit differ by an amount that changes sign with the supply.
+
+In the split units every unit holds one 70 kOhm half of each kind, so every unit carries the same edge error and the error only scales k2. On their own the two halves still differ by 1.1% at typical, 5.5% at slow and 0.3% at fast (a copy of the bench with one unit built from two VREFN halves and one from two VREFP halves). The return devices are driven by their own phases, rn with phb and rp with ph, which the enable holds off together with ph and phb, so no branch needs an enable device and a unit has 22 devices as before. Within one period the seven units agree to the printed digits. The remaining spread is the change of every unit's charge from one period to the next (up to 0.06% at slow) and between the two code steps of the bench.
+
+The pulse now starts 27 ps (typical), 19 ps (slow) and 24 ps (fast) later than with the multiplexer units. About 9 ps of it at typical comes from the phase edges and the rest from the half resistors, because a 70 kOhm line 0.5 um wide has a longer RC delay than a 35 kOhm line 1 um wide. Its width is unchanged at typical (1767 ps) and fast (1756 ps) and 23 ps wider at slow (1833 ps). DAC2 no longer uses alt.
 
 DAC2 odd unit raced by alt
 --------------------------
 
-Unit 6 returned to the level given by alt, which toggles 185 ps to 297 ps after clk90 falls, at the same moment as the return edge. Its charge alternated by 4.7% from one period to the next. alt is now taken into a flip-flop on the rising edge of the drive phase.
+Unit 6 returned to the level given by alt, which toggles 185 ps to 297 ps after clk90 falls, at the same moment as the return edge. Its charge alternated by 4.7% from one period to the next. alt was then taken into a flip-flop on the rising edge of the drive phase. Since the units were split into halves returning to each reference, no unit alternates, and the flip-flop has been removed.
 
 DAC2 drive ahead of the data
 ----------------------------
 
-The drive phase rose two inverters after clk90, while the retimed data settle about 200 ps after clk90 at typical, so each RZ pulse started with the previous code. clk90 now passes five inverters before the phase pair, which leaves 119 ps (typical) and 181 ps (slow) between the data and the drive edge.
+The drive phase rose two inverters after clk90, while the retimed data settle about 200 ps after clk90 at typical, so each RZ pulse started with the previous code. clk90 now passes five stages before the phase pair. The charge bench prints the time from the later of d6 and its complement in unit 6 to ph crossing VDDD/2 (``dac2_data_margin``). With the split units it reads 84 ps and 116 ps at typical, 122 ps and 175 ps at slow and 63 ps and 87 ps at fast, for rising and falling data (schematic). The multiplexer units read 54 ps and 90 ps, 77 ps and 134 ps, and 44 ps and 70 ps on the same bench.
 
 Trim gate booster
 -----------------

@@ -25,7 +25,7 @@ The plan was reviewed before design work by reading it against the specification
    * - 3
      - DAC2 returning to VCM through mid-rail transmission gates is nearly off at the slow corner, so the unit resistor carries the node charge and k2 grows 10% to 19%, which overloads the quantizer from +12%.
      - high
-     - In the return phase both ends of a unit are driven to the same reference, four units to VREFP and three to VREFN with unit 6 alternating, by gates supplied from the references. There is no VCM switch.
+     - Each unit is two halves. In the return phase both ends of one half are driven to VREFN and both ends of the other to VREFP, by gates supplied from the references. There is no VCM switch.
      - The overload row of the tone bench at every corner. The pulse bench, which measures the RZ pulse charge for the model, is not built yet.
    * - 4
      - In power-down the cleared sequencer closes the reset switches and the ladder's one switch leaves VCM at VREFP, so 11 uA to 17 uA flow from VREFP through the ladder, the DAC units and Rin to the inputs.
@@ -95,8 +95,8 @@ The plan was reviewed before design work by reading it against the specification
    * - 17
      - DAC2 unit charge depended on the reference that the unit returned to, because the return phase came from a second inverter 160 ps to 260 ps after the drive phase. The units differed by 2.7% to 4.8%, which alone limits the ideal loop to 55.6 dB to 59.4 dB.
      - high
-     - Every unit's edges now come from one phase pair (ph, phb) with matched buffers, and each unit is a multiplexer whose phase devices sit next to its outputs, so every edge of a unit is made by one phase device. The return levels alternate along the thermometer code, so the remaining difference between the two groups does not bow the DAC's transfer.
-     - The DAC charge bench (``benches/dac_charge.sp``, ``make benches``, schematic) prints each unit's charge. The spread is 1.25% at typical, 2.88% at slow and 1.36% at fast, against 0.5% required, so the row stays open. The remaining error comes from the phase edges, which swing about VDDD/2 while the unit switches turn at about 0.6 V whatever the supply.
+     - Every unit's edges come from one phase pair (ph, phb) and two return phases (rn, rp) that every unit shares. Each unit is split into a 70 kOhm half that returns to VREFN and one that returns to VREFP, so the difference between the two kinds of half (0.3% to 5.5% across the corners) is the same in every unit and only scales k2.
+     - The DAC charge bench (``benches/dac_charge.sp``, ``make benches``, schematic) prints each unit's charge in two periods. The spread is 0.015% at typical, 0.076% at slow and 0.012% at fast, against 0.5%. Random mismatch is not in the bench.
    * - 18
      - At slow MOS with fast passives every trim switch is on, and a transmission gate at the 0.6 V virtual ground measures 10.2 kOhm, so each trim branch has a time constant near 0.38 T. In the ideal loop the overloads rise from 11 to 226 in 8192 samples.
      - high
@@ -115,13 +115,13 @@ The plan was reviewed before design work by reading it against the specification
    * - 21
      - DAC2's odd unit took its return level from alt, which toggles 185 ps (typical) to 297 ps (slow) after clk90 falls and so raced the return edge. The unit's charge alternated by 4.7% from period to period, a weight error at fs/2 on one unit.
      - medium
-     - alt is taken into a flip-flop on the rising edge of the drive phase, so the unit's return level only moves while it drives.
-     - The DAC charge bench reads unit 6 at each return level, one period each.
+     - alt was taken into a flip-flop on the rising edge of the drive phase. Since the split of row 17 no unit alternates, and DAC2 no longer uses alt.
+     - The DAC charge bench reads every unit in two successive periods.
    * - 22
      - The DAC2 drive phase rose two inverters after clk90, about 200 ps before the retimed data had settled, so every RZ pulse began with the previous code. A bench with static codes cannot see this intersymbol error.
      - medium
-     - clk90 is delayed by five stages before the phase pair, so the data settle 119 ps (typical) and 181 ps (slow) before the drive phase starts.
-     - The margins come from a probe deck that was not kept. No committed bench measures them yet.
+     - clk90 is delayed by five stages before the phase pair, so the data and their complement in the unit settle before the drive phase starts.
+     - The DAC charge bench prints the time from the later of d6 and its complement to ph (``dac2_data_margin``), 84 ps and 116 ps at typical, 122 ps and 175 ps at slow and 63 ps and 87 ps at fast for rising and falling data (schematic). Intersymbol error with changing codes is not measured yet.
    * - 23
      - The trim gate booster is a block added by the repairs. Its pumped lines reach 1.87 V, above VDDA, and could overstress the thin oxide, draw current in power-down, or disturb the virtual grounds.
      - medium

@@ -16,7 +16,7 @@ ctdsm is a second-order continuous-time delta-sigma modulator for the baseband o
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice 45 by the bench named in the last column. The tone, pd, stab1, stab2, startup, logic and flow figures come from one `.ci/run` on a clean clone of this version, whose sign-off differed from this one only in two pending rows (tone_typ and tone_all) that the run showed met. The block figures come from `make benches` and `signoff sim` runs of the named bench at each corner.
+Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice 45 by the bench named in the last column. The tone, pd, stab1, stab2, startup, logic and flow figures come from one `.ci/run` on a clean clone of the version before the DAC2 units were split into halves, whose sign-off differed from that version only in two pending rows (tone_typ and tone_all) that the run showed met. The split circuit has been run through stab2 at typical (74.1 deg differential, 62.5 deg common mode, loop UGF 758 MHz) and pd at fast (1.96 uA) with `signoff sim`, and not yet through CI or the tone bench. The block figures come from `make benches` and `signoff sim` runs of the named bench at each corner.
 
 | Row | Limit | typ | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -34,10 +34,10 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 | Sequencer bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic |
 | Sequencer setup and hold slack, 5% derate | 0 ns | | 1.852, 0.249 | 2.358, 0.076 | flow |
 | Sequencer routing and antenna violations | 0 | 0 | | | flow |
-| DAC2 unit charge spread | 0.5% (design) | 1.25% | 2.88% | 1.36% | dac_charge |
+| DAC2 unit charge spread | 0.5% (design) | 0.015% | 0.076% | 0.012% | dac_charge |
 | Worst trim branch time constant | 104 ps, 0.03 T (design) | 38.3 | 41.4 | 36.2 | trim_branch |
 
-The trim branch bench also ran at the crossing of slow MOS with fast passives (ss, 1.08 V, -20 C, bcs resistors and capacitors), where its worst branch reads 34.8 ps and the trim search picks code 6. The startup bench ran at the five crossings of `benches/crossings.toml`, where the ladder is slowest at ss, 1.08 V, 85 C (92.2 ns). The sequencer waits 56 cycles (194 ns) for the bias and the references, at least twice that. The DAC charge and trim branch figures come from the block runs named in the testbenches table, not from CI.
+The trim branch bench also ran at the crossing of slow MOS with fast passives (ss, 1.08 V, -20 C, bcs resistors and capacitors), where its worst branch reads 34.8 ps and the trim search picks code 6. The startup bench ran at the five crossings of `benches/crossings.toml`, where the ladder is slowest at ss, 1.08 V, 85 C (92.2 ns). The sequencer waits 56 cycles (194 ns) for the bias and the references, at least twice that. The DAC charge and trim branch figures are schematic figures from the block runs named in the testbenches table, not from CI.
 
 The loop model rows (SNDR after trim, mismatch, loop-delay loss, the stretch goal) and the coefficient agreement are not built yet, and `signoff/pending` lists them with every row above that is not met.
 
@@ -77,17 +77,17 @@ CLK must run whenever EN is high, because nothing in the macro notices a stopped
 
 | Block | File | Topology |
 |---|---|---|
-| ckgen | circuits/ckgen.sp | CMOS input buffer, divide-by-two of two static latches in a ring (clk0, clk90 a quarter period later), alt toggle for DAC2's odd unit |
+| ckgen | circuits/ckgen.sp | CMOS input buffer, divide-by-two of two static latches in a ring (clk0, clk90 a quarter period later), alt toggle (no longer used by DAC2) |
 | trimboost | circuits/trimboost.sp | one cross-coupled doubler on VREFP per trim bit, clocked by clk0, pumping the trim switches' gate lines to about 1.86 V while the bit and EN are high |
 | bias | circuits/bias.sp | constant-gm (beta-multiplier) reference on rppd, with start-up and power-down |
 | amp1, amp2 | circuits/amp1.sp, circuits/amp2.sp | two-stage Miller fully differential amplifier, NMOS input pair, continuous-time CMFB with resistive sense |
 | integ1 | circuits/integ1.sp | Rin 10 kOhm, C1 0.9 pF with 3-bit trim behind NMOS switches, Rres 278 kOhm (rhigh), reset switches, seven NRZ DAC1 units of 70 kOhm |
-| integ2 | circuits/integ2.sp | R21 7.14 kOhm, C2 0.52 pF with 3-bit trim behind NMOS switches, reset switches, seven RZ DAC2 units of 35 kOhm driven by one phase pair delayed from clk90 |
+| integ2 | circuits/integ2.sp | R21 7.14 kOhm, C2 0.52 pF with 3-bit trim behind NMOS switches, reset switches, seven RZ DAC2 units of 35 kOhm, each made of two 70 kOhm halves, driven by phases delayed from clk90 |
 | flash | circuits/flash.sp | seven differential-difference StrongARM comparators with latches, rppd ladder opened at both ends in power-down |
 | retime | circuits/retime.sp | seven transmission-gate latches, transparent while clk90 is high |
 | wake_seq | rtl/wake_seq.sv | two-flop enable synchroniser, 56 cycles of integrator reset, VALID 32 cycles later |
 
-A DAC unit is a complementary resistive cell: two rppd resistors, each written as five series segments, driven from VREFP or VREFN by gates supplied from the references. In the RZ return phase both ends of a DAC2 unit go to the same reference, so no switch sits at mid-rail, and every driver is in high impedance while EN is low. Each DAC2 unit is a multiplexer between its data and its return level, switched by one phase pair (ph, phb) that every unit shares. The return levels alternate along the thermometer code (units 0, 2 and 4 return to VREFN, units 1, 3 and 5 to VREFP), and unit 6 alternates from period to period.
+A DAC unit is a complementary resistive cell: two rppd resistors, each written as five series segments, driven from VREFP or VREFN by gates supplied from the references. Each DAC2 unit is made of two halves of 70 kOhm per side. In the RZ return phase both ends of one half go to VREFN and both ends of the other to VREFP, so no switch sits at mid-rail and the differential current is zero. Each half is a multiplexer between its data and its return level, switched by a phase pair (ph, phb) for the drive devices and a pair of return phases (rn, rp) that every unit shares. A half returning to VREFN is timed by the falling edge of phb and one returning to VREFP by the rising edge of ph, so the two kinds of half differ by 0.3% to 5.5% across the corners. Because every unit holds one half of each kind, that difference is common to all units and only scales k2. While EN is low the drive holds ph and rn low and phb and rp high, which puts every driver in high impedance.
 
 Each trim unit of C1 and C2 sits behind one NMOS switch at the virtual ground, sized at 1 um per 50 fF. Its gate line is pumped by trimboost to about 1.86 V, which keeps the gate-to-channel voltage near 1.26 V, within the 1.65 V gate rating of the thin-oxide devices, and every branch's time constant near 0.012 T. While EN is low the lines rest at VREFP.
 
@@ -102,7 +102,7 @@ Each trim unit of C1 and C2 sits behind one NMOS switch at the virtual ground, s
 | logic | benches/logic.py | self-checking sequencer bench against a reference model, and a reset test, in Icarus |
 | flow | benches/flow.py | sequencer through the kit's stock OpenROAD flow, slack at slow and fast with a 5% derate |
 | flash, ckgen, dac1_step, trim_switch | benches/blocks.toml | block characterisation, run by `make benches` outside CI |
-| dac_charge | benches/dac_charge.sp | the real ckgen, retime, seven DAC1 units and the DAC2 drive with static codes, each unit into its own held virtual ground. It prints every unit's charge per period, the DAC2 spread and the DAC edge times (`make benches`) |
+| dac_charge | benches/dac_charge.sp | the real ckgen, retime, seven DAC1 units and the DAC2 drive with static codes, each unit into its own held virtual ground. It prints every unit's charge in two successive periods, the DAC2 spread, the DAC edge times and the time from the retimed data to the DAC2 drive phase (`make benches`) |
 | trim_branch | benches/trim_branch.sp | trimboost running with every bit set and both integrators as its load, and a copy of every trim branch between a held virtual ground and a stepped output. It prints each branch's time constant from its current, the gate lines' level, ripple and start-up, and the booster's current (`make benches`) |
 | crossings | benches/crossings.toml | startup, trim_branch and the trim search at the five crossings of the ranges (slow and hot, fast and hot at 1.08 V, fast and cold at 1.32 V, slow MOS with fast passives, fast MOS with slow passives) |
 | records | benches/records.toml | the long tone records, 1024 samples at typical and 512 at slow and fast, and the solver comparison (`make records`) |
