@@ -11,6 +11,7 @@ LEVELS = 7
 IDEAL = [(k - 3) * STEP for k in range(LEVELS)]
 OVERDRIVE = 1e-3
 FIT_RANGE = (0.25e-3, 4e-3)
+COMPARATOR_RANGE = (0.1e-3, 4e-3)
 RESOLUTION = 2e-3
 READ_AT = 0.9
 FLASH_SUPPLIES = ["vdda", "vddd", "vrefp", "vrefn"]
@@ -196,7 +197,31 @@ def delay_at_overdrive(entries):
         raise MeasureError("delay does not fall as the overdrive grows")
     report(f"{use.sum()} decisions fitted, rising {rise * 1e12:.1f} ps and falling {fall * 1e12:.1f} ps "
            f"at 1 mV, tau {tau * 1e12:.1f} ps")
-    return rise, fall
+    return rise, fall, tau
+
+
+def comparator_delays(entries, tau):
+    """Delay of each comparator at 1 mV overdrive, from the slower edge it showed.
+
+    The ramps give most comparators only one or two decisions near 1 mV, too few
+    for a fit of their own, so each decision is moved to 1 mV along the shared tau
+    and the decisions of one edge are averaged.
+    """
+    delays = []
+    for k in range(LEVELS):
+        edges = {}
+        for level, rising, overdrive, delay in entries:
+            if level != k or not COMPARATOR_RANGE[0] <= overdrive <= COMPARATOR_RANGE[1]:
+                continue
+            edges.setdefault(rising, []).append(delay + tau * np.log(overdrive / OVERDRIVE))
+        if not edges:
+            raise MeasureError(f"t{k} made no decision between 0.1 and 4 mV overdrive")
+        slower = max(float(np.mean(values)) for values in edges.values())
+        shown = " and ".join(f"{len(edges[side])} {'rising' if side else 'falling'}"
+                             for side in (True, False) if side in edges)
+        report(f"t{k} delay {slower * 1e12:.1f} ps at 1 mV from {shown}")
+        delays.append(slower)
+    return delays
 
 
 def figures(results):
@@ -205,16 +230,25 @@ def figures(results):
     report(f"worst threshold error on t{worst}")
 
     # take the slower output edge
-    delay = max(delay_at_overdrive(results["delays"]))
+    rise, fall, tau = delay_at_overdrive(results["delays"])
+    delay = max(rise, fall)
+    each = comparator_delays(results["delays"], tau)
 
     flash_power = sum(results["power"][name] for name in FLASH_SUPPLIES)
-    return {
+    values = {
         "flash_offset_mv": max(errors) * 1e3,
         "delay_ps": delay * 1e12,
         "power_uw": flash_power * 1e6,
         "retime_power_uw": results["power"]["vdddr"] * 1e6,
         "inconsistent_decisions": float(sum(results["inconsistent"])),
+        "tau_ps": tau * 1e12,
     }
+
+    # each comparator, signed offset from its ideal threshold
+    for k in range(LEVELS):
+        values[f"t{k}_offset_mv"] = (results["thresholds"][k] - IDEAL[k]) * 1e3
+        values[f"t{k}_delay_ps"] = each[k] * 1e12
+    return values
 
 
 def main(argv):

@@ -52,3 +52,13 @@ def pick(ugf_by_code, target=TARGET_HZ):
     if any(later >= earlier for earlier, later in zip(values, values[1:])):
         raise TrimError("the unity-gain frequency does not fall with the code")
     return min(codes, key=lambda code: abs(math.log(ugf_by_code[code] / target)))
+
+
+def rc_error_pct(ugf_hz, target=TARGET_HZ):
+    """Error of the first integrator's RC product from its design value, in percent.
+
+    The unity-gain frequency goes as one over RC, so a frequency 10% low is an RC 11% high.
+    """
+    if not math.isfinite(ugf_hz) or ugf_hz <= 0:
+        raise TrimError(f"unity-gain frequency {ugf_hz} is not a positive number")
+    return (target / ugf_hz - 1) * 100

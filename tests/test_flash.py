@@ -110,6 +110,19 @@ def test_known_answer(tmp_path):
     assert values["delay_ps"] == pytest.approx(300.0, abs=2.0)
     assert values["power_uw"] == pytest.approx(12 + 120 + 50 - 10, rel=0.01)
     assert values["retime_power_uw"] == pytest.approx(24, rel=0.01)
+    assert values["tau_ps"] == pytest.approx(TAU * 1e12, rel=0.05)
+
+
+def test_each_comparator(tmp_path):
+    # the staircase shows every comparator rising once, and only t3 falls as well
+    path = synthetic(tmp_path / "each.dat", offsets={1: 2e-3, 5: -3e-3})
+    values = parse_figures(run(path).stdout)
+    assert values["t1_offset_mv"] == pytest.approx(2.0, abs=0.2)
+    assert values["t5_offset_mv"] == pytest.approx(-3.0, abs=0.2)
+    assert values["t6_offset_mv"] == pytest.approx(0.0, abs=0.2)
+    assert values["t1_delay_ps"] == pytest.approx(200.0, abs=2.0)
+    assert values["t6_delay_ps"] == pytest.approx(200.0, abs=2.0)
+    assert values["t3_delay_ps"] == pytest.approx(300.0, abs=2.0)
 
 
 def test_threshold_sign(tmp_path):
@@ -133,6 +146,7 @@ def test_slowest_edge_either_order(tmp_path, rise, fall):
     path = synthetic(tmp_path / "edges.dat", rise_delay=rise, fall_delay=fall)
     values = parse_figures(run(path).stdout)
     assert values["delay_ps"] == pytest.approx(330.0, abs=2.0)
+    assert values["t3_delay_ps"] == pytest.approx(330.0, abs=2.0)
 
 
 def test_repeated_time_point(tmp_path):

@@ -61,3 +61,21 @@ def test_failed_measure_fails():
 def test_target_is_rin_c1_with_feedback():
     # 17.68 MHz for Rin C1, 0.5% lower with 100 kOhm across C1
     assert trim.TARGET_HZ == pytest.approx(0.99499 / (2 * math.pi * 10e3 * 0.9e-12), rel=1e-4)
+
+
+@pytest.mark.parametrize("scale", [0.8, 1.25])
+def test_rc_error_known_answer(scale):
+    print(f"RC product scaled by {scale}")
+    assert trim.rc_error_pct(trim.TARGET_HZ / scale) == pytest.approx((scale - 1) * 100, abs=1e-9)
+
+
+def test_rc_error_of_picked_code():
+    values = ladder(1.2)
+    code = trim.pick(values)
+    assert trim.rc_error_pct(values[code]) == pytest.approx((1.2 * (0.75 + code / 14) - 1) * 100)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e7, float("nan")])
+def test_rc_error_of_bad_frequency_fails(value):
+    with pytest.raises(trim.TrimError):
+        trim.rc_error_pct(value)
