@@ -6,7 +6,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CORNER ?= typ
 
-.PHONY: all setup rtl test tone signoff benches records clean
+.PHONY: all setup rtl test tone signoff benches records characterise clean
 
 all: rtl
 
@@ -44,9 +44,25 @@ signoff: setup rtl
 
 # block characterisation benches, outside CI
 benches: setup rtl
-	for bench in flash ckgen dac1_step trim_switch dac_charge trim_branch; do \
+	for bench in flash ckgen dac1_step trim_switch dac_charge trim_branch swing1 swing2 trim; do \
 		for corner in typ slow fast; do signoff sim benches/blocks.toml $$bench --corner $$corner; done; \
 	done
+
+# block figures for the loop model at every corner and over eight mismatch samples at typical
+CHARACTERISE_BENCHES := flash stab1 stab2 swing1 swing2 dac_charge trim_branch trim ckgen
+CHARACTERISE_OUT ?= build/characterise
+characterise: setup rtl
+	rm -rf $(CHARACTERISE_OUT)
+	mkdir -p $(CHARACTERISE_OUT)
+	echo "$$(git rev-parse HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')" > $(CHARACTERISE_OUT)/commit.txt
+	for bench in $(CHARACTERISE_BENCHES); do \
+		mkdir -p $(CHARACTERISE_OUT)/$$bench; \
+		signoff sim benches/blocks.toml $$bench --corner typ,slow,fast -j 2 --out $(CHARACTERISE_OUT)/$$bench/corners \
+			> $(CHARACTERISE_OUT)/$$bench/corners.txt 2>&1 || echo "$$bench: corner runs failed"; \
+		signoff sim benches/blocks.toml $$bench --corner typ --samples 8 -j 2 --out $(CHARACTERISE_OUT)/$$bench/samples \
+			> $(CHARACTERISE_OUT)/$$bench/samples.txt 2>&1 || echo "$$bench: sample runs failed"; \
+	done
+	$(PYTHON) scripts/characterise.py $(CHARACTERISE_OUT) --output doc/characterisation_table.txt
 
 # long tone records at every corner, and 1024 samples at typical with both solver settings
 records: setup rtl
