@@ -49,6 +49,8 @@ benches: setup rtl
 	done
 
 # block figures for the loop model at every corner and over eight mismatch samples at typical
+# Each corner is its own call, because signoff sim stops a deck that never uses {vdd} (ckgen and
+# dac_charge run from VDDD alone) when the corners of one call differ in vdd.
 CHARACTERISE_BENCHES := flash stab1 stab2 swing1 swing2 dac_charge trim_branch trim ckgen
 CHARACTERISE_OUT ?= build/characterise
 characterise: setup rtl
@@ -57,8 +59,10 @@ characterise: setup rtl
 	echo "$$(git rev-parse HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')" > $(CHARACTERISE_OUT)/commit.txt
 	for bench in $(CHARACTERISE_BENCHES); do \
 		mkdir -p $(CHARACTERISE_OUT)/$$bench; \
-		signoff sim benches/blocks.toml $$bench --corner typ,slow,fast -j 2 --out $(CHARACTERISE_OUT)/$$bench/corners \
-			> $(CHARACTERISE_OUT)/$$bench/corners.txt 2>&1 || echo "$$bench: corner runs failed"; \
+		for corner in typ slow fast; do \
+			signoff sim benches/blocks.toml $$bench --corner $$corner -j 1 --out $(CHARACTERISE_OUT)/$$bench/$$corner \
+				> $(CHARACTERISE_OUT)/$$bench/$$corner.txt 2>&1 || echo "$$bench: $$corner run failed"; \
+		done; \
 		signoff sim benches/blocks.toml $$bench --corner typ --samples 8 -j 2 --out $(CHARACTERISE_OUT)/$$bench/samples \
 			> $(CHARACTERISE_OUT)/$$bench/samples.txt 2>&1 || echo "$$bench: sample runs failed"; \
 	done

@@ -32,6 +32,9 @@ MODEL_FIGURES = [
     ("DAC1 clk90 to current, code falling (ps)", "dac_charge", "dac1_delay_d0_ps"),
     ("DAC2 clk90 to pulse start, code rising (ps)", "dac_charge", "dac2_delay_d1_ps"),
     ("DAC2 pulse width, code rising (ps)", "dac_charge", "dac2_width_d1_ps"),
+    ("DAC2 clk90 fall to pulse end, code rising (ps)", "dac_charge", "dac2_return_d1_ps"),
+    ("DAC1 unit 0 charge per period (fC)", "dac_charge", "dac1_u0_d1_fc"),
+    ("DAC2 unit 0 charge per period (fC)", "dac_charge", "dac2_u0_vrefn_d1_fc"),
     ("DAC2 unit charge spread (%)", "dac_charge", "dac2_spread_pct"),
     ("worst trim branch time constant (ps)", "trim_branch", "tau_max_ps"),
     ("trim code picked", "trim", "trim_code"),
@@ -74,7 +77,7 @@ def collect(root, bench):
     """{column: (figures, trouble)} for the corners and the samples of one bench."""
     runs = {}
     for corner in CORNERS:
-        runs[corner] = read_run(root / bench / "corners" / "spec" / bench / corner)
+        runs[corner] = read_run(root / bench / corner / "spec" / bench / corner)
     for sample in range(1, SAMPLES + 1):
         runs[f"s{sample}"] = read_run(root / bench / "samples" / "spec" / bench / f"typ_sample_{sample}")
     return runs

@@ -21,8 +21,8 @@ def fill(root, values, skip=(), garble=()):
         for column in characterise.columns():
             if (bench, column) in skip:
                 continue
-            part = "corners" if column in characterise.CORNERS else "samples"
-            leaf = column if part == "corners" else f"typ_sample_{column[1:]}"
+            part = column if column in characterise.CORNERS else "samples"
+            leaf = column if part == column else f"typ_sample_{column[1:]}"
             folder = root / bench / part / "spec" / bench / leaf
             folder.mkdir(parents=True)
             text = "gain_db = garbled" if (bench, column) in garble else f"gain_db = {values[column]}"

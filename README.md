@@ -104,6 +104,8 @@ Each trim unit of C1 and C2 sits behind one NMOS switch at the virtual ground, s
 | flash, ckgen, dac1_step, trim_switch | benches/blocks.toml | block characterisation, run by `make benches` outside CI |
 | dac_charge | benches/dac_charge.sp | the real ckgen, retime, seven DAC1 units and the DAC2 drive with static codes, each unit into its own held virtual ground. It prints every unit's charge per period, the DAC2 spread and the DAC edge times (`make benches`) |
 | trim_branch | benches/trim_branch.sp | trimboost running with every bit set and both integrators as its load, and a copy of every trim branch between a held virtual ground and a stepped output. It prints each branch's time constant from its current, the gate lines' level, ripple and start-up, and the booster's current (`make benches`) |
+| swing1, swing2 | benches/swing1.sp, benches/swing2.sp | each amplifier driven open loop at its gates by a slow ramp, with the other integrator's virtual grounds held, for its DC gain, the output at which its gain has halved and its clipping level (`make benches`) |
+| trim | benches/trim_search.py, benches/trim.sp | the trim search alone, printing the code, integ1's unity-gain frequency at that code and its RC error from the design value (`make benches`) |
 | crossings | benches/crossings.toml | startup, trim_branch and the trim search at the five crossings of the ranges (slow and hot, fast and hot at 1.08 V, fast and cold at 1.32 V, slow MOS with fast passives, fast MOS with slow passives) |
 | records | benches/records.toml | the long tone records, 1024 samples at typical and 512 at slow and fast, and the solver comparison (`make records`) |
 
@@ -120,7 +122,7 @@ make tone     # installs the Python packages, builds the RTL, runs the whole mod
 make test     # the same set-up, then the measurement tests
 ```
 
-`make tone CORNER=slow` runs another corner. `make signoff` runs the full sign-off, and `make benches` the block characterisation benches.
+`make tone CORNER=slow` runs another corner. `make signoff` runs the full sign-off, and `make benches` the block characterisation benches. `make characterise` runs the block benches that the loop model reads at every corner and over eight mismatch samples, and writes `doc/characterisation_table.txt` (see `doc/characterisation.rst`).
 
 ## Sign-off
 
