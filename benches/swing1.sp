@@ -31,11 +31,11 @@ Xbias en vbn vdda 0 bias
 * The loop through the resonator closes at DC, so the gates are driven from sources
 * and the integrator's own virtual grounds are left to its network. A DC sweep fell
 * back to a transient operating point at most steps, so the ramp runs as a transient.
-* It lags the input by about 0.4 mV against the open-loop time constant of about
-* 30 ns, equally and oppositely on the two ramps. The +-30 mV span covers the
-* amplifier's offset over the mismatch samples, up to 8 mV for amp2.
+* It lags the input by about 0.2 mV against the open-loop time constant of about
+* 30 ns, equally and oppositely on the two ramps. The +-12 mV span covers amp1's
+* offset over the mismatch samples (under 4 mV). amp2 needs +-30 mV.
 Vcmi cmi 0 0.6
-Vsweep sweep 0 PWL(0 -30m 0.5u -30m 4.5u 30m 8.5u -30m)
+Vsweep sweep 0 PWL(0 -12m 0.5u -12m 4.5u 12m 8.5u -12m)
 Eap a1p cmi sweep 0 0.5
 Ean a1n cmi sweep 0 -0.5
 Xamp1 a1p a1n x1p x1n x1p x1n vcm vbn en vdda 0 amp1
@@ -66,7 +66,7 @@ set wr_vecnames
 option numdgt=8
 optran 1 1 1 5n 4u 0
 
-* ramp from -30 mV to 30 mV and back, 4 us each way
+* ramp from -12 mV to 12 mV and back, 4 us each way
 tran 2n 8.5u 0 5n
 let input = v(sweep)
 let output = v(x1p) - v(x1n)
