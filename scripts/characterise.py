@@ -116,6 +116,7 @@ def main(argv=None):
     parser.add_argument("root", type=pathlib.Path, help="folder that make characterise ran into")
     parser.add_argument("--output", type=pathlib.Path, required=True)
     parser.add_argument("--command", default="make characterise")
+    parser.add_argument("--note", action="append", default=[], help="a line for the header, about how the runs were made")
     args = parser.parse_args(argv)
 
     commit_file = args.root / "commit.txt"
@@ -155,6 +156,7 @@ def main(argv=None):
         "Columns typ, slow and fast are the corners of the specification. s1 to s8 are mismatch",
         "samples at typ with seeds 1 to 8. min, max and std (sample standard deviation) are over s1 to s8.",
         "A dash is a figure that the run did not print. Failed runs are listed at the end.",
+        *args.note,
         "",
         "",
         "Loop model figures",
