@@ -102,7 +102,7 @@ The ``trim`` bench runs the trim search of the tone bench alone. It measures the
 Results
 -------
 
-The table at the end of this page is ``doc/characterisation_table.txt``. Its header names the commands and the commit of the run that made every figure in it, and every figure quoted in this section comes from that run, on the schematic.
+The table at the end of this page is ``doc/characterisation_table.txt``. When it was written the stab1 and stab2 mismatch runs and the ckgen corner runs had not finished, and its list of failed runs says which are missing. Its header names the commands and the commit of the run that made every figure in it, and every figure quoted in this section comes from that run, on the schematic.
 
 Both amplifiers have 47 dB of DC gain at every corner, about 1 dB under the 100 Hz gain that the stability bench prints at its own operating point. The gain holds above half its peak over about 1.5 V of differential output at typical and 1.2 V at slow, and the outputs clip near plus or minus 1 V differential at typical and fast and near 0.9 V at slow. The tone bench peaks below 0.25 V per side (0.5 V differential), so both integrators stay inside their linear range at every corner.
 
@@ -110,7 +110,7 @@ The flash thresholds are compressed against the ideal ladder. The outer comparat
 
 The DAC edges lag the clock edge that starts them. DAC1's current crosses zero about 690 ps after clk90 rises at typical (930 ps at slow), and DAC2's pulse starts about 490 ps after clk90 rises and ends about 500 ps after it falls (720 ps and 760 ps at slow). The loop model must add these to the quarter-period delay of the plan. At half its peak current the DAC2 pulse is 1.77 ns wide at typical, against 1.74 ns for half a period.
 
-The flash bench could not measure the mismatch samples. Its input ramps cover 30 mV either side of each ideal threshold, with gaps between them, and with mismatch the thresholds move further than that. Seven of the eight samples stopped because a comparator never changed state inside its ramp or its threshold fell into a gap, and only sample 8 gives flash figures. The thresholds that the post-processor resolved before stopping (its log lines, not figures of the table) lie up to 31 mV from their ideal levels, with a spread of about 11 mV about each comparator's mean, which is a third of an LSB of 97 mV at the extremes. The flash ramps must be widened to tile the whole input range before the comparator offsets over mismatch can be read.
+The flash bench could not measure the mismatch samples. Its input ramps cover 30 mV either side of each ideal threshold, with gaps between them, and with mismatch the thresholds move further than that. Six of the eight samples stopped because a comparator never changed state inside its ramp or its threshold fell into a gap, a seventh had too few falling decisions near 1 mV for the delay fit, and only sample 8 gives flash figures. The thresholds that the post-processor resolved before stopping (its log lines, not figures of the table) lie up to 31 mV from their ideal levels, with a spread of about 11 mV about each comparator's mean, which is a third of an LSB of 97 mV at the extremes. The flash ramps must be widened to tile the whole input range before the comparator offsets over mismatch can be read.
 
 The trim search picks code 3 at typical, 1 at slow and 6 at fast, and code 3 in every mismatch sample. The RC product after trim is within 1.4% of its design value at every corner and in every sample.
 

@@ -43,7 +43,8 @@ MODEL_FIGURES = [
 ]
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
-FAILURE = re.compile(r"error|failed|aborted|too small|traceback", re.IGNORECASE)
+# ngspice warns of failed gmin stepping on every amplifier bench, so a bare "failed" is no failure
+FAILURE = re.compile(r"error:|aborted|too small|traceback|failed:|measurement failed", re.IGNORECASE)
 
 
 def read_run(folder):
