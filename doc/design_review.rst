@@ -101,7 +101,7 @@ The plan was reviewed before design work by reading it against the specification
      - At slow MOS with fast passives every trim switch is on, and a transmission gate at the 0.6 V virtual ground measures 10.2 kOhm, so each trim branch has a time constant near 0.38 T. In the ideal loop the overloads rise from 11 to 226 in 8192 samples.
      - high
      - Each trim unit sits behind one NMOS switch whose gate line the trim gate booster (``circuits/trimboost.sp``) pumps to about 1.86 V from VREFP while its bit and EN are high. One um of switch per 50 fF gives each branch the same time constant.
-     - The trim branch bench (``benches/trim_branch.sp``, schematic) reads 29 ps to 41 ps (0.010 T to 0.012 T) at typical, slow, fast and at slow MOS with fast passives, against 104 ps. The trim search at that crossing picks code 6. The short tone run at that crossing has not been run yet.
+     - The trim branch bench (``benches/trim_branch.sp``, schematic) reads 29 ps to 41 ps (0.010 T to 0.012 T) at typical, slow, fast and at slow MOS with fast passives, against 104 ps. The trim search at that crossing picks code 6, and the tone bench there (``make crossings``, 256 samples after VALID, schematic of the version before the DAC2 split) read 62.1 dB with no overload. ``doc/crossings.rst`` gives the branch time constants at all five crossings (30 ps to 49 ps).
    * - 19
      - In power-down 5.3 uA flowed from INP and INN through Rin and the closed reset switches into the amplifiers' output sinks, which the pd bench did not count, and the floating ladder taps drew up to 4.3 uA from VDDD at equilibrium, long after the bench read its figure.
      - high
