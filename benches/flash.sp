@@ -1,7 +1,7 @@
 * flash quantizer thresholds, decision delay and power
 
 .param vdd=1.2 dvdd=1.2
-.param per=3.4722n tclock=200n tramp={tclock+1.5*per} tw={60*per} td={tramp+7*tw} tstop={td+19*per} w=30m
+.param per=3.4722n tclock=200n tramp={tclock+1.5*per} tw={100*per} td={tramp+7*tw} tstop={td+19*per} w=48.5m
 
 * supplies, the retime load on its own VDDD
 Vdda vdda 0 {vdd}
@@ -23,8 +23,9 @@ Rclk0 clk0_source clk0 100
 Vclk90 clk90_source 0 PULSE(0 {dvdd} {tclock+per/4} 50p 50p {per/2-50p} {per})
 Rclk90 clk90_source clk90 100
 
-* input ramp of 60 mV through each threshold in turn, then
-* three thresholds held for the delay phase
+* input ramp of 97 mV through each threshold in turn, so the ramps tile the
+* whole input range whatever the offsets, then three thresholds held for the
+* delay phase
 Vbase base 0 PWL(
 + 0 {-0.291-w} {tramp+3*per} {-0.291-w} {tramp+tw} {-0.291+w}
 + {tramp+tw+50p} {-0.194-w} {tramp+tw+3*per} {-0.194-w} {tramp+2*tw} {-0.194+w}
@@ -36,8 +37,11 @@ Vbase base 0 PWL(
 + {td+50p} 0 {td+6*per} 0 {td+6*per+50p} 0.291 {td+12*per} 0.291
 + {td+12*per+50p} -0.291 {tstop} -0.291)
 
-* 1 mV overdrive, alternating each period and switching while clk0 is low
-Vsquare vd base PULSE(-1m 1m {tramp} 50p 50p {per-50p} {2*per})
+* 3 mV square, alternating each period and switching while clk0 is low
+* With a 1 mV square on the 1 mV-per-period ramp, a comparator whose threshold
+* fell in the wrong half of a step saw only one rising decision and no falling
+* one. 3 mV gives every comparator two to three decisions of each edge.
+Vsquare vd base PULSE(-3m 3m {tramp} 50p 50p {per-50p} {2*per})
 
 * differential input at 0.6 V common mode through 200 Ohm per side
 Vcm cm 0 0.6
