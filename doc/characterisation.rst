@@ -16,7 +16,7 @@ or, to keep the run folders outside the worktree::
 
 For each bench in the table below the target runs ``signoff sim benches/blocks.toml BENCH --corner CORNER`` once for each of typ, slow and fast, into ``CHARACTERISE_OUT/BENCH/CORNER``, and then ``signoff sim benches/blocks.toml BENCH --corner typ --samples 8`` on two cores into ``CHARACTERISE_OUT/BENCH/samples``. Each corner is a call of its own, because signoff sim stops a deck that never uses ``{vdd}`` (ckgen and dac_charge run from VDDD alone) when the corners of one call differ in supply. It records the commit in ``CHARACTERISE_OUT/commit.txt`` first, with a note when the worktree holds uncommitted changes. ``scripts/characterise.py`` then reads the logs of every run and writes ``doc/characterisation_table.txt``. That file is generated and must not be edited by hand. The target exits non-zero when any run failed or printed fewer figures than the others, after the table has been written, and the table lists each such run with the line of its log that explains it.
 
-The flash bench takes about 11 minutes per run, the stability benches about 3 minutes and the others 1 to 3 minutes, so the whole set takes about 4 hours of CPU time. Note that signoff sim can exit with status 0 after a configuration error, so only the table's list of failed runs tells you whether every run went through.
+The flash bench took about 11 minutes per run with the 60 mV ramps of the table below. Its ramps now span 97 mV each, so that they tile the whole input range, and a run at ss, 1.08 V, 85 C did not finish within 20 minutes on a loaded machine, so the bench now allows 45. The stability benches take about 3 minutes and the others 1 to 3 minutes, so the whole set takes about 5 hours of CPU time. Note that signoff sim can exit with status 0 after a configuration error, so only the table's list of failed runs tells you whether every run went through.
 
 Mismatch samples
 ~~~~~~~~~~~~~~~~

@@ -116,14 +116,14 @@ Every figure comes from the schematic (``benches/crossings.toml`` lists no layou
      - 767
      - C
    * - Worst comparator threshold error, mV (flash)
-     - failed, see below
+     - 16.2
      - 3.9
      - 14.8
      - 26.1
      - 7.1
-     - A, A, A, C, C
+     - C, A, A, C, C
    * - Comparator decision time at 1 mV, ps (flash)
-     - failed, see below
+     - not measured, see below
      - 275
      - 177
      - 624
@@ -163,10 +163,10 @@ At slow MOS with fast passives the tone bench (version A, 256 samples after VALI
 Findings
 --------
 
-Every block worked at every crossing, with two exceptions in the benches and three figures that leave little margin.
+Every bench that runs the blocks together gave its figures at every crossing, apart from the two cases below, and three figures leave little margin.
 
 - The stab2 bench found no operating point at slow_hot on version A, after 19 minutes. The stability benches now skip gmin stepping, and the same crossing then ran in 2 minutes (see the design failure note on the operating point of the two-integrator loop).
-- The flash bench stopped at slow_hot on version A, because its delay fit found no falling decision between 0.25 mV and 4 mV of overdrive. The thresholds themselves were measured (worst error 16.9 mV, on the lowest comparator). The rerun on the present measurement, whose window per comparator starts at 0.1 mV, is listed in ``signoff/pending`` until it has a figure.
+- The flash bench stopped at slow_hot, on version A and again on version C with the per-comparator measurement, because its delay fit found no falling decision between 0.25 mV and 4 mV of overdrive. The thresholds themselves were measured (worst error 16.9 mV, on the lowest comparator). Each comparator showed a single rising decision near its threshold: the bench's 1 mV square on a ramp of 1 mV per period gives decisions of both edges only where a threshold falls in one half of a ramp step. The bench now takes a 3 mV square on ramps of 97 mV that tile the input range. Its first run at slow_hot did not finish within the bench's 20 minutes on a loaded machine, so the bench now allows 45. Rerun with the 3 mV square (version C), every comparator still made a single rising decision near its threshold, at 3.5 mV of overdrive, and none of them fell back when the input stepped 6 mV down, while the lowest thresholds read 274.8 mV, 184.7 mV and 93.0 mV below zero. So the comparators hold their last decision against several millivolts at this crossing, which points to memory in the comparator (for example charge left on the input pair's drains, which are not reset while the clock is low) rather than to the bench. This was not investigated further. It stays listed in ``signoff/pending``, and the loop model will need the comparators' hysteresis at this crossing.
 - amp1's loop UGF falls to 800 MHz at slow_hot, under the 900 MHz budgeted in the design, while its phase margin stays at 68 degrees. The loop model takes the measured UGF.
 - amp2's common-mode margin is 52.4 degrees at slow MOS with fast passives, 2.4 degrees above the 50 degrees that the corners must meet.
 - The comparators' worst threshold error reaches 26 mV at slow MOS with fast passives, a quarter of a quantizer step. The outer thresholds are pulled inwards, so the loop model must use each corner's measured thresholds.

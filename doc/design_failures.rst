@@ -149,3 +149,8 @@ Virtual grounds loaded by long trunks
 -------------------------------------
 
 In the first integ1 layout the trim and reset switches sat in the bottom row with the DAC1 drivers, 230 um from C1. The trunks of gp, gn and the trim units' middle nodes then ran side by side over that height, which gave 157 fF of wiring on gp and 174 fF on gn, and 37 fF from gp to the middle node of an n-side trim unit. stab1 on that extraction read 57.2 degrees at typical and 56.0 at fast. The switches now sit next to the capacitor array, the trunks are 1.2 um apart, the n side is mirrored and the capacitor channel stacks its tracks as mirror images, which brought gp to 72 fF and gn to 76 fF and the margin to 59.2 degrees at typical and 57.7 at fast (``signoff run signoff/integ1.toml``).
+
+Comparator memory at slow and hot
+---------------------------------
+
+At ss, 1.08 V and 85 C (``make crossings``, flash bench, schematic) every comparator made one rising decision near its threshold and then held it while the input stepped 6 mV back down, so the bench could time no falling decision there. At the three corners of the specification the same comparators toggled with a 1 mV square. The likely cause is charge left on the input pair's drains, which nothing resets while the clock is low. This is not fixed yet: a reset device on those nodes, or a longer equalizer, would need the flash and the tone runs repeated, and the crossing stays open in ``signoff/pending``.

@@ -110,8 +110,8 @@ The plan was reviewed before design work by reading it against the specification
    * - 20
      - The whole-circuit run cost 8.5 s per period at the slow corner, so a 1024-sample record would take hours per corner and CI could not fit a machine with two cores.
      - high
-     - The wake-up is shortened (row 7), so each run simulates about 100 fewer periods. The faster solver setting (trap with ``set xtrtol=7``) was tried on a 1024-sample record at typical and stopped with "timestep too small" at 3.67 us, after 5.7 s to 6.2 s per period with the other runs of the machine, so it is not used. CI takes 256 samples at each corner and the long records are a make target.
-     - CI prints its wall time and total CPU (60 min 5 s and 198 min 51 s on 8 cores in the last clean-clone run, at the edge of the budget). ``make records`` runs the long records and the solver comparison, which have not been run on the present circuit.
+     - The wake-up is shortened (row 7), so each run simulates about 100 fewer periods. Trap with ``set xtrtol=7`` stopped with "timestep too small" at 3.67 us of a 1024-sample record, so it is not used. Gear with ``set xtrtol=7`` read 59.55 dB on a 1024-sample record at typical against 60.49 dB with the first setting, at 5.3 s against 11.6 s per period, so CI uses it. CI takes 256 samples at each corner and the long records are a make target.
+     - CI prints its wall time and total CPU (47 min 40 s and 167 min 8 s on 8 cores in the last clean-clone run). ``make records`` runs the long records and the solver comparison. The comparison ran at typical on the schematic of the version before the DAC2 split, and the 512-sample records at slow and fast have not been run.
    * - 21
      - DAC2's odd unit took its return level from alt, which toggles 185 ps (typical) to 297 ps (slow) after clk90 falls and so raced the return edge. The unit's charge alternated by 4.7% from period to period, a weight error at fs/2 on one unit.
      - medium

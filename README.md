@@ -16,46 +16,47 @@ ctdsm is a second-order continuous-time delta-sigma modulator for the baseband o
 
 ## Results
 
-Every figure below comes from the schematic, simulated in ngspice 45 by the bench named in the last column, on the version before amp1 and integ1 were drawn (their schematics then carried wire loads) and before the DAC2 units were split into halves. The drawn first integrator and its figures on the extracted layout are described in `doc/layout.rst`. The tone, pd, stab1, stab2, startup, logic and flow figures come from one `.ci/run` on a clean clone of that version, whose sign-off differed from its own only in two pending rows (tone_typ and tone_all) that the run showed met. The split DAC2 has been run through stab2 at typical (74.1 deg differential, 62.5 deg common mode, loop UGF 758 MHz) and pd at fast (1.96 uA) with `signoff sim`. The block figures come from `make benches` and `signoff sim` runs of the named bench at each corner.
+The figures below come from one `.ci/run` on a clean clone of commit 6d88dae, simulated in ngspice 45 by the bench named in the last column. amp1 and integ1 are simulated from the extraction of their layout (`make layout`, `doc/layout.rst`) and every other block from its schematic, so the column "Source" says which of the two a figure depends on. That commit differs from this one only in documents, the pending list and the flash bench's time-out in the configurations outside CI. The DAC charge and trim branch figures come from `signoff sim` runs of the named bench at each corner, not from CI.
 
-| Row | Limit | typ | slow | fast | Bench |
-|---|---|---|---|---|---|
-| SNDR, -3 dBFS, 256 samples after VALID | 58 dB at typ, 55 dB at every corner | 64.1 | 57.8 | 67.5 | tone |
-| Samples beyond overload | 0 | 0 | 0 | 0 | tone |
-| Valid after enable | 1000 ns | 311.7 | 313.7 | 311.5 | tone |
-| Power at 288 MHz | 9 mW at typ | 5.67 | 3.82 | 8.40 | tone |
-| Peak swing per side, x1 / x2 | 250 mV (design) | 227 / 246 | 224 / 247 | 223 / 242 | tone |
-| Power-down current, every pin | 5 uA at fast | | | 1.98 (clock high), 1.98 (clock low) | pd |
-| amp1 phase margin, differential / common mode | 50 deg | 63.0 / 65.3 | 65.5 / 68.2 | 61.4 / 60.3 | stab1 |
-| amp2 phase margin, differential / common mode | 50 deg | 73.0 / 65.0 | 74.7 / 68.1 | 72.1 / 59.9 | stab2 |
-| amp1 and amp2 loop UGF | 900 MHz and 600 MHz (design) | 1111 / 788 | 956 / 672 | 1254 / 896 | stab1, stab2 |
-| Bias start-up to 2% | 500 ns | 42.2 | 47.9 | 43.6 | startup |
-| Ladder taps and VCM to 2% (sets the sequencer's wait) | | 76.4 | 91.4 | 63.1 | startup |
-| Sequencer bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic |
-| Sequencer setup and hold slack, 5% derate | 0 ns | | 1.852, 0.249 | 2.358, 0.076 | flow |
-| Sequencer routing and antenna violations | 0 | 0 | | | flow |
-| DAC2 unit charge spread | 0.5% (design) | 0.015% | 0.076% | 0.012% | dac_charge |
-| Worst trim branch time constant | 104 ps, 0.03 T (design) | 38.3 | 41.4 | 36.2 | trim_branch |
+| Row | Limit | typ | slow | fast | Bench | Source |
+|---|---|---|---|---|---|---|
+| SNDR, -3 dBFS, 256 samples after VALID, dB | 58 dB at typ, 55 dB at every corner | 62.99 | 53.4 | 65.15 | tone | extracted amp1 and integ1 |
+| Samples beyond overload | 0 | 0 | 0 | 0 | tone | extracted amp1 and integ1 |
+| Valid after enable, ns | 1000 ns | 311.7 | 313.7 | 311.5 | tone | extracted amp1 and integ1 |
+| Power at 288 MHz, mW | 9 mW at typ | 5.60 | 3.77 | 8.33 | tone | extracted amp1 and integ1 |
+| Peak swing per side, x1 / x2, mV | 250 mV (design) | 220 / 245 | 226 / 248 | 220 / 243 | tone | extracted amp1 and integ1 |
+| Power-down current, every pin, uA | 5 uA at fast | | | 1.96 (clock high), 1.96 (clock low) | pd | extracted amp1 and integ1 |
+| amp1 phase margin, differential / common mode, deg | 50 deg | 59.2 / 63.7 | 61.6 / 66.9 | 57.8 / 57.1 | stab1 | extracted amp1 and integ1 |
+| amp2 phase margin, differential / common mode, deg | 50 deg | 74.0 / 62.5 | 75.8 / 65.4 | 73.3 / 57.1 | stab2 | extracted amp1 and integ1 |
+| amp1 and amp2 loop UGF, MHz | 900 and 600 (design) | 931 / 758 | 810 / 645 | 1044 / 861 | stab1, stab2 | extracted amp1 and integ1 |
+| Bias start-up to 2%, ns | 500 ns | 42.2 | 47.9 | 43.6 | startup | schematic |
+| Ladder taps and VCM to 2%, ns (sets the sequencer's wait) | | 76.4 | 91.4 | 63.1 | startup | schematic |
+| Sequencer bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic | RTL |
+| Sequencer setup and hold slack, 5% derate, ns | 0 ns | | 1.852, 0.249 | 2.358, 0.076 | flow | kit cells |
+| Sequencer routing and antenna violations | 0 | 0 | | | flow | kit cells |
+| DAC2 unit charge spread | 0.5% (design) | 0.015% | 0.076% | 0.012% | dac_charge | schematic |
+| Worst trim branch time constant, ps | 104 ps, 0.03 T (design) | 38.3 | 41.4 | 36.2 | trim_branch | schematic, before the DAC2 split |
 
-The trim branch bench also ran at the crossing of slow MOS with fast passives (ss, 1.08 V, -20 C, bcs resistors and capacitors), where its worst branch reads 34.8 ps and the trim search picks code 6. The startup bench ran at the five crossings of `benches/crossings.toml`, where the ladder is slowest at ss, 1.08 V, 85 C (92.2 ns). The sequencer waits 56 cycles (194 ns) for the bias and the references, at least twice that. The DAC charge and trim branch figures are schematic figures from the block runs named in the testbenches table, not from CI.
+SNDR at slow misses tone_all (55 dB at every corner) on this run, and `signoff/pending` lists the row with what is known of its cause. The version before the drawing and the DAC2 split read 57.8 dB there. A 256-sample reading scatters by 3.8 dB from record to record, so the 512-sample record at slow (`make records`) is the next step. The other rows of the table are met. `signoff run signoff/integ1.toml` ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match for amp1 and integ1, the planted missing via caught, and the amp1 phase margin on the extraction 59.2, 61.6 and 57.8 degrees at typ, slow and fast. The ctdsm sign-off ended SIGNOFF FAIL because the tone_all row was not yet in the pending list, which now holds it.
 
-The loop model rows (SNDR after trim, mismatch, loop-delay loss, the stretch goal) and the coefficient agreement are not built yet, and `signoff/pending` lists them with every row above that is not met.
+The loop model rows (SNDR after trim, mismatch, loop-delay loss, the stretch goal) and the coefficient agreement are not built yet, and `signoff/pending` lists them.
 
-That CI run took 60 min 5 s of wall time and 198 min 51 s of total CPU time on 8 cores, so it sits at the edge of the budget (an hour of wall time, 200 CPU minutes) and 5 s over the hour. Most of it is the three tone runs (40 to 53 CPU minutes each) and the six stability runs. Its ctdsm sign-off ended SIGNOFF FAIL only because the pending rows of tone_typ and tone_all covered no failure, and this version drops those rows. integ1 ended SIGNOFF OPEN.
+That CI run took 47 min 40 s of wall time and 167 min 8 s of total CPU time on 8 cores, inside the budget of an hour and 200 CPU minutes. Most of it is the three tone runs (5.9 to 7.3 s of CPU per period). The stability benches now skip gmin stepping in their operating point, which halved their run time, and the two sign-off configurations run side by side.
 
-The SNDR figures of CI come from 256 samples after VALID, because the whole circuit ran at 6.6 s (slow) to 8.6 s (fast) of CPU per period in that run and a 1024-sample record does not fit CI's hour. On noise shaped by (1 - z^-1)^2 the Hann reader scatters by 3.8 dB from one 256-sample record to the next, 2.3 dB at 512 and 1.6 dB at 1024, so these figures are rough. `make records` runs the long records (1024 samples at typical, 512 at slow and fast) and the solver comparison below, and none of them has been run to its end on the present circuit yet.
+The SNDR figures of CI come from 256 samples after VALID, because a 1024-sample record does not fit CI's hour. On noise shaped by (1 - z^-1)^2 the Hann reader scatters by 3.8 dB from one 256-sample record to the next, 2.3 dB at 512 and 1.6 dB at 1024, so these figures are rough. The two 1024-sample records at typical below read 59.6 and 60.5 dB.
 
 ### Solver setting
 
-Any XSPICE element (here d_cosim and its bridges) makes ngspice lower trtol to 1, which about doubles the time points of the whole-circuit run. `set xtrtol=7` restores it. A 72-period run of the tone deck at typical, with six other simulations on the machine, took the following CPU time per period (schematic of the circuit before the DAC2, trim and power-down repairs).
+Any XSPICE element (here d_cosim and its bridges) makes ngspice lower trtol to 1, which about doubles the time points of the whole-circuit run. `set xtrtol=7` restores it. The two gear settings were compared on one 1024-sample record each at typical (`make records`, benches tone_first and tone_gear7 of `benches/records.toml`), on the schematic of the version before the DAC2 split and before amp1 and integ1 were drawn (commit b958b55), with two to seven other simulations sharing the machine.
 
-| Setting | s per period | Time points per period |
-|---|---|---|
-| gear, reltol 1e-3, KLU (first setting) | 14.8 | 260 |
-| gear with `set xtrtol=7` (CI) | 7.0 | 119 |
-| trap with `set xtrtol=7` | 5.7 | 88 |
+| Setting | SNDR, 1024 samples | VALID | Overloads | CPU per period |
+|---|---|---|---|---|
+| gear, reltol 1e-3, KLU (first setting) | 60.49 dB | 311.6 ns | 0 | 11.6 s |
+| gear with `set xtrtol=7` (CI) | 59.55 dB | 311.7 ns | 0 | 5.3 s |
 
-The trap setting was run on a 1024-sample record at typical and stopped with "timestep too small" at 3.67 us of 4.39 us, so it is not used. CI runs the gear setting with `set xtrtol=7`, because the first setting cannot fit CI's budget. Its 1024-sample comparison with the first setting, which must agree within 1 dB, is still open and listed in `signoff/pending`.
+The two readings agree within 1 dB (0.94 dB apart), so CI keeps the gear setting with `set xtrtol=7`, at less than half the CPU time. Trap integration with `set xtrtol=7` ran at 5.7 s per period on a 72-period run but stopped with "timestep too small" at 3.67 us of a 1024-sample record, so it is not used.
+
+Note that these long records read 4 to 5 dB below CI's 256-sample figure at typical. The 1024-sample records are the better estimate of the circuit's SNDR, and the 256-sample figures of CI only show that a run converts.
 
 ### Block characterisation
 
@@ -82,7 +83,7 @@ The flash bench's input ramps cover 30 mV either side of each ideal threshold, a
 
 ### Crossings
 
-`make crossings` runs every block's shortest bench at five crossings of the ranges (slow and hot at 1.08 V, fast and hot at 1.08 V, fast and cold at 1.32 V, slow MOS with fast passives, fast MOS with slow passives), and the tone bench at slow MOS with fast passives, where the trim search picks code 6. There the tone run (schematic, 256 samples after VALID, version before the DAC2 split) read 62.1 dB with no overload. Every block worked at every crossing. The stab2 bench first found no operating point at slow and hot, which led to the present operating-point setting of the stability benches, and the flash bench's delay fit stopped at slow and hot. `doc/crossings.rst` lists every figure with the version it ran on.
+`make crossings` runs every block's shortest bench at five crossings of the ranges (slow and hot at 1.08 V, fast and hot at 1.08 V, fast and cold at 1.32 V, slow MOS with fast passives, fast MOS with slow passives), and the tone bench at slow MOS with fast passives, where the trim search picks code 6. There the tone run (schematic, 256 samples after VALID, version before the DAC2 split) read 62.1 dB with no overload. The stab2 bench first found no operating point at slow and hot, which led to the present operating-point setting of the stability benches. At slow and hot the comparators also hold their last decision against several millivolts, so the flash bench measures their thresholds there but not their decision time, and this stays open in `signoff/pending`. `doc/crossings.rst` lists every figure with the version it ran on.
 
 ## Ports
 
