@@ -26,9 +26,12 @@ XM6 y x ql vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.3
 XM7 x y vddd vddd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 XM8 y x vddd vddd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 
-* reset while clk is low
-XM9 x clk vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XM10 y clk vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* reset while clk is low, and equalize x and y
+* With 0.5 um resets alone, x and y came back 2 mV apart at ss, 1.08 V, 85 C,
+* and the latch kept its last decision against 6 mV at the input.
+XM9 x clk vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM10 y clk vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XM22 x clk y vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * equalize the latch sources while clk is low
 * Left apart, pl and ql kept the last decision and gave about 1.5 mV of memory.
