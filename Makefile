@@ -61,26 +61,29 @@ benches: setup rtl
 
 # block figures for the loop model at every corner and over eight mismatch samples at typical
 # Each corner is its own call, because signoff sim stops a deck that never uses {vdd} (ckgen and
-# dac_charge run from VDDD alone) when the corners of one call differ in vdd.
+# dac_charge run from VDDD alone) when the corners of one call differ in vdd. The benches are
+# independent, so make -j runs several at once.
 CHARACTERISE_BENCHES := flash stab1 stab2 swing1 swing2 dac_charge trim_branch trim ckgen
 CHARACTERISE_OUT ?= build/characterise
-characterise: setup rtl
+characterise: setup rtl layout
 	rm -rf $(CHARACTERISE_OUT)
 	mkdir -p $(CHARACTERISE_OUT)
 	echo "$$(git rev-parse HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with uncommitted changes')" > $(CHARACTERISE_OUT)/commit.txt
-	for bench in $(CHARACTERISE_BENCHES); do \
-		mkdir -p $(CHARACTERISE_OUT)/$$bench; \
-		for corner in typ slow fast; do \
-			signoff sim benches/blocks.toml $$bench --corner $$corner -j 1 --out $(CHARACTERISE_OUT)/$$bench/$$corner \
-				> $(CHARACTERISE_OUT)/$$bench/$$corner.txt 2>&1 || echo "$$bench: $$corner run failed"; \
-		done; \
-		signoff sim benches/blocks.toml $$bench --corner typ --samples 8 -j 2 --out $(CHARACTERISE_OUT)/$$bench/samples \
-			> $(CHARACTERISE_OUT)/$$bench/samples.txt 2>&1 || echo "$$bench: sample runs failed"; \
-	done
+	$(MAKE) $(CHARACTERISE_BENCHES:%=$(CHARACTERISE_OUT)/%.done)
 	$(PYTHON) scripts/characterise.py $(CHARACTERISE_OUT) --output doc/characterisation_table.txt
 
+$(CHARACTERISE_OUT)/%.done:
+	mkdir -p $(CHARACTERISE_OUT)/$*
+	for corner in typ slow fast; do \
+		signoff sim benches/blocks.toml $* --corner $$corner -j 1 --out $(CHARACTERISE_OUT)/$*/$$corner \
+			> $(CHARACTERISE_OUT)/$*/$$corner.txt 2>&1 || echo "$*: $$corner run failed"; \
+	done
+	signoff sim benches/blocks.toml $* --corner typ --samples 8 -j 2 --out $(CHARACTERISE_OUT)/$*/samples \
+		> $(CHARACTERISE_OUT)/$*/samples.txt 2>&1 || echo "$*: sample runs failed"
+	touch $@
+
 # long tone records at every corner, and 1024 samples at typical with both solver settings
-records: setup rtl
+records: setup rtl layout
 	for corner in typ slow fast; do signoff sim benches/records.toml tone_long --corner $$corner; done
 	for bench in tone_first tone_gear7; do signoff sim benches/records.toml $$bench --corner typ; done
 
