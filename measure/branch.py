@@ -2,7 +2,6 @@
 """Trim branch time constants and gate lines"""
 
 import argparse
-import os
 import pathlib
 import sys
 
@@ -10,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from measure import settle, waveform  # noqa: E402
+from measure import cli, settle, waveform  # noqa: E402
 
 PERIOD = 1 / 288e6
 GATES = ("gate0", "gate1", "gate2")
@@ -20,7 +19,7 @@ COLUMNS = ("time", "enable", "drive") + GATES + SUPPLIES + BRANCHES
 GRID = 0.25e-12
 
 
-class MeasureError(Exception):
+class MeasureError(cli.MeasureError):
     pass
 
 
@@ -175,24 +174,12 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=PERIOD, help="clock period, s")
     args = parser.parse_args(argv)
 
-    path = args.trace
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("branch: no trace given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "trim_branch.dat")
-
-    try:
+    def compute():
+        path = cli.trace_path(args.trace, "trim_branch.dat")
         print(f"branch: reading {path}", file=sys.stderr)
-        result = figures(read_table(path), args.period)
-    except MeasureError as error:
-        print(f"branch: error: {error}", file=sys.stderr)
-        return 1
+        return figures(read_table(path), args.period)
 
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
-    return 0
+    return cli.run("branch", compute, "{:.4g}")
 
 
 if __name__ == "__main__":

@@ -2,9 +2,14 @@
 """Flash quantizer figures from the flash testbench waveforms."""
 
 import os
+import pathlib
 import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from measure import cli  # noqa: E402
 
 STEP = 0.097
 LEVELS = 7
@@ -24,7 +29,7 @@ SUPPLY_NODES = {
 }
 
 
-class MeasureError(Exception):
+class MeasureError(cli.MeasureError):
     pass
 
 
@@ -255,23 +260,14 @@ def main(argv):
     if len(argv) > 2:
         print("usage: flash.py [waveform file]", file=sys.stderr)
         return 2
-    if len(argv) == 2:
-        path = argv[1]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "flash.dat")
-    else:
-        print("flash: no waveform file and no SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
+
+    def compute():
+        path = cli.trace_path(argv[1] if len(argv) == 2 else None, "flash.dat")
         report(f"reading {path}")
         time, columns = load(path)
-        values = figures(measure(time, columns))
-    except MeasureError as error:
-        print(f"flash: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures(measure(time, columns))
+
+    return cli.run("flash", compute)
 
 
 if __name__ == "__main__":

@@ -3,11 +3,15 @@
 
 import argparse
 import math
-import os
+import pathlib
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-class MeasureError(Exception):
+from measure import cli  # noqa: E402
+
+
+class MeasureError(cli.MeasureError):
     pass
 
 
@@ -122,15 +126,8 @@ def main(argv=None):
                         help="reference nodes written as v_NAME columns; vcm is reported on its own")
     args = parser.parse_args(argv)
 
-    path = args.trace
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("settle: no trace given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "startup.dat")
-
-    try:
+    def compute():
+        path = cli.trace_path(args.trace, "startup.dat")
         print(f"settle: reading {path}", file=sys.stderr)
         columns = [f"v_{name}" for name in args.references]
         trace = read_trace(path, ["time", "iunit", "isup", "enable", *columns])
@@ -140,6 +137,7 @@ def main(argv=None):
 
         power_down = mean_over(time, trace["isup"], enable_time - args.pd_start, enable_time - args.pd_stop)
         settle, final = settle_time(time, trace["iunit"], enable_time, args.tolerance, args.floor)
+        result = {"iref_ua": final * 1e6, "ipd_na": power_down * 1e9, "settle_ns": settle * 1e9}
 
         # reference nodes, each to the same share of its final value
         nodes = {}
@@ -147,21 +145,16 @@ def main(argv=None):
             nodes[name], level = settle_time(time, trace[f"v_{name}"], enable_time, args.tolerance, 1e-3)
             print(f"settle: {name} within {args.tolerance:.0%} of {level:.4f} V after "
                   f"{nodes[name] * 1e9:.2f} ns", file=sys.stderr)
-    except MeasureError as error:
-        print(f"settle: error: {error}", file=sys.stderr)
-        return 1
+        if nodes:
+            taps = [value for name, value in nodes.items() if name != "vcm"]
+            if "vcm" in nodes:
+                result["vcm_settle_ns"] = nodes["vcm"] * 1e9
+            if taps:
+                result["ladder_settle_ns"] = max(taps) * 1e9
+            result["wake_settle_ns"] = max(settle, *nodes.values()) * 1e9
+        return result
 
-    print(f"iref_ua = {final * 1e6:.4f}")
-    print(f"ipd_na = {power_down * 1e9:.3f}")
-    print(f"settle_ns = {settle * 1e9:.2f}")
-    if nodes:
-        taps = [value for name, value in nodes.items() if name != "vcm"]
-        if "vcm" in nodes:
-            print(f"vcm_settle_ns = {nodes['vcm'] * 1e9:.2f}")
-        if taps:
-            print(f"ladder_settle_ns = {max(taps) * 1e9:.2f}")
-        print(f"wake_settle_ns = {max(settle, *nodes.values()) * 1e9:.2f}")
-    return 0
+    return cli.run("settle", compute)
 
 
 if __name__ == "__main__":

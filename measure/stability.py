@@ -4,16 +4,16 @@
 import argparse
 import cmath
 import math
-import os
-import pathlib
 import sys
+
+from measure import cli
 
 # figure suffix for each loop-gain vector that a stability deck writes
 SUFFIXES = {"tdm": "", "tcm": "_cm"}
 MIN_POINTS = 10
 
 
-class MeasureError(Exception):
+class MeasureError(cli.MeasureError):
     pass
 
 
@@ -102,24 +102,17 @@ def margins(frequency, gain):
     return margin, crossing, level[0], worst, len(crossings)
 
 
-def resolve(name):
-    # relative names are files in the run folder
-    path = pathlib.Path(name)
-    if not path.is_absolute():
-        path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / path
-    return path
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="phase margin of loop gains written by a stability deck")
     parser.add_argument("files", nargs="+", help="wrdata tables, relative to $SIGNOFF_DIR")
     args = parser.parse_args(argv)
 
-    results = []
-    seen = set()
-    try:
+    # print only once every file has been read
+    def compute():
+        result = {}
+        seen = set()
         for name in args.files:
-            path = resolve(name)
+            path = cli.trace_path(name, None)
             print(f"reading {path}", file=sys.stderr)
             vector, frequency, gain = read_loop(path)
             if vector in seen:
@@ -127,19 +120,12 @@ def main(argv=None):
             seen.add(vector)
             margin, crossing, low, worst, count = margins(frequency, gain)
             print(f"{vector}: {len(frequency)} points, {count} crossings, top at {crossing / 1e6:.1f} MHz", file=sys.stderr)
-            results.append((SUFFIXES[vector], margin, crossing, low, worst, count))
-    except MeasureError as error:
-        print(f"stability: {error}", file=sys.stderr)
-        return 1
+            suffix = SUFFIXES[vector]
+            result.update({f"pm{suffix}_deg": margin, f"ugf{suffix}_mhz": crossing / 1e6,
+                           f"dc_gain{suffix}_db": low, f"pm_worst{suffix}_deg": worst, f"crossings{suffix}": count})
+        return result
 
-    # print only once every file has been read
-    for suffix, margin, crossing, low, worst, count in results:
-        print(f"pm{suffix}_deg = {margin:.2f}")
-        print(f"ugf{suffix}_mhz = {crossing / 1e6:.1f}")
-        print(f"dc_gain{suffix}_db = {low:.2f}")
-        print(f"pm_worst{suffix}_deg = {worst:.2f}")
-        print(f"crossings{suffix} = {count}")
-    return 0
+    return cli.run("stability", compute)
 
 
 if __name__ == "__main__":

@@ -2,9 +2,14 @@
 """Amplifier DC gain and output swing from a slow input ramp"""
 
 import os
+import pathlib
 import sys
 
 import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from measure import cli  # noqa: E402
 
 # The swing ends where the small-signal gain has fallen to this share of its peak.
 GAIN_FRACTION = 0.5
@@ -12,7 +17,7 @@ GRID_V = 10e-6
 MIN_ROWS = 50
 
 
-class MeasureError(Exception):
+class MeasureError(cli.MeasureError):
     pass
 
 
@@ -138,19 +143,14 @@ def main(argv):
     if len(argv) != 2:
         print("usage: swing.py RAMP_FILE (relative to $SIGNOFF_DIR)", file=sys.stderr)
         return 2
-    path = argv[1]
-    if not os.path.isabs(path):
-        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), path)
-    try:
+
+    def compute():
+        path = cli.trace_path(argv[1], None)
         report(f"reading {path}")
         _, inputs, outputs = load(path)
-        values = figures(inputs, outputs)
-    except MeasureError as error:
-        print(f"swing: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures(inputs, outputs)
+
+    return cli.run("swing", compute)
 
 
 if __name__ == "__main__":
