@@ -48,6 +48,7 @@ Every figure comes from the schematic (``benches/crossings.toml`` lists no layou
 
 - A: commits b4a6322 and a8b33a6, with the DAC2 units before their split into halves and amp1 and integ1 with their estimated wire loads. The two commits differ only in the stability benches' operating point, and stab1 at slow_hot and fast_low ran with the former setting.
 - C: commit df1b6cf, with the DAC2 units split into halves and amp1 and integ1 without wire loads.
+- D: commit 0ecae03, version C with the comparators' latch nodes equalised while the clock is low.
 
 .. list-table::
    :header-rows: 1
@@ -116,19 +117,19 @@ Every figure comes from the schematic (``benches/crossings.toml`` lists no layou
      - 767
      - C
    * - Worst comparator threshold error, mV (flash)
-     - 16.2
+     - 13.2
      - 3.9
      - 14.8
      - 26.1
      - 7.1
-     - C, A, A, C, C
+     - D, A, A, C, C
    * - Comparator decision time at 1 mV, ps (flash)
-     - not measured, see below
+     - 517
      - 275
      - 177
      - 624
      - 175
-     - A, A, A, C, C
+     - D, A, A, C, C
    * - clk0 to clk90 skew, ps (ckgen)
      - 8.8
      - 5.2
@@ -166,7 +167,7 @@ Findings
 Every bench that runs the blocks together gave its figures at every crossing, apart from the two cases below, and three figures leave little margin.
 
 - The stab2 bench found no operating point at slow_hot on version A, after 19 minutes. The stability benches now skip gmin stepping, and the same crossing then ran in 2 minutes (see the design failure note on the operating point of the two-integrator loop).
-- The flash bench stopped at slow_hot, on version A and again on version C with the per-comparator measurement, because its delay fit found no falling decision between 0.25 mV and 4 mV of overdrive. The thresholds themselves were measured (worst error 16.9 mV, on the lowest comparator). Each comparator showed a single rising decision near its threshold: the bench's 1 mV square on a ramp of 1 mV per period gives decisions of both edges only where a threshold falls in one half of a ramp step. The bench now takes a 3 mV square on ramps of 97 mV that tile the input range. Its first run at slow_hot did not finish within the bench's 20 minutes on a loaded machine, so the bench now allows 45. Rerun with the 3 mV square (version C), every comparator still made a single rising decision near its threshold, at 3.5 mV of overdrive, and none of them fell back when the input stepped 6 mV down, while the lowest thresholds read 274.8 mV, 184.7 mV and 93.0 mV below zero. So the comparators hold their last decision against several millivolts at this crossing, which points to memory in the comparator (for example charge left on the input pair's drains, which are not reset while the clock is low) rather than to the bench. This was not investigated further. It stays listed in ``signoff/pending``, and the loop model will need the comparators' hysteresis at this crossing.
+- The flash bench stopped at slow_hot on versions A and C, because no comparator fell back when the input stepped 6 mV down after a rising decision, so its delay fit found no falling decision. The comparators held their last decision there, because the latch nodes came back from reset about 2 mV apart (see the design failure note on comparator memory at slow and hot). On version D, with the latch nodes equalised while the clock is low, the same bench ran at slow_hot with no inconsistent decision, thresholds within 13.2 mV of ideal and decision times of 491 ps to 563 ps at 1 mV, against 287 ps at typ in the block characterisation run of the same version. The other crossings of the flash bench were not run again on version D.
 - amp1's loop UGF falls to 800 MHz at slow_hot, under the 900 MHz budgeted in the design, while its phase margin stays at 68 degrees. The loop model takes the measured UGF.
 - amp2's common-mode margin is 52.4 degrees at slow MOS with fast passives, 2.4 degrees above the 50 degrees that the corners must meet.
 - The comparators' worst threshold error reaches 26 mV at slow MOS with fast passives, a quarter of a quantizer step. The outer thresholds are pulled inwards, so the loop model must use each corner's measured thresholds.

@@ -83,7 +83,7 @@ The flash bench's input ramps cover 30 mV either side of each ideal threshold, a
 
 ### Crossings
 
-`make crossings` runs every block's shortest bench at five crossings of the ranges (slow and hot at 1.08 V, fast and hot at 1.08 V, fast and cold at 1.32 V, slow MOS with fast passives, fast MOS with slow passives), and the tone bench at slow MOS with fast passives, where the trim search picks code 6. There the tone run (schematic, 256 samples after VALID, version before the DAC2 split) read 62.1 dB with no overload. The stab2 bench first found no operating point at slow and hot, which led to the present operating-point setting of the stability benches. At slow and hot the comparators also hold their last decision against several millivolts, so the flash bench measures their thresholds there but not their decision time, and this stays open in `signoff/pending`. `doc/crossings.rst` lists every figure with the version it ran on.
+`make crossings` runs every block's shortest bench at five crossings of the ranges (slow and hot at 1.08 V, fast and hot at 1.08 V, fast and cold at 1.32 V, slow MOS with fast passives, fast MOS with slow passives), and the tone bench at slow MOS with fast passives, where the trim search picks code 6. There the tone run (schematic, 256 samples after VALID, version before the DAC2 split) read 62.1 dB with no overload. The stab2 bench first found no operating point at slow and hot, which led to the present operating-point setting of the stability benches. At slow and hot the comparators held their last decision against several millivolts, because their latch nodes came back from reset unequal. The latch nodes are now equalised while the clock is low, and the flash bench there gives decision times of 491 ps to 563 ps at 1 mV with no inconsistent decision (schematic, commit 0ecae03). `doc/crossings.rst` lists every figure with the version it ran on.
 
 ## Ports
 
