@@ -153,4 +153,4 @@ In the first integ1 layout the trim and reset switches sat in the bottom row wit
 Comparator memory at slow and hot
 ---------------------------------
 
-At ss, 1.08 V and 85 C (``make crossings``, flash bench, schematic) every comparator made one rising decision near its threshold and then held it while the input stepped 6 mV back down, so the bench could time no falling decision there. A deck of the flash alone, with the middle threshold crossed by a ramp that carries a 3 mV square, showed the cause at that crossing. The latch nodes x and y were pulled up only by two 0.5 um PMOS resets, which needed the whole 1.7 ns low phase, and the node that had fallen in the last decision began the next one about 2 mV below the other. The latch then repeated its last decision for any input within about 3 mV of the threshold, in the same 150 ps every time. The input pair's drains, suspected first, discharge fully through the pair while the clock is low. The resets are now 1 um wide, and a third PMOS joins x and y while the clock is low. With that change the same deck put the middle threshold between -0.75 mV and +0.75 mV on the way up and on the way down, with decisions of about 171 ps within 3 mV of it and 150 ps further out (schematic, ss, 1.08 V, 85 C). At ss, 1.08 V and -20 C the comparators of the version before had no such memory.
+At ss, 1.08 V and 85 C (``make crossings``, flash bench, schematic) every comparator made one rising decision near its threshold and then held it while the input stepped 6 mV back down, so the bench could time no falling decision there. A deck of the flash alone, with the middle threshold crossed by a ramp that carries a 3 mV square, showed the cause at that crossing. The latch nodes x and y were pulled up only by two 0.5 um PMOS resets, which needed the whole 1.7 ns low phase, and the node that had fallen in the last decision began the next one about 2 mV below the other. The latch then repeated its last decision for any input within about 3 mV of the threshold, in the same 150 ps every time. The input pair's drains, suspected first, discharge fully through the pair while the clock is low. The resets are now 1 um wide, and a third PMOS joins x and y while the clock is low. With that change the same deck put the middle threshold between -0.75 mV and +0.75 mV on the way up and on the way down, with decisions of about 171 ps within 3 mV of it and 150 ps further out (schematic, ss, 1.08 V, 85 C). The tone bench at slow (ss, 1.08 V, -20 C, 256 samples after VALID, extracted amp1 and integ1) read 53.4 dB SNDR before this change and 62.48 dB after it, with nothing else in the circuit changed, although the comparators of the version before showed no memory larger than 0.75 mV at ss, 1.08 V and -20 C (with fast passives) in the same deck of the flash alone.
