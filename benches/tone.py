@@ -19,12 +19,13 @@ WAKE_ALLOWANCE = 0.35e-6
 OVERLOAD_V = 0.3395
 
 # record length after valid, and the coherent tone's bin
+# The tone sits low enough that its second harmonic falls inside the 9 MHz band.
 # CI takes the short record, which fits its hour at the 6.6 s to 8.6 s per period measured there. The long
 # records (make records) give the steadier reading.
 SHORT = 256
 LONG = {"typ": 1024}
 LONG_OTHER = 512
-TONE_BINS = {1024: 11, 512: 5, 256: 5}
+TONE_BINS = {1024: 11, 512: 5, 256: 4}
 
 # solver settings
 # Any XSPICE element makes ngspice lower trtol to 1, which about doubles the time points.

@@ -8,8 +8,11 @@ XM1 t clk n1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=
 XM2 t clkb n1 vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * storage inverter
+* Its NMOS and the output PMOS are sized up because n1 rises about 60 ps later
+* than it falls at slow, when the input gate's PMOS waits for clkb. Unequal edges
+* on d give every DAC1 unit a charge error at each transition, which is even order.
 XM3 n2 n1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.2p as=0.2p pd=1.88u ps=1.88u
-XM4 n2 n1 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.14p as=0.14p pd=1.48u ps=1.48u
+XM4 n2 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * feedback inverter, on while clk is low
 XM5 fp n2 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
@@ -18,7 +21,7 @@ XM7 n1 clkb fn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=
 XM8 fn n2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
 * output driver for two DAC driver inputs and the wire
-XM9 d n2 vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM9 d n2 vddd vddd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XM10 d n2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends retime_latch
 
