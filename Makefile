@@ -47,16 +47,21 @@ test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 # whole modulator converting a -3 dBFS tone
-tone: setup rtl
+tone: setup rtl layout
 	signoff sim signoff/ctdsm.toml tone --corner $(CORNER)
 
-signoff: setup rtl
+signoff: setup rtl layout
 	signoff run signoff/ctdsm.toml
 
+# trim_branch places integ1's trim unit on its own, and the extraction of integ1 keeps no such cell
+SCHEMATIC_ONLY := trim_branch
+
 # block characterisation benches, outside CI
-benches: setup rtl
+benches: setup rtl layout
 	for bench in flash ckgen dac1_step trim_switch dac_charge trim_branch swing1 swing2 trim; do \
-		for corner in typ slow fast; do signoff sim benches/blocks.toml $$bench --corner $$corner; done; \
+		for corner in typ slow fast; do \
+			signoff sim benches/blocks.toml $$bench $$(case " $(SCHEMATIC_ONLY) " in *" $$bench "*) echo --schematic;; esac) --corner $$corner; \
+		done; \
 	done
 
 # block figures for the loop model at every corner and over eight mismatch samples at typical
@@ -65,6 +70,7 @@ benches: setup rtl
 # independent, so make -j runs several at once.
 CHARACTERISE_BENCHES := flash stab1 stab2 swing1 swing2 dac_charge trim_branch trim ckgen
 CHARACTERISE_OUT ?= build/characterise
+
 characterise: setup rtl layout
 	rm -rf $(CHARACTERISE_OUT)
 	mkdir -p $(CHARACTERISE_OUT)
@@ -75,10 +81,10 @@ characterise: setup rtl layout
 $(CHARACTERISE_OUT)/%.done:
 	mkdir -p $(CHARACTERISE_OUT)/$*
 	for corner in typ slow fast; do \
-		signoff sim benches/blocks.toml $* --corner $$corner -j 1 --out $(CHARACTERISE_OUT)/$*/$$corner \
+		signoff sim benches/blocks.toml $* $(if $(filter $*,$(SCHEMATIC_ONLY)),--schematic) --corner $$corner -j 1 --out $(CHARACTERISE_OUT)/$*/$$corner \
 			> $(CHARACTERISE_OUT)/$*/$$corner.txt 2>&1 || echo "$*: $$corner run failed"; \
 	done
-	signoff sim benches/blocks.toml $* --corner typ --samples 8 -j 2 --out $(CHARACTERISE_OUT)/$*/samples \
+	signoff sim benches/blocks.toml $* $(if $(filter $*,$(SCHEMATIC_ONLY)),--schematic) --corner typ --samples 8 -j 2 --out $(CHARACTERISE_OUT)/$*/samples \
 		> $(CHARACTERISE_OUT)/$*/samples.txt 2>&1 || echo "$*: sample runs failed"
 	touch $@
 
