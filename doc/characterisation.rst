@@ -1,14 +1,14 @@
 Block characterisation
 ======================
 
-The loop model does not simulate transistors. It takes the parameters of each block from short transistor-level benches: the gain, bandwidth and output range of the two integrator amplifiers, the threshold and decision time of each flash comparator, the charge and edge times of each DAC unit, the time constant of each trim branch and the RC product of the first integrator after trim. These benches are run on the schematic at the three corners of the specification (typ, slow and fast) and over eight fixed-seed mismatch samples at the typical corner. Every figure quoted here comes from the schematic, because no block is drawn yet.
+The loop model does not simulate transistors. It takes the parameters of each block from short transistor-level benches: the gain, bandwidth and output range of the two integrator amplifiers, the threshold and decision time of each flash comparator, the charge and edge times of each DAC unit, the time constant of each trim branch and the RC product of the first integrator after trim. These benches are run at the three corners of the specification (typ, slow and fast) and over eight fixed-seed mismatch samples at the typical corner. As in CI, amp1 and integ1 are simulated from the extraction of their layout and every other block from its schematic. The trim_branch bench places integ1's trim unit on its own, which the extraction does not keep as a cell, so it runs on the schematic (``--schematic``), and dac_charge includes the schematic of integ1 and integ2 itself.
 
 Running the benches
 -------------------
 
 You run the whole set with::
 
-    make characterise
+    make -j2 characterise
 
 or, to keep the run folders outside the worktree::
 
@@ -16,7 +16,7 @@ or, to keep the run folders outside the worktree::
 
 For each bench in the table below the target runs ``signoff sim benches/blocks.toml BENCH --corner CORNER`` once for each of typ, slow and fast, into ``CHARACTERISE_OUT/BENCH/CORNER``, and then ``signoff sim benches/blocks.toml BENCH --corner typ --samples 8`` on two cores into ``CHARACTERISE_OUT/BENCH/samples``. Each corner is a call of its own, because signoff sim stops a deck that never uses ``{vdd}`` (ckgen and dac_charge run from VDDD alone) when the corners of one call differ in supply. It records the commit in ``CHARACTERISE_OUT/commit.txt`` first, with a note when the worktree holds uncommitted changes. ``scripts/characterise.py`` then reads the logs of every run and writes ``doc/characterisation_table.txt``. That file is generated and must not be edited by hand. The target exits non-zero when any run failed or printed fewer figures than the others, after the table has been written, and the table lists each such run with the line of its log that explains it.
 
-The flash bench took about 11 minutes per run with the 60 mV ramps of the table below. Its ramps now span 97 mV each, so that they tile the whole input range, and a run at ss, 1.08 V, 85 C did not finish within 20 minutes on a loaded machine, so the bench now allows 45. The stability benches take about 3 minutes and the others 1 to 3 minutes, so the whole set takes about 5 hours of CPU time. Note that signoff sim can exit with status 0 after a configuration error, so only the table's list of failed runs tells you whether every run went through.
+The flash bench's ramps span 97 mV each, so that they tile the whole input range, and a run takes about 24 minutes, so the bench allows 45. The stability and trim_branch benches take 3 to 8 minutes and the others 1 to 3 minutes, so the whole set takes several hours of CPU time, about 4.5 hours of it in the flash bench. Each bench is a make target of its own, so ``make -j2`` runs two benches side by side, and the sample runs of each bench use two cores. Note that signoff sim can exit with status 0 after a configuration error, so only the table's list of failed runs tells you whether every run went through.
 
 Mismatch samples
 ~~~~~~~~~~~~~~~~
@@ -102,17 +102,17 @@ The ``trim`` bench runs the trim search of the tone bench alone. It measures the
 Results
 -------
 
-The table at the end of this page is ``doc/characterisation_table.txt``. When it was written the stab1 and stab2 mismatch runs and the ckgen corner runs had not finished, and its list of failed runs says which are missing. Its header names the commands and the commit of the run that made every figure in it, and every figure quoted in this section comes from that run, on the schematic.
+The table at the end of this page is ``doc/characterisation_table.txt``. Its header names the commands and commits of the runs that made every figure in it, and every figure quoted in this section comes from those runs. flash, stab1, stab2, swing1, swing2, trim and ckgen ran at commit 7b26419, with the comparators' latch nodes equalised. dac_charge and trim_branch ran again at commit 2bf59a9, after the retime latch's edges were balanced, which moves the DAC edge times and nothing else that these benches measure.
 
-Both amplifiers have 47 dB of DC gain at every corner, about 1 dB under the 100 Hz gain that the stability bench prints at its own operating point. The gain holds above half its peak over about 1.5 V of differential output at typical and 1.2 V at slow, and the outputs clip near plus or minus 1 V differential at typical and fast and near 0.9 V at slow. The tone bench peaks below 0.25 V per side (0.5 V differential), so both integrators stay inside their linear range at every corner.
+Both amplifiers have 47 dB of DC gain at every corner and in every sample. Their loop UGF on the extraction of amp1 and integ1 is 931 MHz (amp1) and 758 MHz (amp2) at typical, 809 MHz and 645 MHz at slow, and 1044 MHz and 861 MHz at fast, with a spread of about 30 MHz over the samples. The gain holds above half its peak up to 0.75 V of differential output at typical and about 0.6 V at slow, and the outputs clip near 1 V differential at typical and fast and near 0.86 V (amp1) and 0.92 V (amp2) at slow. The tone bench peaks at about 0.45 V differential at x1 and 0.49 V at x2, so at slow the two integrators run at three quarters (x1) and four fifths (x2) of their linear range.
 
-The flash thresholds are compressed against the ideal ladder. The outer comparators sit 15 mV inside their ideal levels at typical, 24 mV at slow and 7 mV at fast, and the offsets fall in proportion towards the middle comparator. This is systematic, so the loop model must use the measured thresholds of each corner, not the ideal ladder with a random offset. The decision time at 1 mV of overdrive is 270 ps to 280 ps at typical and 620 ps to 680 ps at slow, which leaves about 185 ps before clk90 rises at the slow corner.
+The flash thresholds are compressed against the ideal ladder. The outer comparators sit 15 mV inside their ideal levels at typical, 24 mV at slow and 7 mV at fast, and the offsets fall in proportion towards the middle comparator. With mismatch every sample gave figures, because the ramps now tile the input range, and the thresholds move far more than the input quad's area alone suggests: the standard deviation over the eight samples is 6 mV to 20 mV per comparator, and the worst threshold lies 42.7 mV from its ideal level, 0.44 of an LSB. The loop model must use each corner's measured thresholds and the sampled spread, not the ideal ladder. The decision time at 1 mV of overdrive is 281 ps to 300 ps at typical, 657 ps to 750 ps at slow and 174 ps to 180 ps at fast, so at slow the slowest comparator leaves about 120 ps before clk90 rises.
 
-The DAC edges lag the clock edge that starts them. DAC1's current crosses zero about 690 ps after clk90 rises at typical (930 ps at slow), and DAC2's pulse starts about 490 ps after clk90 rises and ends about 500 ps after it falls (720 ps and 760 ps at slow). The loop model must add these to the quarter-period delay of the plan. At half its peak current the DAC2 pulse is 1.77 ns wide at typical, against 1.74 ns for half a period.
+The DAC edges lag the clock edge that starts them. DAC1's current crosses zero about 670 ps after clk90 rises at typical (890 ps at slow, 550 ps at fast), within 6 ps for a rising and a falling code at every corner. DAC2's pulse starts about 518 ps after clk90 rises and ends about 525 ps after it falls (736 ps and 804 ps at slow). The loop model must add these to the quarter-period delay of the plan. The DAC2 units' charges agree within 0.08% at every corner, and within 0.42% to 0.95% over the mismatch samples.
 
-The flash bench could not measure the mismatch samples. Its input ramps cover 30 mV either side of each ideal threshold, with gaps between them, and with mismatch the thresholds move further than that. Six of the eight samples stopped because a comparator never changed state inside its ramp or its threshold fell into a gap, a seventh had too few falling decisions near 1 mV for the delay fit, and only sample 8 gives flash figures. The thresholds that the post-processor resolved before stopping (its log lines, not figures of the table) lie up to 31 mV from their ideal levels, with a spread of about 11 mV about each comparator's mean, which is a third of an LSB of 97 mV at the extremes. The flash ramps must be widened to tile the whole input range before the comparator offsets over mismatch can be read.
+Every trim branch settles with a time constant under 42 ps at every corner and in every sample (schematic), against the 104 ps (0.03 T) that the design allows.
 
-The trim search picks code 3 at typical, 1 at slow and 6 at fast, and code 3 in every mismatch sample. The RC product after trim is within 1.4% of its design value at every corner and in every sample.
+The trim search picks code 3 at typical, 1 at slow and 6 at fast, and code 3 in every mismatch sample. On the extraction the RC product after trim is 0.9% from its design value at typical, 3.8% at slow and 0.7% at fast, and within 1.1% in every sample.
 
 .. literalinclude:: characterisation_table.txt
    :language: text

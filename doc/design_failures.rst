@@ -155,7 +155,11 @@ Comparator memory at slow and hot
 
 At ss, 1.08 V and 85 C (``make crossings``, flash bench, schematic) every comparator made one rising decision near its threshold and then held it while the input stepped 6 mV back down, so the bench could time no falling decision there. A deck of the flash alone, with the middle threshold crossed by a ramp that carries a 3 mV square, showed the cause at that crossing. The latch nodes x and y were pulled up only by two 0.5 um PMOS resets, which needed the whole 1.7 ns low phase, and the node that had fallen in the last decision began the next one about 2 mV below the other. The latch then repeated its last decision for any input within about 3 mV of the threshold, in the same 150 ps every time. The input pair's drains, suspected first, discharge fully through the pair while the clock is low. The resets are now 1 um wide, and a third PMOS joins x and y while the clock is low. With that change the same deck put the middle threshold between -0.75 mV and +0.75 mV on the way up and on the way down, with decisions of about 171 ps within 3 mV of it and 150 ps further out (schematic, ss, 1.08 V, 85 C). The tone bench at slow (ss, 1.08 V, -20 C, 256 samples after VALID, extracted amp1 and integ1) read 53.4 dB SNDR before this change and 62.48 dB after it, with nothing else in the circuit changed, although the comparators of the version before showed no memory larger than 0.75 mV at ss, 1.08 V and -20 C (with fast passives) in the same deck of the flash alone.
 
-Second harmonic from the retime latch
--------------------------------------
+Second harmonic in the band
+---------------------------
 
-The 512-sample tone records at slow and fast (``make records``, extracted amp1 and integ1, commit 0ecae03) read 49.82 dB and 57.2 dB SNDR, with the second harmonic of the 2.8 MHz tone at -52.5 dBc and -60.2 dBc, while the 256-sample runs of CI put the tone at 5.6 MHz, where the second harmonic falls outside the band. The dac_charge bench showed the cause. The DAC1 current crossed zero 60 ps later after a rising code than after a falling one at slow (36 ps at typ, 24 ps at fast), and nearly all of that came from the retime latch, whose input node rises only once the transmission gate's PMOS sees clkb. An NRZ unit whose edges come at different times for the two directions makes a charge error at every transition, and the number of transitions follows the signal's slope, so the error is even order. The latch's storage NMOS (0.4 um to 0.5 um) and output PMOS (2 um to 2.5 um) now favour the other edge, and the rising and falling delays differ by 5.6 ps at slow and 2.3 ps at typ (dac_charge, schematic). CI's 256-sample record now puts the tone in bin 4 (4.5 MHz), where the second harmonic lands at the band edge.
+The 512-sample tone records at slow and fast (``make records``, extracted amp1 and integ1, commit 0ecae03) read 49.82 dB and 57.2 dB SNDR, with the second harmonic of the 2.8 MHz tone at -52.5 dBc and -60.2 dBc. CI's 256-sample runs had put the tone at 5.6 MHz, where the second harmonic falls outside the band, so their figures left the distortion out. CI's short record now puts the tone in bin 4 (4.5 MHz), so that its second harmonic lands at the band edge.
+
+An NRZ unit whose current switches at different times in the two directions makes a charge error at every transition, and the number of transitions follows the signal's slope, so the error is even order. The dac_charge bench found such a difference: the DAC1 current crossed zero 60 ps later after a rising code than after a falling one at slow (36 ps at typ, 24 ps at fast). Nearly all of it came from the retime latch, whose input node rises only once the transmission gate's PMOS sees clkb. The latch's storage NMOS (0.4 um to 0.5 um) and output PMOS (2 um to 2.5 um) now favour the other edge, and the two delays differ by 5.6 ps at slow, 2.3 ps at typ and under 1 ps at fast (dac_charge, schematic).
+
+That was not the main source. With the balanced latch (commit b310be0), the 512-sample record at slow read 51.68 dB with the second harmonic at -53.7 dBc, against 49.82 dB and -52.5 dBc before, and CI's records with the tone in bin 4 still show the second harmonic at -55.6 dBc at typ, -50.0 dBc at slow and -58.6 dBc at fast, and the SNDR reads 54.2 dB, 48.84 dB and 57.27 dB. In the first integrator's output, sampled at clk0, the harmonic's bin sits about 48 dB below the 0.4 V tone at typ and at slow. The source is not found yet, and tone_typ and tone_all stay open in ``signoff/pending``.

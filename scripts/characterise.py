@@ -34,7 +34,7 @@ MODEL_FIGURES = [
     ("DAC2 pulse width, code rising (ps)", "dac_charge", "dac2_width_d1_ps"),
     ("DAC2 clk90 fall to pulse end, code rising (ps)", "dac_charge", "dac2_return_d1_ps"),
     ("DAC1 unit 0 charge per period (fC)", "dac_charge", "dac1_u0_d1_fc"),
-    ("DAC2 unit 0 charge per period (fC)", "dac_charge", "dac2_u0_vrefn_d1_fc"),
+    ("DAC2 unit 0 charge per period (fC)", "dac_charge", "dac2_u0_first_d1_fc"),
     ("DAC2 unit charge spread (%)", "dac_charge", "dac2_spread_pct"),
     ("worst trim branch time constant (ps)", "trim_branch", "tau_max_ps"),
     ("trim code picked", "trim", "trim_code"),

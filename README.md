@@ -16,32 +16,45 @@ ctdsm is a second-order continuous-time delta-sigma modulator for the baseband o
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 6d88dae, simulated in ngspice 45 by the bench named in the last column. amp1 and integ1 are simulated from the extraction of their layout (`make layout`, `doc/layout.rst`) and every other block from its schematic, so the column "Source" says which of the two a figure depends on. That commit differs from this one only in documents, the pending list and the flash bench's time-out in the configurations outside CI. The DAC charge and trim branch figures come from `signoff sim` runs of the named bench at each corner, not from CI.
+The figures below come from one `.ci/run` on a clean clone of commit 0032b2d, simulated in ngspice 45 by the bench named in the last column. amp1 and integ1 are simulated from the extraction of their layout (`make layout`, `doc/layout.rst`) and every other block from its schematic, so the column "Source" says which of the two a figure depends on. That commit differs from this one only in documents, the characterisation script's table header and one figure name it reads. The DAC charge and trim branch figures come from `make characterise` runs, not from CI.
 
 | Row | Limit | typ | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
-| SNDR, -3 dBFS, 256 samples after VALID, dB | 58 dB at typ, 55 dB at every corner | 62.99 | 53.4 | 65.15 | tone | extracted amp1 and integ1 |
+| SNDR, -3 dBFS at 4.5 MHz, 256 samples after VALID, dB | 58 dB at typ, 55 dB at every corner | 54.2 | 48.84 | 57.27 | tone | extracted amp1 and integ1 |
 | Samples beyond overload | 0 | 0 | 0 | 0 | tone | extracted amp1 and integ1 |
 | Valid after enable, ns | 1000 ns | 311.7 | 313.7 | 311.5 | tone | extracted amp1 and integ1 |
-| Power at 288 MHz, mW | 9 mW at typ | 5.60 | 3.77 | 8.33 | tone | extracted amp1 and integ1 |
-| Peak swing per side, x1 / x2, mV | 250 mV (design) | 220 / 245 | 226 / 248 | 220 / 243 | tone | extracted amp1 and integ1 |
-| Power-down current, every pin, uA | 5 uA at fast | | | 1.96 (clock high), 1.96 (clock low) | pd | extracted amp1 and integ1 |
+| Power at 288 MHz, mW | 9 mW at typ | 5.61 | 3.78 | 8.33 | tone | extracted amp1 and integ1 |
+| Peak swing per side, x1 / x2, mV | 250 mV (design) | 209 / 238 | 219 / 245 | 220 / 235 | tone | extracted amp1 and integ1 |
+| Power-down current, every pin, uA | 5 uA at fast | | | 1.97 (clock high), 1.97 (clock low) | pd | extracted amp1 and integ1 |
 | amp1 phase margin, differential / common mode, deg | 50 deg | 59.2 / 63.7 | 61.6 / 66.9 | 57.8 / 57.1 | stab1 | extracted amp1 and integ1 |
-| amp2 phase margin, differential / common mode, deg | 50 deg | 74.0 / 62.5 | 75.8 / 65.4 | 73.3 / 57.1 | stab2 | extracted amp1 and integ1 |
-| amp1 and amp2 loop UGF, MHz | 900 and 600 (design) | 931 / 758 | 810 / 645 | 1044 / 861 | stab1, stab2 | extracted amp1 and integ1 |
+| amp2 phase margin, differential / common mode, deg | 50 deg | 74.0 / 62.5 | 75.8 / 65.4 | 73.2 / 57.1 | stab2 | extracted amp1 and integ1 |
+| amp1 and amp2 loop UGF, MHz | 900 and 600 (design) | 931 / 758 | 809 / 645 | 1044 / 860 | stab1, stab2 | extracted amp1 and integ1 |
 | Bias start-up to 2%, ns | 500 ns | 42.2 | 47.9 | 43.6 | startup | schematic |
 | Ladder taps and VCM to 2%, ns (sets the sequencer's wait) | | 76.4 | 91.4 | 63.1 | startup | schematic |
 | Sequencer bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic | RTL |
 | Sequencer setup and hold slack, 5% derate, ns | 0 ns | | 1.852, 0.249 | 2.358, 0.076 | flow | kit cells |
 | Sequencer routing and antenna violations | 0 | 0 | | | flow | kit cells |
-| DAC2 unit charge spread | 0.5% (design) | 0.015% | 0.076% | 0.012% | dac_charge | schematic |
-| Worst trim branch time constant, ps | 104 ps, 0.03 T (design) | 38.3 | 41.4 | 36.2 | trim_branch | schematic, before the DAC2 split |
+| DAC1 rising against falling delay, ps | | 2.3 | 5.6 | 0.1 | dac_charge | schematic |
+| DAC2 unit charge spread | 0.5% (design) | 0.016% | 0.076% | 0.012% | dac_charge | schematic |
+| Worst trim branch time constant, ps | 104 ps, 0.03 T (design) | 38.2 | 41.4 | 36.3 | trim_branch | schematic |
 
-SNDR at slow misses tone_all (55 dB at every corner) on this run, and `signoff/pending` lists the row with what is known of its cause. The version before the drawing and the DAC2 split read 57.8 dB there. A 256-sample reading scatters by 3.8 dB from record to record, so the 512-sample record at slow (`make records`) is the next step. The other rows of the table are met. `signoff run signoff/integ1.toml` ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match for amp1 and integ1, the planted missing via caught, and the amp1 phase margin on the extraction 59.2, 61.6 and 57.8 degrees at typ, slow and fast. The ctdsm sign-off ended SIGNOFF FAIL because the tone_all row was not yet in the pending list, which now holds it.
+The SNDR misses tone_typ (58 dB at typ) and tone_all (55 dB at every corner) at typ and slow, and `signoff/pending` lists both rows with what is known. CI's short record now puts the tone at 4.5 MHz, so that its second harmonic falls at the band edge. The same circuit read 62.99 dB at typ and 62.48 dB at slow with the tone at 5.6 MHz, where both harmonics fall outside the band, and the second harmonic at 9 MHz reads -55.6 dBc at typ, -50.0 dBc at slow and -58.6 dBc at fast (see the design failure note on the second harmonic in the band). Its source is not found yet. The other rows of the table are met. `signoff run signoff/integ1.toml` ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match for amp1 and integ1, the planted missing via caught, and the amp1 phase margin on the extraction 59.2, 61.6 and 57.8 degrees at typ, slow and fast. CI's ctdsm sign-off ended SIGNOFF OPEN, with tone_typ, tone_all and the model and pulse rows open.
 
 The loop model rows (SNDR after trim, mismatch, loop-delay loss, the stretch goal) and the coefficient agreement are not built yet, and `signoff/pending` lists them.
 
-That CI run took 47 min 40 s of wall time and 167 min 8 s of total CPU time on 8 cores, inside the budget of an hour and 200 CPU minutes. Most of it is the three tone runs (5.9 to 7.3 s of CPU per period). The stability benches now skip gmin stepping in their operating point, which halved their run time, and the two sign-off configurations run side by side.
+That CI run took 77 min 23 s of wall time and 246 min 57 s of total CPU time on 8 cores, over the budget of an hour and 200 CPU minutes, and `signoff/pending` lists this. The three tone runs now take 8.8 s (slow), 10.9 s (typ) and 11.4 s (fast) of CPU per period, against 5.9 s to 7.3 s on commit 6d88dae, which ran in 47 min 40 s and 167 min 8 s. One other simulation shared the machine for the whole run and up to three more for its first 35 minutes. How much of the slowdown comes from that load and how much from the comparator and retime changes is not known yet.
+
+### Long records
+
+The long records run outside CI (`make records`, `benches/records.toml`), with amp1 and integ1 extracted and the tone at 2.8 MHz (512 samples) or 3.1 MHz (1024 samples), so that the second and third harmonics fall inside the band.
+
+| Record | Commit | SNDR | Second harmonic | VALID | Overloads | CPU per period |
+|---|---|---|---|---|---|---|
+| slow, 512 samples | 0ecae03 | 49.82 dB | -52.5 dBc | 313.7 ns | 0 | 6.36 s |
+| fast, 512 samples | 0ecae03 | 57.2 dB | -60.2 dBc | 311.5 ns | 0 | 8.11 s |
+| slow, 512 samples | b310be0 | 51.68 dB | -53.7 dBc | 313.7 ns | 0 | 7.88 s |
+
+Commit 0ecae03 is the circuit with the comparators' latch nodes equalised and b310be0 the same with the retime latch's edges balanced. The records at typ (1024 samples) and fast of commit b310be0 had not finished when this was written.
 
 The SNDR figures of CI come from 256 samples after VALID, because a 1024-sample record does not fit CI's hour. On noise shaped by (1 - z^-1)^2 the Hann reader scatters by 3.8 dB from one 256-sample record to the next, 2.3 dB at 512 and 1.6 dB at 1024, so these figures are rough. The two 1024-sample records at typical below read 59.6 and 60.5 dB.
 
@@ -60,26 +73,26 @@ Note that these long records read 4 to 5 dB below CI's 256-sample figure at typi
 
 ### Block characterisation
 
-`make characterise` runs the block benches that the loop model will read, at typ, slow and fast and over eight fixed-seed mismatch samples at typical, and writes `doc/characterisation_table.txt` (generated by `scripts/characterise.py`). The figures below come from that table, on the schematic of the version before the DAC2 units were split and before amp1 and integ1 were drawn. The spread is over the eight samples at typical.
+`make -j2 characterise` runs the block benches that the loop model will read, at typ, slow and fast and over eight fixed-seed mismatch samples at typical, and writes `doc/characterisation_table.txt` (generated by `scripts/characterise.py`). The figures below come from that table. amp1 and integ1 are simulated from their extraction and the other blocks from their schematic. flash, stab1, stab2, swing1, swing2 and trim ran at commit 7b26419 and dac_charge and trim_branch at commit 2bf59a9, which differ only in the retime latch. The spread is over the eight samples at typical.
 
 | Figure | typ | slow | fast | Samples, min to max (std) |
 |---|---|---|---|---|
-| amp1 DC gain, dB | 47.1 | 47.1 | 47.2 | 46.5 to 47.4 (0.28) |
-| amp1 loop UGF, MHz | 1111 | 956 | 1254 | 1093 to 1189 (39), 7 samples |
-| amp1 linear swing, differential, V | 0.75 | 0.62 | 0.70 | 0.73 to 0.75 (0.009) |
-| amp2 DC gain, dB | 47.4 | 47.1 | 47.4 | 47.2 to 47.7 (0.21) |
-| amp2 loop UGF, MHz | 788 | 672 | 896 | 761 to 841 (32), 5 samples |
-| amp2 linear swing, differential, V | 0.73 | 0.59 | 0.69 | 0.70 to 0.73 (0.010) |
-| Outer comparator offsets (t0, t6), mV | +15.5, -14.5 | +23.9, -22.8 | +6.7, -7.2 | one sample measured |
-| Comparator decision time at 1 mV, ps | 266 to 281 | 617 to 683 | 166 to 184 | one sample measured |
-| clk90 to DAC1 current, code rising, ps | 693 | 929 | 565 | 686 to 698 (3.8) |
-| clk90 to DAC2 pulse start, ps | 490 | 717 | 373 | 487 to 500 (3.7) |
-| DAC2 unit charge spread, % | 1.25 | 2.88 | 1.36 | 1.27 to 1.77 (0.17) |
-| Worst trim branch time constant, ps | 38.3 | 41.4 | 36.2 | 37.9 to 39.9 (0.81) |
+| amp1 DC gain, dB | 47.1 | 47.1 | 47.2 | 46.9 to 47.3 (0.12) |
+| amp1 loop UGF, MHz | 931 | 809 | 1044 | 915 to 992 (29) |
+| amp1 linear swing, differential, V | 0.75 | 0.62 | 0.70 | 0.73 to 0.75 (0.008) |
+| amp2 DC gain, dB | 47.4 | 47.1 | 47.4 | 47.0 to 47.7 (0.23) |
+| amp2 loop UGF, MHz | 758 | 645 | 861 | 742 to 815 (29) |
+| amp2 linear swing, differential, V | 0.73 | 0.59 | 0.69 | 0.70 to 0.73 (0.011) |
+| Outer comparator offsets (t0, t6), mV | +15.0, -15.0 | +23.8, -23.8 | +7.1, -7.1 | t0 +2.1 to +42.7 (14.4), t6 -40.7 to +11.6 (20.5) |
+| Comparator decision time at 1 mV, ps | 281 to 300 | 657 to 750 | 174 to 180 | 267 to 321 |
+| clk90 to DAC1 current, code rising / falling, ps | 672 / 670 | 893 / 887 | 550 / 550 | 665 to 676 / 668 to 672 |
+| clk90 to DAC2 pulse start, ps | 518 | 736 | 397 | 515 to 520 (1.9) |
+| DAC2 unit charge spread, % | 0.016 | 0.076 | 0.012 | 0.42 to 0.95 (0.18) |
+| Worst trim branch time constant, ps | 38.2 | 41.4 | 36.3 | 37.2 to 40.2 (0.92) |
 | Trim code | 3 | 1 | 6 | 3 in every sample |
-| integ1 RC error after trim, % | -1.16 | +1.35 | -1.17 | -1.24 to -0.95 (0.09) |
+| integ1 RC error after trim, % | +0.88 | +3.81 | +0.72 | +0.78 to +1.10 (0.11) |
 
-The flash bench's input ramps cover 30 mV either side of each ideal threshold, and mismatch moved thresholds further in seven of the eight samples, so those samples gave no comparator figures. The stab2 samples 6 to 8 and stab1 sample 8 had not finished when the table was written. The set must run again on the present circuit (split DAC2 units, extracted amp1 and integ1), and `signoff/pending` lists this. `doc/characterisation.rst` describes the benches.
+Every comparator gave figures in every sample, because the flash bench's ramps now tile the input range. The comparator thresholds move by far more than the input quad's area alone would give, up to 0.44 of an LSB, which the loop model must take from these samples. `doc/characterisation.rst` describes the benches.
 
 ### Crossings
 
@@ -123,7 +136,7 @@ Each trim unit of C1 and C2 sits behind one NMOS switch at the virtual ground, s
 
 | Bench | File | What it runs |
 |---|---|---|
-| tone | benches/tone.py, benches/tone.sp, benches/trim.sp | trim search on the first integrator, then the whole circuit with the sequencer RTL in d_cosim, EN at 20 ns and a -3 dBFS coherent tone, 256 samples after VALID with the tone in bin 5 (5.625 MHz), read through a Hann window |
+| tone | benches/tone.py, benches/tone.sp, benches/trim.sp | trim search on the first integrator, then the whole circuit with the sequencer RTL in d_cosim, EN at 20 ns and a -3 dBFS coherent tone, 256 samples after VALID with the tone in bin 4 (4.5 MHz), so that its second harmonic falls at the band edge, read through a Hann window |
 | pd | benches/pd.sp | whole circuit with the sequencer as kit cells, EN low after a short run, then the clock stopped high for 20 us and low for 20 us. The figure is the sum of the magnitudes of every pin current (VDDA, VDDD, VREFP, VREFN, INP, INN, CLK, EN, TRIM) over the last 2 us of each hold |
 | stab1, stab2 | benches/stab1.sp, benches/stab2.sp | each amplifier in its integrator with the next stage as load, Tian probe at the input gates, common-mode probe at the outputs |
 | startup | benches/startup.sp | bias cell and flash ladder after a 10 us supply ramp with EN low, then EN. It prints the bias settling (the row) and the settling of the ladder taps and VCM, each to 2% of its final value, which set the sequencer's wait |
