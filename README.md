@@ -16,7 +16,7 @@ ctdsm is a second-order continuous-time delta-sigma modulator for the baseband o
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 0032b2d, simulated in ngspice 45 by the bench named in the last column. amp1 and integ1 are simulated from the extraction of their layout (`make layout`, `doc/layout.rst`) and every other block from its schematic, so the column "Source" says which of the two a figure depends on. That commit differs from this one only in documents, the characterisation script's table header and one figure name it reads. The DAC charge and trim branch figures come from `make characterise` runs, not from CI.
+The figures below come from one `.ci/run` on a clean clone of commit 0032b2d, simulated in ngspice 45 by the bench named in the last column. amp1 and integ1 are simulated from the extraction of their layout (`make layout`, `doc/layout.rst`) and every other block from its schematic, so the column "Source" says which of the two a figure depends on. That commit differs from this one only in documents, the pending list, and the characterisation script's table header and one figure name that it reads. The DAC charge and trim branch figures come from `make characterise` runs, not from CI.
 
 | Row | Limit | typ | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
