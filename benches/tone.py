@@ -20,8 +20,8 @@ OVERLOAD_V = 0.3395
 
 # record length after valid, and the coherent tone's bin
 # The tone sits low enough that its second harmonic falls inside the 9 MHz band.
-# CI takes the short record, which fits its hour at the 6.6 s to 8.6 s per period measured there. The long
-# records (make records) give the steadier reading.
+# CI takes the short record to keep inside its hour. The long records (make records) give the
+# steadier reading.
 SHORT = 256
 LONG = {"typ": 1024}
 LONG_OTHER = 512
