@@ -55,14 +55,14 @@ signoff: setup rtl layout
 
 # trim_branch places integ1's trim unit on its own, and the extraction of integ1 keeps no such cell
 SCHEMATIC_ONLY := trim_branch
+schematic_flag = $(if $(filter $(1),$(SCHEMATIC_ONLY)),--schematic)
 
 # block characterisation benches, outside CI
 benches: setup rtl layout
-	for bench in flash ckgen dac1_step trim_switch dac_charge trim_branch swing1 swing2 trim; do \
+	$(foreach bench,flash ckgen dac1_step trim_switch dac_charge trim_branch swing1 swing2 trim, \
 		for corner in typ slow fast; do \
-			signoff sim benches/blocks.toml $$bench $$(case " $(SCHEMATIC_ONLY) " in *" $$bench "*) echo --schematic;; esac) --corner $$corner; \
-		done; \
-	done
+			signoff sim benches/blocks.toml $(bench) $(call schematic_flag,$(bench)) --corner $$corner; \
+		done;)
 
 # block figures for the loop model at every corner and over eight mismatch samples at typical
 # Each corner is its own call, because signoff sim stops a deck that never uses {vdd} (ckgen and
@@ -81,10 +81,10 @@ characterise: setup rtl layout
 $(CHARACTERISE_OUT)/%.done:
 	mkdir -p $(CHARACTERISE_OUT)/$*
 	for corner in typ slow fast; do \
-		signoff sim benches/blocks.toml $* $(if $(filter $*,$(SCHEMATIC_ONLY)),--schematic) --corner $$corner -j 1 --out $(CHARACTERISE_OUT)/$*/$$corner \
+		signoff sim benches/blocks.toml $* $(call schematic_flag,$*) --corner $$corner -j 1 --out $(CHARACTERISE_OUT)/$*/$$corner \
 			> $(CHARACTERISE_OUT)/$*/$$corner.txt 2>&1 || echo "$*: $$corner run failed"; \
 	done
-	signoff sim benches/blocks.toml $* $(if $(filter $*,$(SCHEMATIC_ONLY)),--schematic) --corner typ --samples 8 -j 2 --out $(CHARACTERISE_OUT)/$*/samples \
+	signoff sim benches/blocks.toml $* $(call schematic_flag,$*) --corner typ --samples 8 -j 2 --out $(CHARACTERISE_OUT)/$*/samples \
 		> $(CHARACTERISE_OUT)/$*/samples.txt 2>&1 || echo "$*: sample runs failed"
 	touch $@
 
