@@ -27,12 +27,14 @@ LONG = {"typ": 1024}
 LONG_OTHER = 512
 TONE_BINS = {1024: 11, 512: 5, 256: 4}
 
-# solver settings
-# Any XSPICE element makes ngspice lower trtol to 1, which about doubles the time points.
-# CI runs gear7, which restores trtol 7 and takes about half the time of the first setting.
+# solver settings: options, control lines and the largest time step
+# Any XSPICE element makes ngspice lower trtol to 1, which about doubles the time points, so
+# set xtrtol=7 restores it. gear7 stopped with "timestep too small" on long records at slow.
+# trap7 bounds the step at 50 ps instead.
 SETTINGS = {
-    "first": (".options method=gear reltol=1e-3 klu", ""),
-    "gear7": (".options method=gear reltol=1e-3 klu", "set xtrtol=7"),
+    "first": (".options method=gear reltol=1e-3 klu", "", None),
+    "gear7": (".options method=gear reltol=1e-3 klu", "set xtrtol=7", None),
+    "trap7": (".options method=trap reltol=1e-3 klu", "set xtrtol=7", 50e-12),
 }
 
 
@@ -105,11 +107,12 @@ def figures(record, dvdd, vdd, samples):
 
 
 def control(setting_name, stop):
-    options, fixes = SETTINGS[setting_name]
+    options, fixes, largest = SETTINGS[setting_name]
+    limit = f" 0 {largest:.3g}" if largest else ""
     nodes = ("v(en) v(valid) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.clk0) "
              "v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdda) i(vddd) i(vrefp) i(vrefn)")
     return f"""{options}
-.tran 200p {stop:.4e}
+.tran 200p {stop:.4e}{limit}
 .save {nodes}
 .control
 set num_threads=1
