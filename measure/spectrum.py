@@ -12,8 +12,8 @@ TONE_SIDE = 1
 
 # sine fit and multitaper settings
 # NW = 2 and three tapers (2NW - 1) smooth the spectrum over +-2 bins, a quarter of the band of a
-# 256-sample record. Five tapers at NW = 3 scatter 0.3 dB less there but read up to 1.7 dB low when
-# the loop's noise zeros sit near the tone.
+# 256-sample record. More tapers at a wider NW scatter less there but smooth the band edge over more
+# bins, and read low when the loop's noise zeros sit near the tone.
 TIME_BANDWIDTH = 2.0
 TAPERS = 3
 MIN_RECORD = 64

@@ -138,7 +138,7 @@ def shaped_readings(count, records):
 @pytest.mark.parametrize("count, bound", [(256, 0.5), (1024, 0.3)])
 def test_fit_shaped_noise_known_answer(count, bound):
     # One record of this noise holds few in-band degrees of freedom (about six at 256 samples), so a
-    # single reading scatters by about 2.5 dB whatever the reader. The mean over 400 records is checked.
+    # single reading scatters by several dB. The mean over 400 records is checked.
     fitted, hann, expected = shaped_readings(count, 400)
     print(f"{count} samples: closed form {expected:.2f} dB, fit {fitted:.2f} dB, Hann {hann:.2f} dB")
     assert fitted == pytest.approx(expected, abs=bound)
