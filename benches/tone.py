@@ -18,14 +18,15 @@ WAKE_ALLOWANCE = 0.35e-6
 # last level plus half a step: 291 + 48.5 mV
 OVERLOAD_V = 0.3395
 
-# record length after valid, and the coherent tone's bin
-# The tone sits low enough that its second harmonic falls inside the 9 MHz band.
-# CI takes the short record to keep inside its hour. The long records (make records) give the
-# steadier reading.
+# record length after valid, and the tone
+# The tone makes 7 cycles in 512 samples (3.94 MHz), so its second harmonic lies a bin and more
+# inside the 9 MHz band at every record length. The sine fit needs no coherent tone, so the Hann
+# reading is printed only where the record holds whole cycles.
 SHORT = 256
 LONG = {"typ": 1024}
 LONG_OTHER = 512
-TONE_BINS = {1024: 11, 512: 5, 256: 4}
+TONE_HZ = 7 / (512 * PERIOD)
+BAND = 9e6 * PERIOD
 
 # solver settings: options, control lines and the largest time step
 # Any XSPICE element makes ngspice lower trtol to 1, which about doubles the time points, so
@@ -65,7 +66,6 @@ def search_trim(setting):
 
 def figures(record, dvdd, vdd, samples):
     time = record["time"]
-    tone_bin = TONE_BINS[samples]
     half = dvdd / 2
 
     # wake-up
@@ -79,8 +79,12 @@ def figures(record, dvdd, vdd, samples):
         raise waveform.WaveformError(f"{edges.size} clock edges after valid, {samples + 1} needed")
     instants = edges[1:samples + 1]
     bits = [record[f"v(q{index})"] for index in range(7)]
-    codes = waveform.thermometer_codes(time, bits, instants, half)
-    sndr = spectrum.sndr_db(spectrum.codes_to_levels(codes), tone_bin, samples * 9 // 288)
+    levels = spectrum.codes_to_levels(waveform.thermometer_codes(time, bits, instants, half))
+    cycles = TONE_HZ * samples * PERIOD
+    fit = spectrum.fit_sndr(levels, cycles, BAND)
+    readings = {"sndr_db": fit["sndr_db"], "h2_dbc": fit["h2_dbc"], "h3_dbc": fit["h3_dbc"]}
+    if abs(cycles - round(cycles)) < 1e-6:
+        readings["sndr_hann_db"] = spectrum.sndr_db(levels, round(cycles), int(samples * BAND))
 
     # quantizer input at the sampling instants
     x2 = record["v(xdut.x2p)"] - record["v(xdut.x2n)"]
@@ -100,7 +104,7 @@ def figures(record, dvdd, vdd, samples):
     return {
         "valid_ns": (valid - enable) * 1e9,
         "overloads": overloads,
-        "sndr_db": sndr,
+        **readings,
         "power_mw": power * 1e3,
         **{f"{node}_swing_mv": value * 1e3 for node, value in swings.items()},
     }
@@ -128,7 +132,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--setting", choices=sorted(SETTINGS), default="gear7")
     parser.add_argument("--long", action="store_true", help="1024 samples at typ, 512 elsewhere")
-    parser.add_argument("--samples", type=int, choices=sorted(TONE_BINS))
+    parser.add_argument("--samples", type=int, help="record length after valid, 256 or more")
     arguments = parser.parse_args()
     setting = deck.environment()
     samples = SHORT
@@ -136,13 +140,15 @@ def main():
         samples = LONG.get(setting["corner"], LONG_OTHER)
     if arguments.samples:
         samples = arguments.samples
+    if samples < SHORT:
+        parser.error(f"a record of {samples} samples is shorter than {SHORT}")
 
     code = search_trim(setting)
     deck.say(f"trim code {code} chosen")
 
     # whole circuit from enable to the end of the record
     stop = EN_AT + WAKE_ALLOWANCE + (samples + 4) * PERIOD
-    tone_hz = TONE_BINS[samples] / (samples * PERIOD)
+    tone_hz = TONE_HZ
     extra = cosim_logic(setting["folder"], setting["dvdd"])
     extra += f".param trim0={code & 1} trim1={(code >> 1) & 1} trim2={(code >> 2) & 1} ftone={tone_hz:.8g}\n"
     extra += control(arguments.setting, stop)
