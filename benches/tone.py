@@ -30,8 +30,8 @@ BAND = 9e6 * PERIOD
 
 # solver settings: options, control lines and the largest time step
 # Any XSPICE element makes ngspice lower trtol to 1, which about doubles the time points, so
-# set xtrtol=7 restores it. gear7 stopped with "timestep too small" on long records at slow.
-# trap7 bounds the step at 50 ps instead.
+# set xtrtol=7 restores it. gear7 stopped with "timestep too small" on long records at slow, and
+# trap7, which bounds the step at 50 ps, reads the same SNDR on long records at about 75% of the CPU.
 SETTINGS = {
     "first": (".options method=gear reltol=1e-3 klu", "", None),
     "gear7": (".options method=gear reltol=1e-3 klu", "set xtrtol=7", None),
@@ -130,7 +130,7 @@ write tone.raw {nodes}
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--setting", choices=sorted(SETTINGS), default="gear7")
+    parser.add_argument("--setting", choices=sorted(SETTINGS), default="trap7")
     parser.add_argument("--long", action="store_true", help="1024 samples at typ, 512 elsewhere")
     parser.add_argument("--samples", type=int, help="record length after valid, 256 or more")
     arguments = parser.parse_args()
