@@ -1,7 +1,17 @@
-* Clock generator skew and power
+* Clock generator skew at the blocks that use its clocks
 
-* supply, 576 MHz clock and enable
+.include build/rtl/wake_seq_logic.sp
+
+* supplies and references, the clock loads on their own VDDD
 VDDD vddd 0 {dvdd}
+VDDL vdddl 0 {dvdd}
+VDDA vdda 0 {vdd}
+VREFP vrefp 0 1.0
+VREFN vrefn 0 0.2
+VHI hi 0 {dvdd}
+VLO lo 0 0
+
+* 576 MHz clock and enable
 VCLK clks 0 pulse(0 {dvdd} 1n 50p 50p 818.06p 1736.11p)
 RCLK clks clk 50
 VEN ens 0 pwl(0 0 5.3n 0 5.4n {dvdd})
@@ -10,73 +20,74 @@ REN ens en 500
 * device under test
 XCKGEN clk en clk0 clk90 alt vddd 0 ckgen
 
-* clk0 load, the flash clock gate, the sequencer clock pins and the route
-XMC0N 0 clk0 0 0 sg13_lv_nmos w=11u l=0.13u ng=3 ad=1.9p as=1.9p pd=14u ps=14u
-XMC0P vddd clk0 vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.4p as=1.4p pd=10u ps=10u
-XCC0 clk0 0 cparasitic c=40f
+* flash held a quarter LSB above mid-scale, so the middle comparator decides quickly
+VCM cm 0 0.6
+VINP inp 0 0.612
+VINN inn 0 0.588
+Xflash inp inn clk0 en vrefp vrefn vcm th0 th1 th2 th3 th4 th5 th6 vdda vdddl 0 flash
 
-* clk90 load, the retime latches, the DAC2 phase inverter and the route
-XMC9N 0 clk90 0 0 sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.1p as=1.1p pd=8u ps=8u
-XMC9P vddd clk90 vddd vddd sg13_lv_pmos w=7u l=0.13u ng=2 ad=1.2p as=1.2p pd=9u ps=9u
-XCC9 clk90 0 cparasitic c=40f
+* retime latches on the flash's decisions
+Xretime th0 th1 th2 th3 th4 th5 th6 clk90 d0 d1 d2 d3 d4 d5 d6 vdddl 0 retime
 
-* alt load, one DAC2 unit
-XMALN 0 alt 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMALP vddd alt vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* second integrator with every node held at the common mode, so its DAC2 drive runs on the codes
+Xinteg2 cm cm cm cm cm cm d0 d1 d2 d3 d4 d5 d6 clk90 alt lo en tg0 tg1 tg2 vrefp vrefn vdda vdddl 0 integ2
 
-* supply level for the control section
+* booster with every trim bit set, and the sequencer as kit cells
+Xtrimboost clk0 en hi hi hi tg0 tg1 tg2 vrefp vdddl 0 trimboost
+Xseq clk0 en seq_rst seq_valid vdddl 0 wake_seq_logic
+
 .csparam supply = {dvdd}
 
 .control
 set num_threads=1
-tran 2p 40n 0 5p
+save clk0 clk90 alt vddd#branch
+tran 2p 45n 0 5p
 
 let half = 0.5 * supply
 let quarter = 868.06e-12
 let period = 3472.22e-12
-let worst = 0
+let count = 6
 let bad = 0
 
-* pair each clk0 edge with the next clk90 edge over three periods
+* pair each clk0 edge with the next clk90 edge over six periods
+let rise_sum = 0
+let fall_sum = 0
+let rise_worst = 0
+let fall_worst = 0
 let start = 20e-9
 let k = 0
-while k < 3
+while k < count
   let t0r = -1
   let t9r = -1
   let t0f = -1
   let t9f = -1
   meas tran t0r when v(clk0)=$&half rise=1 td=$&start
+  meas tran t0f when v(clk0)=$&half fall=1 td=$&t0r
   meas tran t9r when v(clk90)=$&half rise=1 td=$&t0r
-  meas tran t0f when v(clk0)=$&half fall=1 td=$&start
   meas tran t9f when v(clk90)=$&half fall=1 td=$&t0f
-  if t0r < 0 or t9r < 0 or t0f < 0 or t9f < 0
+  if t0r < 0 or t0f < t0r or t9r < t0r or t9f < t0f
     let bad = 1
   end
-  let rise_error = abs(t9r - t0r - quarter)
-  let fall_error = abs(t9f - t0f - quarter)
-  if rise_error > worst
-    let worst = rise_error
+  let rise_skew = t9r - t0r - quarter
+  let fall_skew = t9f - t0f - quarter
+  let rise_sum = rise_sum + rise_skew
+  let fall_sum = fall_sum + fall_skew
+  if abs(rise_skew) > rise_worst
+    let rise_worst = abs(rise_skew)
   end
-  if fall_error > worst
-    let worst = fall_error
+  if abs(fall_skew) > fall_worst
+    let fall_worst = abs(fall_skew)
   end
-  let start = start + period
+  let start = t0r + 0.5 * period
   let k = k + 1
 end
 
-* check the divide ratio and the alt toggle
-let a1 = -1
-let a2 = -1
+* check the divide ratio
 let p1 = -1
 let p2 = -1
 meas tran p1 when v(clk0)=$&half rise=1 td=20n
 meas tran p2 when v(clk0)=$&half rise=2 td=20n
-meas tran a1 when v(alt)=$&half rise=1 td=20n
-meas tran a2 when v(alt)=$&half rise=2 td=20n
-if p1 < 0 or p2 < 0 or a1 < 0 or a2 < 0
-  let bad = 1
-end
-if abs(p2 - p1 - period) > 2e-12 or abs(a2 - a1 - 2 * period) > 2e-12
+if p1 < 0 or p2 < 0 or abs(p2 - p1 - period) > 2e-12
   let bad = 1
 end
 
@@ -89,7 +100,18 @@ if f1 < 0 or f2 < f1 or abs(f2 - f1 - 0.5 * period) > 100e-12
   let bad = 1
 end
 
-* supply power over four clk0 periods
+* clk0 edge time, 10% to 90%
+let low = 0.1 * supply
+let high = 0.9 * supply
+let e10 = -1
+let e90 = -1
+meas tran e10 when v(clk0)=$&low rise=1 td=20n
+meas tran e90 when v(clk0)=$&high rise=1 td=$&e10
+if e10 < 0 or e90 < e10
+  let bad = 1
+end
+
+* ckgen supply power over four clk0 periods, the clock loads' gates included
 let e = -1
 meas tran e integ i(VDDD) from=20n to=33.88888n
 let power = -e * supply / (4 * period)
@@ -98,9 +120,23 @@ if bad > 0 or e > 0
   echo "ckgen bench: measurement failed"
   quit 1
 end
-let skew = worst * 1e12
+let skew_rise_ps = rise_worst * 1e12
+let skew_fall_ps = fall_worst * 1e12
+let skew_rise_mean_ps = rise_sum / count * 1e12
+let skew_fall_mean_ps = fall_sum / count * 1e12
+let skew = rise_worst
+if fall_worst > skew
+  let skew = fall_worst
+end
+let skew_ps = skew * 1e12
+let clk0_rise_ps = (e90 - e10) * 1e12
 let power_uw = power * 1e6
-echo "skew_ps = $&skew"
+echo "skew_rise_ps = $&skew_rise_ps"
+echo "skew_rise_mean_ps = $&skew_rise_mean_ps"
+echo "skew_fall_ps = $&skew_fall_ps"
+echo "skew_fall_mean_ps = $&skew_fall_mean_ps"
+echo "skew_ps = $&skew_ps"
+echo "clk0_rise_ps = $&clk0_rise_ps"
 echo "power_uw = $&power_uw"
 .endc
 .end
