@@ -73,3 +73,39 @@ def average_power(time, supplies, start, stop):
         power = -np.asarray(voltage, dtype=float) * np.asarray(current, dtype=float)
         energy += np.trapezoid(np.interp(window, time, power), window)
     return energy / (stop - start)
+
+
+def skew(time, first, second, level, offset, rising=True):
+    """Mean and worst magnitude of (second's edge - first's edge - offset) over every edge pair.
+
+    Each edge of first is paired with the next edge of second in the same direction, and
+    exactly one such edge must fall before first's next edge. A missing or doubled edge of
+    either signal breaks that and raises.
+    """
+    time = np.asarray(time, dtype=float)
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if time.shape != first.shape or time.shape != second.shape:
+        raise WaveformError("time and both signals must be equal arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise WaveformError("the record holds NaN or infinity")
+    if np.any(np.diff(time) < 0):
+        raise WaveformError("time is not increasing")
+    starts = crossings(time, first, level, rising)
+    ends = crossings(time, second, level, rising)
+
+    # one edge of second in each interval between edges of first, the last interval open
+    bounds = np.append(starts, np.inf)
+    errors = []
+    for begin, stop in zip(bounds[:-1], bounds[1:]):
+        inside = ends[(ends > begin) & (ends < stop)]
+        if inside.size == 0 and np.isinf(stop):
+            break
+        if inside.size != 1:
+            raise WaveformError(f"{inside.size} edges of the second signal follow the edge at {begin:.6g} s")
+        errors.append(inside[0] - begin - offset)
+    if not errors:
+        direction = "rising" if rising else "falling"
+        raise WaveformError(f"no {direction} edge pair in the record")
+    errors = np.array(errors)
+    return float(errors.mean()), float(np.abs(errors).max())

@@ -76,3 +76,96 @@ def test_power_window_outside_fails():
     time = np.linspace(0, 1, 11)
     with pytest.raises(waveform.WaveformError):
         waveform.average_power(time, [(1.0, np.zeros(11))], 0.5, 2.0)
+
+
+PERIOD = 3472.2e-12
+QUARTER = PERIOD / 4
+
+
+def clock(time, rises, falls, edge=20e-12, high=1.2):
+    # linear edges of the given width centred on each listed time
+    signal = np.zeros_like(time)
+    for start, stop in zip(rises, falls):
+        signal += np.clip((time - start) / edge + 0.5, 0, 1) - np.clip((time - stop) / edge + 0.5, 0, 1)
+    return high * signal
+
+
+def clock_pair(rise_skews, fall_skews, drop=None, drop_first=None):
+    # clk0 from 0.1 T, clk90 a quarter period later plus the given skews in ps
+    count = len(rise_skews)
+    time = np.arange(0, (count + 1) * PERIOD, 1e-12)
+    base = 0.1 * PERIOD + PERIOD * np.arange(count)
+    kept = base if drop_first is None else np.delete(base, drop_first)
+    first = clock(time, kept, kept + PERIOD / 2)
+    rises = base + QUARTER + np.array(rise_skews) * 1e-12
+    falls = base + PERIOD / 2 + QUARTER + np.array(fall_skews) * 1e-12
+    if drop is not None:
+        rises, falls = np.delete(rises, drop), np.delete(falls, drop)
+    return time, first, clock(time, rises, falls)
+
+
+@pytest.mark.parametrize("skews", [[5.0, -9.0, 2.0], [-9.0, 2.0, 5.0], [2.0, 5.0, -9.0]])
+def test_skew_known_answer_in_every_order(skews):
+    print(f"rising skews {skews} ps")
+    time, first, second = clock_pair(skews, [0.0, 0.0, 0.0])
+    mean, worst = waveform.skew(time, first, second, 0.6, QUARTER)
+    assert mean == pytest.approx(-2e-12 / 3, abs=0.05e-12)
+    assert worst == pytest.approx(9e-12, abs=0.05e-12)
+
+
+def test_skew_worst_is_the_largest_magnitude_of_either_sign():
+    time, first, second = clock_pair([30.0, -12.0, 18.0], [-40.0, 7.0, 11.0])
+    mean, worst = waveform.skew(time, first, second, 0.6, QUARTER)
+    assert mean == pytest.approx(12e-12, abs=0.05e-12)
+    assert worst == pytest.approx(30e-12, abs=0.05e-12)
+    mean, worst = waveform.skew(time, first, second, 0.6, QUARTER, rising=False)
+    assert mean == pytest.approx(-22e-12 / 3, abs=0.05e-12)
+    assert worst == pytest.approx(40e-12, abs=0.05e-12)
+
+
+def test_skew_keeps_its_sign():
+    time, first, second = clock_pair([20.0, 20.0], [-20.0, -20.0])
+    assert waveform.skew(time, first, second, 0.6, QUARTER)[0] == pytest.approx(20e-12, abs=0.05e-12)
+    assert waveform.skew(time, first, second, 0.6, QUARTER, rising=False)[0] == pytest.approx(-20e-12, abs=0.05e-12)
+
+
+def test_swapped_signals_show():
+    # clk90's rising edge is followed by clk0's three quarters of a period later
+    time, first, second = clock_pair([0.0, 0.0, 0.0], [0.0, 0.0, 0.0])
+    mean, worst = waveform.skew(time, second, first, 0.6, QUARTER)
+    assert mean == pytest.approx(PERIOD / 2, abs=0.05e-12)
+    assert worst == pytest.approx(PERIOD / 2, abs=0.05e-12)
+
+
+def test_inverted_second_signal_shows():
+    time, first, second = clock_pair([0.0, 0.0, 0.0], [0.0, 0.0, 0.0])
+    mean, _ = waveform.skew(time, first, 1.2 - second, 0.6, QUARTER)
+    assert abs(mean) > PERIOD / 4
+
+
+@pytest.mark.parametrize("missing", [{"drop": 1}, {"drop_first": 1}])
+def test_missing_edge_fails(missing):
+    print(f"pulse left out: {missing}")
+    time, first, second = clock_pair([0.0, 0.0, 0.0, 0.0], [0.0, 0.0, 0.0, 0.0], **missing)
+    with pytest.raises(waveform.WaveformError):
+        waveform.skew(time, first, second, 0.6, QUARTER)
+    with pytest.raises(waveform.WaveformError):
+        waveform.skew(time, first, second, 0.6, QUARTER, rising=False)
+
+
+def test_no_edge_pair_fails():
+    time = np.linspace(0, PERIOD, 101)
+    with pytest.raises(waveform.WaveformError):
+        waveform.skew(time, np.zeros(101), np.zeros(101), 0.6, QUARTER)
+
+
+def test_garbled_record_fails():
+    time, first, second = clock_pair([0.0, 0.0], [0.0, 0.0])
+    broken = second.copy()
+    broken[len(broken) // 2] = np.nan
+    with pytest.raises(waveform.WaveformError):
+        waveform.skew(time, first, broken, 0.6, QUARTER)
+    with pytest.raises(waveform.WaveformError):
+        waveform.skew(time[::-1], first, second, 0.6, QUARTER)
+    with pytest.raises(waveform.WaveformError):
+        waveform.skew(time, first, second[:-1], 0.6, QUARTER)
