@@ -18,19 +18,19 @@ VEN ens 0 pwl(0 0 5.3n 0 5.4n {dvdd})
 REN ens en 500
 
 * device under test
-XCKGEN clk en clk0 clk90 alt vddd 0 ckgen
+XCKGEN clk en clk0 clk0f clk90r vddd 0 ckgen
 
 * flash held a quarter LSB above mid-scale, so the middle comparator decides quickly
 VCM cm 0 0.6
 VINP inp 0 0.612
 VINN inn 0 0.588
-Xflash inp inn clk0 en vrefp vrefn vcm th0 th1 th2 th3 th4 th5 th6 vdda vdddl 0 flash
+Xflash inp inn clk0f en vrefp vrefn vcm th0 th1 th2 th3 th4 th5 th6 vdda vdddl 0 flash
 
 * retime latches on the flash's decisions
-Xretime th0 th1 th2 th3 th4 th5 th6 clk90 d0 d1 d2 d3 d4 d5 d6 vdddl 0 retime
+Xretime th0 th1 th2 th3 th4 th5 th6 clk90r d0 d1 d2 d3 d4 d5 d6 vdddl 0 retime
 
 * second integrator with every node held at the common mode, so its DAC2 drive runs on the codes
-Xinteg2 cm cm cm cm cm cm d0 d1 d2 d3 d4 d5 d6 clk90 alt lo en tg0 tg1 tg2 vrefp vrefn vdda vdddl 0 integ2
+Xinteg2 cm cm cm cm cm cm d0 d1 d2 d3 d4 d5 d6 clk90r lo en tg0 tg1 tg2 vrefp vrefn vdda vdddl 0 integ2
 
 * booster with every trim bit set, and the sequencer as kit cells
 Xtrimboost clk0 en hi hi hi tg0 tg1 tg2 vrefp vdddl 0 trimboost
@@ -40,7 +40,7 @@ Xseq clk0 en seq_rst seq_valid vdddl 0 wake_seq_logic
 
 .control
 set num_threads=1
-save clk0 clk90 alt vddd#branch
+save clk0 clk0f clk90r xckgen.clk90 vddd#branch
 tran 2p 45n 0 5p
 
 let half = 0.5 * supply
@@ -49,11 +49,13 @@ let period = 3472.22e-12
 let count = 6
 let bad = 0
 
-* pair each clk0 edge with the next clk90 edge over six periods
+* pair each clk0f edge with the next clk90r edge over six periods, and the same at the drivers
 let rise_sum = 0
 let fall_sum = 0
 let rise_worst = 0
 let fall_worst = 0
+let driver_rise_sum = 0
+let driver_fall_sum = 0
 let start = 20e-9
 let k = 0
 while k < count
@@ -61,10 +63,10 @@ while k < count
   let t9r = -1
   let t0f = -1
   let t9f = -1
-  meas tran t0r when v(clk0)=$&half rise=1 td=$&start
-  meas tran t0f when v(clk0)=$&half fall=1 td=$&t0r
-  meas tran t9r when v(clk90)=$&half rise=1 td=$&t0r
-  meas tran t9f when v(clk90)=$&half fall=1 td=$&t0f
+  meas tran t0r when v(clk0f)=$&half rise=1 td=$&start
+  meas tran t0f when v(clk0f)=$&half fall=1 td=$&t0r
+  meas tran t9r when v(clk90r)=$&half rise=1 td=$&t0r
+  meas tran t9f when v(clk90r)=$&half fall=1 td=$&t0f
   if t0r < 0 or t0f < t0r or t9r < t0r or t9f < t0f
     let bad = 1
   end
@@ -78,6 +80,23 @@ while k < count
   if abs(fall_skew) > fall_worst
     let fall_worst = abs(fall_skew)
   end
+
+  * the drivers' own outputs, the edges just before the buffered ones
+  let d0r = -1
+  let d9r = -1
+  let d0f = -1
+  let d9f = -1
+  let before = t0r - 0.25 * period
+  meas tran d0r when v(clk0)=$&half rise=1 td=$&before
+  meas tran d0f when v(clk0)=$&half fall=1 td=$&d0r
+  meas tran d9r when v(xckgen.clk90)=$&half rise=1 td=$&d0r
+  meas tran d9f when v(xckgen.clk90)=$&half fall=1 td=$&d0f
+  if d0r < before or d0r > t0r or d0f < d0r or d9r < d0r or d9f < d0f
+    let bad = 1
+  end
+  let driver_rise_sum = driver_rise_sum + d9r - d0r - quarter
+  let driver_fall_sum = driver_fall_sum + d9f - d0f - quarter
+
   let start = t0r + 0.5 * period
   let k = k + 1
 end
@@ -100,13 +119,13 @@ if f1 < 0 or f2 < f1 or abs(f2 - f1 - 0.5 * period) > 100e-12
   let bad = 1
 end
 
-* clk0 edge time, 10% to 90%
+* comparator clock edge time, 10% to 90%
 let low = 0.1 * supply
 let high = 0.9 * supply
 let e10 = -1
 let e90 = -1
-meas tran e10 when v(clk0)=$&low rise=1 td=20n
-meas tran e90 when v(clk0)=$&high rise=1 td=$&e10
+meas tran e10 when v(clk0f)=$&low rise=1 td=20n
+meas tran e90 when v(clk0f)=$&high rise=1 td=$&e10
 if e10 < 0 or e90 < e10
   let bad = 1
 end
@@ -129,14 +148,18 @@ if fall_worst > skew
   let skew = fall_worst
 end
 let skew_ps = skew * 1e12
-let clk0_rise_ps = (e90 - e10) * 1e12
+let driver_skew_rise_mean_ps = driver_rise_sum / count * 1e12
+let driver_skew_fall_mean_ps = driver_fall_sum / count * 1e12
+let clk0f_rise_ps = (e90 - e10) * 1e12
 let power_uw = power * 1e6
 echo "skew_rise_ps = $&skew_rise_ps"
 echo "skew_rise_mean_ps = $&skew_rise_mean_ps"
 echo "skew_fall_ps = $&skew_fall_ps"
 echo "skew_fall_mean_ps = $&skew_fall_mean_ps"
 echo "skew_ps = $&skew_ps"
-echo "clk0_rise_ps = $&clk0_rise_ps"
+echo "driver_skew_rise_mean_ps = $&driver_skew_rise_mean_ps"
+echo "driver_skew_fall_mean_ps = $&driver_skew_fall_mean_ps"
+echo "clk0f_rise_ps = $&clk0f_rise_ps"
 echo "power_uw = $&power_uw"
 .endc
 .end

@@ -36,7 +36,7 @@ Xinteg1 inp inn g1p g1n x1p x1n x2p x2n hi hi hi hi lo lo lo lo en lo lo tg vref
 
 * second integrator with its amplifier, and the quantizer as its load
 Xamp2 a2p a2n y2p y2n x2p x2n vcm vbn en vamp 0 amp2
-Xinteg2 x1p x1n g2p g2n x2p x2n hi hi hi hi lo lo lo lo lo lo en lo lo tg vrefp vrefn vdda vddd 0 integ2
+Xinteg2 x1p x1n g2p g2n x2p x2n hi hi hi hi lo lo lo lo lo en lo lo tg vrefp vrefn vdda vddd 0 integ2
 Xflash x2p x2n lo en vrefp vrefn vcm t0 t1 t2 t3 t4 t5 t6 vdda vddd 0 flash
 
 * differential probe at the input gates

@@ -51,7 +51,7 @@ Rb2p cmi b2p 100k
 Rb2n cmi b2n 100k
 Rf2p x2n b2p 100k
 Rf2n x2p b2n 100k
-Xinteg2 x1p x1n g2p g2n x2p x2n hi hi hi hi lo lo lo lo lo lo en lo lo tg vrefp vrefn vdda vddd 0 integ2
+Xinteg2 x1p x1n g2p g2n x2p x2n hi hi hi hi lo lo lo lo lo en lo lo tg vrefp vrefn vdda vddd 0 integ2
 Xflash x2p x2n lo en vrefp vrefn vcm t0 t1 t2 t3 t4 t5 t6 vdda vddd 0 flash
 
 .nodeset v(vbn)=0.42 v(vcm)=0.6 v(x1p)=0.6 v(x1n)=0.6 v(x2p)=0.6 v(x2n)=0.6

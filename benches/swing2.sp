@@ -51,7 +51,7 @@ Vsweep sweep 0 PWL(0 -30m 0.5u -30m 4.5u 30m 8.5u -30m)
 Eap a2p cmi sweep 0 0.5
 Ean a2n cmi sweep 0 -0.5
 Xamp2 a2p a2n x2p x2n x2p x2n vcm vbn en vdda 0 amp2
-Xinteg2 x1p x1n g2p g2n x2p x2n hi hi hi hi lo lo lo lo lo lo en lo lo tg vrefp vrefn vdda vddd 0 integ2
+Xinteg2 x1p x1n g2p g2n x2p x2n hi hi hi hi lo lo lo lo lo en lo lo tg vrefp vrefn vdda vddd 0 integ2
 
 * quantizer as the load
 Xflash x2p x2n lo en vrefp vrefn vcm t0 t1 t2 t3 t4 t5 t6 vdda vddd 0 flash

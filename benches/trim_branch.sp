@@ -22,16 +22,16 @@ Ren en_source en 100
 Vtrim trim_source 0 {dvdd}
 Rtrim trim_source trim 100
 
-* clock generator and the booster, every trim bit set
-Xckgen clk en clk0 clk90 alt vddd 0 ckgen
-XWclk0 clk0 0 cparasitic c=150f
+* clock generator with clk0f loaded as by the flash, and the booster with every trim bit set
+Xckgen clk en clk0 clk0f clk90r vddd 0 ckgen
+XWclk0f clk0f 0 cparasitic c=150f
 Xboost clk0 en trim trim trim tg0 tg1 tg2 vrefb vdddb 0 trimboost
 
 * both integrators as the lines' own load, every node held at the common mode and the DACs idle
 * The measured branches below are copies, so each line carries twice its load here.
 Vcm cm 0 0.6
 Xinteg1 cm cm cm cm cm cm cm cm hi hi hi lo lo lo lo lo en tg0 tg1 tg2 vrefp vrefn vdda vddd 0 integ1
-Xinteg2 cm cm cm cm cm cm hi hi hi lo lo lo lo lo lo lo en tg0 tg1 tg2 vrefp vrefn vdda vddd 0 integ2
+Xinteg2 cm cm cm cm cm cm hi hi hi lo lo lo lo lo lo en tg0 tg1 tg2 vrefp vrefn vdda vddd 0 integ2
 
 * virtual grounds held at 0.6 V, outputs stepped by dv in antiphase at tstep with 20 ps edges
 Vvg vg 0 0.6

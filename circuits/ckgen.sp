@@ -24,7 +24,7 @@ XMN5 n5 q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1
 .ends ckgen_latch
 
 
-.subckt ckgen clk en clk0 clk90 alt vddd vss
+.subckt ckgen clk en clk0 clk0f clk90r vddd vss
 
 * enable inverter
 XMENP enb en vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -64,30 +64,44 @@ XLB qa ckb ck rst qb vddd vss ckgen_latch
 XMDAP da qb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMDAN da qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* clk0 driver
-* The two drivers are equal, so the loads on clk0 and clk90 must stay within
-* about 40 fF of each other to hold the skew under 35 ps.
+* clk0 and clk90 drivers, equal and equally loaded
+* clk0 goes out to trimboost and the sequencer, and each driver feeds one of the
+* two matched buffers below. The skew moves by about 0.45 ps per fF of load
+* imbalance here, so clk90 carries a dummy for the booster and sequencer pins.
 XMB0P b0 qa vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMB0N b0 qa vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMO0P clk0 b0 vddd vddd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=3.4p pd=18.7u ps=23.4u
 XMO0N clk0 b0 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
-
-* b0 load matching the alt divider on b90
-XMB0LP vddd b0 vddd vddd sg13_lv_pmos w=2.3u l=0.13u ng=1 ad=0.78p as=0.78p pd=5.28u ps=5.28u
-XMB0LN vss b0 vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 ad=0.44p as=0.44p pd=3.28u ps=3.28u
-
-* clk90 driver
 XMB9P b90 qb vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMB9N b90 qb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMO9P clk90 b90 vddd vddd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=3.4p pd=18.7u ps=23.4u
 XMO9N clk90 b90 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
 
-* alt divider, toggles as clk90 falls
-XALTM altb clk90 b90 rst altm vddd vss ckgen_latch
-XALTS altm b90 clk90 rst alti vddd vss ckgen_latch
-XMABP altb alti vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMABN altb alti vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMALP alt altb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMALN alt altb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* clk90 dummy for the clock pins on clk0
+* Eleven kit flops (0.74/1.12 um each) and the booster's input inverter (0.3/0.5 um).
+XMD9N vss clk90 vss vss sg13_lv_nmos w=8.5u l=0.13u ng=2 ad=1.62p as=2.89p pd=9.26u ps=18.36u
+XMD9P vddd clk90 vddd vddd sg13_lv_pmos w=13u l=0.13u ng=4 ad=2.47p as=3.45p pd=14.52u ps=21.62u
+
+* flash clock buffer, clk0f to the seven comparators
+* The comparators' clock switches, resets and equalisers are 140 um of gate
+* (about 200 fF with the route), so a fanout of about 4 per stage.
+XMF1P f1 clk0 vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+XMF1N f1 clk0 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMF2P clk0f f1 vddd vddd sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
+XMF2N clk0f f1 vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+
+* retime clock buffer, clk90r to the retime latches and the DAC2 drive, the flash buffer's twin
+XMR1P r1 clk90 vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+XMR1N r1 clk90 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMR2P clk90r r1 vddd vddd sg13_lv_pmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
+XMR2N clk90r r1 vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ad=2.28p as=3.18p pd=13.52u ps=20.12u
+
+* clk90r dummy, the flash's clock load less the retime's and the DAC2 drive's
+* The flash holds 112/28 um of NMOS/PMOS gate and 20 fF of route on clk0f. The
+* retime latches, their clkb inverter and the DAC2 delay line hold 5.5/6.1 um and
+* 10 fF on clk90r. Keep this dummy in step with any change to those blocks.
+XMDRN vss clk90r vss vss sg13_lv_nmos w=106u l=0.13u ng=26 ad=20.1p as=21.4p pd=115.9u ps=124.6u
+XMDRP vddd clk90r vddd vddd sg13_lv_pmos w=22u l=0.13u ng=6 ad=4.18p as=5.28p pd=24.28u ps=32.21u
+XCDR clk90r vss cparasitic c=10f
 
 .ends ckgen

@@ -1,6 +1,6 @@
 * Second integrator network
 
-.subckt integ2 x1p x1n gp gn outp outn d0 d1 d2 d3 d4 d5 d6 clk90 alt rst en trim0 trim1 trim2 vrefp vrefn vdda vddd vss
+.subckt integ2 x1p x1n gp gn outp outn d0 d1 d2 d3 d4 d5 d6 clk90 rst en trim0 trim1 trim2 vrefp vrefn vdda vddd vss
 
 * coupling resistors from the first integrator, 7.14 kOhm for c2 = 1
 XR21p x1p gp vss rppd w=2u l=54.85u
@@ -29,7 +29,6 @@ XMRI rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 XMRIp rstb rst vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * return-to-zero feedback DAC
-* alt stays unconnected. Each unit returns half its current to each reference, so no unit alternates.
 Xdac2 d0 d1 d2 d3 d4 d5 d6 clk90 en gp gn gp gn gp gn gp gn gp gn gp gn gp gn vrefp vrefn vddd vss dac2
 
 * wire loads
