@@ -2,9 +2,12 @@ DAC unit charge per period with static codes
 
 .include circuits/integ1.sp
 .include circuits/integ2.sp
+.include build/rtl/wake_seq_logic.sp
 
 * supplies, references held stiff so that no unit sees another's drop
 VDDD vddd 0 {dvdd}
+VDDA vdda 0 {vdd}
+VHI hi 0 {dvdd}
 VREFP vrefp 0 1.0
 VREFN vrefn 0 0.2
 
@@ -14,7 +17,7 @@ RCLK clks clk 50
 VEN ens 0 pwl(0 0 1n 0 1.1n {dvdd})
 REN ens en 500
 
-* thermometer code, stepped once while clk90 is low, then static
+* thermometer code, stepped once while clk90r is low, then static
 .param first = 0
 VCODE codes 0 pwl(0 {first*dvdd} 10n {first*dvdd} 10.05n {(1-first)*dvdd})
 RT0 codes t0 1k
@@ -26,16 +29,16 @@ RT5 codes t5 1k
 RT6 codes t6 1k
 
 * clocks and retiming
-XCKGEN clk en clk0 clk90 alt vddd 0 ckgen
-Xretime t0 t1 t2 t3 t4 t5 t6 clk90 d0 d1 d2 d3 d4 d5 d6 vddd 0 retime
+XCKGEN clk en clk0 clk0f clk90r vddd 0 ckgen
+Xretime t0 t1 t2 t3 t4 t5 t6 clk90r d0 d1 d2 d3 d4 d5 d6 vddd 0 retime
 
-* clk0 load, the flash clock gate, the sequencer clock pins and the route
-XMC0N 0 clk0 0 0 sg13_lv_nmos w=11u l=0.13u ng=3 ad=1.9p as=1.9p pd=14u ps=14u
-XMC0P vddd clk0 vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.4p as=1.4p pd=10u ps=10u
-XCC0 clk0 0 cparasitic c=40f
-
-* clk90 route
-XCC9 clk90 0 cparasitic c=30f
+* the other clock loads, the flash a quarter LSB above mid-scale, the booster and the sequencer
+VCM cm 0 0.6
+VINP inp 0 0.612
+VINN inn 0 0.588
+Xflash inp inn clk0f en vrefp vrefn vcm f0 f1 f2 f3 f4 f5 f6 vdda vddd 0 flash
+Xtrimboost clk0 en hi hi hi tg0 tg1 tg2 vrefp vddd 0 trimboost
+Xseq clk0 en seq_rst seq_valid vddd 0 wake_seq_logic
 
 * DAC1 enable inverter as in the first integrator
 XMEI enb en 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -65,7 +68,7 @@ VH6P h6p 0 0.6
 VH6N h6n 0 0.6
 
 * DAC2, each unit into its own held virtual grounds
-Xdac2 d0 d1 d2 d3 d4 d5 d6 clk90 en g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n vrefp vrefn vddd 0 dac2
+Xdac2 d0 d1 d2 d3 d4 d5 d6 clk90r en g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n vrefp vrefn vddd 0 dac2
 VG0P g0p 0 0.6
 VG0N g0n 0 0.6
 VG1P g1p 0 0.6
@@ -85,7 +88,7 @@ VG6N g6n 0 0.6
 
 .control
 set num_threads=1
-save clk0 clk90 d6 xdac2.xu6.db xdac2.ph
+save clk0f clk90r d6 xdac2.xu6.db xdac2.ph
 save vh0p#branch vh0n#branch vh1p#branch vh1n#branch vh2p#branch vh2n#branch vh3p#branch vh3n#branch
 save vh4p#branch vh4n#branch vh5p#branch vh5n#branch vh6p#branch vh6n#branch
 save vg0p#branch vg0n#branch vg1p#branch vg1n#branch vg2p#branch vg2n#branch vg3p#branch vg3n#branch
@@ -122,10 +125,10 @@ while pass < 2
     let k = k + 1
   end
 
-  * clk90 rising to the DAC1 current crossing zero after the step
+  * clk90r rising to the DAC1 current crossing zero after the step
   let step90 = -1
   let step1 = -1
-  meas tran step90 when v(clk90)=$&half rise=1 td=10.05n
+  meas tran step90 when v(clk90r)=$&half rise=1 td=10.05n
   meas tran step1 when dac1=0 cross=1 td=10.05n
   if step90 < 0 or step1 < step90
     let bad = 1
@@ -150,13 +153,13 @@ while pass < 2
   let dac2_margin_ps = (drive - settled) * 1e12
   echo "dac2_data_margin_{$level}_ps = $&dac2_margin_ps"
 
-  * two whole periods between clk0 rising edges, after the step has settled
+  * two whole periods between clk0f rising edges, after the step has settled
   let edge1 = -1
   let edge2 = -1
   let edge3 = -1
-  meas tran edge1 when v(clk0)=$&half rise=1 td=12.5n
-  meas tran edge2 when v(clk0)=$&half rise=2 td=12.5n
-  meas tran edge3 when v(clk0)=$&half rise=3 td=12.5n
+  meas tran edge1 when v(clk0f)=$&half rise=1 td=12.5n
+  meas tran edge2 when v(clk0f)=$&half rise=2 td=12.5n
+  meas tran edge3 when v(clk0f)=$&half rise=3 td=12.5n
   if edge1 < 0 or edge2 < edge1 or edge3 < edge2
     let bad = 1
   end
@@ -167,8 +170,8 @@ while pass < 2
   let peak = 0
   let start2 = -1
   let end2 = -1
-  meas tran rise90 when v(clk90)=$&half rise=1 td=$&edge1
-  meas tran fall90 when v(clk90)=$&half fall=1 td=$&edge1
+  meas tran rise90 when v(clk90r)=$&half rise=1 td=$&edge1
+  meas tran fall90 when v(clk90r)=$&half fall=1 td=$&edge1
   if rise90 < 0 or fall90 < rise90
     let bad = 1
   end

@@ -47,8 +47,8 @@ Benches
      - ``gain_db``, ``swing_v``, ``clip_v``, ``offset_mv``
      - open-loop ramp of the gates, ``measure/swing.py``
    * - dac_charge
-     - DAC1 and DAC2 units, ckgen, retime
-     - charge of every unit per period, clk90 to current delays, DAC2 pulse width and return, ``dac2_spread_pct``
+     - DAC1 and DAC2 units, ckgen, retime, with the flash, trimboost and the sequencer as clock loads
+     - charge of every unit per period, clk90r to current delays, DAC2 pulse width and return, ``dac2_spread_pct``
      - static codes into held virtual grounds
    * - trim_branch
      - trim branches of both integrators, trimboost
@@ -59,8 +59,8 @@ Benches
      - ``trim_code``, ``ugf_mhz`` at that code, ``rc_error_pct``
      - the trim search of the tone bench, ``benches/trim_search.py``
    * - ckgen
-     - ckgen
-     - clk0 to clk90 skew, power
+     - ckgen driving the flash, retime, integ2, trimboost and the sequencer
+     - skew of clk90r against clk0f, rising and falling, worst and mean over six periods (``skew_ps`` is the worst of both), power
      - the clock generator bench
 
 Amplifier gain and swing
