@@ -2,13 +2,15 @@
 
 .include build/rtl/wake_seq_logic.sp
 
-* supplies and references, the clock loads on their own VDDD
-VDDD vddd 0 {dvdd}
-VDDL vdddl 0 {dvdd}
-VDDA vdda 0 {vdd}
-VREFP vrefp 0 1.0
-VREFN vrefn 0 0.2
-VHI hi 0 {dvdd}
+* supplies and references ramped from zero, the clock loads on their own VDDD
+* The run starts from zero (uic), because at ss and -20 C the operating point of the
+* whole load failed every gmin and source stepping.
+VDDD vddd 0 pwl(0 0 1n {dvdd})
+VDDL vdddl 0 pwl(0 0 1n {dvdd})
+VDDA vdda 0 pwl(0 0 1n {vdd})
+VREFP vrefp 0 pwl(0 0 1n 1.0)
+VREFN vrefn 0 pwl(0 0 1n 0.2)
+VHI hi 0 pwl(0 0 1n {dvdd})
 VLO lo 0 0
 
 * 576 MHz clock and enable
@@ -21,9 +23,9 @@ REN ens en 500
 XCKGEN clk en clk0 clk0f clk90r vddd 0 ckgen
 
 * flash held a quarter LSB above mid-scale, so the middle comparator decides quickly
-VCM cm 0 0.6
-VINP inp 0 0.612
-VINN inn 0 0.588
+VCM cm 0 pwl(0 0 1n 0.6)
+VINP inp 0 pwl(0 0 1n 0.612)
+VINN inn 0 pwl(0 0 1n 0.588)
 Xflash inp inn clk0f en vrefp vrefn vcm th0 th1 th2 th3 th4 th5 th6 vdda vdddl 0 flash
 
 * retime latches on the flash's decisions
@@ -41,7 +43,7 @@ Xseq clk0 en seq_rst seq_valid vdddl 0 wake_seq_logic
 .control
 set num_threads=1
 save clk0 clk0f clk90r xckgen.clk90 vddd#branch
-tran 2p 45n 0 5p
+tran 2p 45n 0 5p uic
 
 let half = 0.5 * supply
 let quarter = 868.06e-12
