@@ -6,7 +6,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CORNER ?= typ
 
-.PHONY: all setup rtl layout layout-plot test tone signoff benches records characterise crossings clean
+.PHONY: all setup rtl layout layout-plot test tone signoff benches records tone-timing characterise crossings clean
 
 all: rtl
 
@@ -88,10 +88,15 @@ $(CHARACTERISE_OUT)/%.done:
 		> $(CHARACTERISE_OUT)/$*/samples.txt 2>&1 || echo "$*: sample runs failed"
 	touch $@
 
-# long tone records at every corner, and 1024 samples at typical with both solver settings
+# long tone records at every corner and on the schematic at typical, and the gear setting against CI's
 records: setup rtl layout
-	for corner in typ slow fast; do signoff sim benches/records.toml tone_long --corner $$corner; done
-	for bench in tone_first tone_gear7; do signoff sim benches/records.toml $$bench --corner typ; done
+	for corner in typ slow fast; do signoff sim benches/records.toml tone_long --corner $$corner --out build/records/long-$$corner; done
+	signoff sim benches/records.toml tone_long --corner typ --schematic --out build/records/long-typ-schematic
+	for corner in typ slow; do signoff sim benches/records.toml tone_gear7 --corner $$corner --out build/records/gear7-$$corner; done
+
+# CI's tone record on the stock ngspice build, for its CPU per period
+tone-timing: setup rtl layout
+	for corner in typ slow fast; do FARM_NGSPICE=0 signoff sim benches/records.toml tone_timing --corner $$corner --out build/records/timing-$$corner; done
 
 # every block's shortest bench at the five crossings, and the tone run where the trim code is highest
 CROSSINGS := slow_hot fast_low fast_cold slow_mos_fast_rc fast_mos_slow_rc

@@ -19,12 +19,13 @@ WAKE_ALLOWANCE = 0.35e-6
 OVERLOAD_V = 0.3395
 
 # record length after valid, and the tone
-# The tone makes 7 cycles in 512 samples (3.94 MHz), so its second harmonic lies a bin and more
-# inside the 9 MHz band at every record length. The sine fit needs no coherent tone, so the Hann
-# reading is printed only where the record holds whole cycles.
-SHORT = 256
-LONG = {"typ": 1024}
-LONG_OTHER = 512
+# CI's record is as long as its CPU budget allows on the stock ngspice build, about 35 minutes a
+# corner. The tone makes 7 cycles in 512 samples (3.94 MHz), so its second harmonic lies a bin and
+# more inside the 9 MHz band. The sine fit needs no coherent tone, so the Hann reading is printed
+# only where the record holds whole cycles.
+RECORD = 512
+LONG = 1024
+SHORTEST = 256
 TONE_HZ = 7 / (512 * PERIOD)
 BAND = 9e6 * PERIOD
 
@@ -72,8 +73,8 @@ def figures(record, dvdd, vdd, samples):
     enable = waveform.first_crossing(time, record["v(en)"], half, after=EN_AT / 2)
     valid = waveform.first_crossing(time, record["v(valid)"], half, after=enable)
 
-    # samples after valid, taken at clk0 rising while the retimed code holds
-    edges = waveform.crossings(time, record["v(xdut.clk0)"], half)
+    # samples after valid, taken as the comparators' clock rises, while the retimed code holds
+    edges = waveform.crossings(time, record["v(xdut.clk0f)"], half)
     edges = edges[edges > valid]
     if edges.size < samples + 1:
         raise waveform.WaveformError(f"{edges.size} clock edges after valid, {samples + 1} needed")
@@ -89,6 +90,12 @@ def figures(record, dvdd, vdd, samples):
     # quantizer input at the sampling instants
     x2 = record["v(xdut.x2p)"] - record["v(xdut.x2n)"]
     overloads = waveform.overloads(waveform.sample(time, x2, edges[:samples]), OVERLOAD_V)
+
+    # comparators' clock against the retime clock over the record
+    inside = (time >= instants[0] - PERIOD / 8) & (time <= instants[-1] + PERIOD / 2)
+    clocks = [record[f"v(xdut.{node})"][inside] for node in ("clk0f", "clk90r")]
+    rise_mean, rise_worst = waveform.skew(time[inside], *clocks, half, PERIOD / 4)
+    fall_mean, fall_worst = waveform.skew(time[inside], *clocks, half, PERIOD / 4, rising=False)
 
     # power over the record
     supplies = [(vdd, record["i(vdda)"]), (dvdd, record["i(vddd)"]),
@@ -106,6 +113,9 @@ def figures(record, dvdd, vdd, samples):
         "overloads": overloads,
         **readings,
         "power_mw": power * 1e3,
+        "skew_rise_ps": rise_mean * 1e12,
+        "skew_fall_ps": fall_mean * 1e12,
+        "skew_worst_ps": max(rise_worst, fall_worst) * 1e12,
         **{f"{node}_swing_mv": value * 1e3 for node, value in swings.items()},
     }
 
@@ -113,7 +123,7 @@ def figures(record, dvdd, vdd, samples):
 def control(setting_name, stop):
     options, fixes, largest = SETTINGS[setting_name]
     limit = f" 0 {largest:.3g}" if largest else ""
-    nodes = ("v(en) v(valid) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.clk0) "
+    nodes = ("v(en) v(valid) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.clk0f) v(xdut.clk90r) "
              "v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdda) i(vddd) i(vrefp) i(vrefn)")
     return f"""{options}
 .tran 200p {stop:.4e}{limit}
@@ -131,17 +141,15 @@ write tone.raw {nodes}
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--setting", choices=sorted(SETTINGS), default="trap7")
-    parser.add_argument("--long", action="store_true", help="1024 samples at typ, 512 elsewhere")
+    parser.add_argument("--long", action="store_true", help=f"{LONG} samples")
     parser.add_argument("--samples", type=int, help="record length after valid, 256 or more")
     arguments = parser.parse_args()
     setting = deck.environment()
-    samples = SHORT
-    if arguments.long:
-        samples = LONG.get(setting["corner"], LONG_OTHER)
+    samples = LONG if arguments.long else RECORD
     if arguments.samples:
         samples = arguments.samples
-    if samples < SHORT:
-        parser.error(f"a record of {samples} samples is shorter than {SHORT}")
+    if samples < SHORTEST:
+        parser.error(f"a record of {samples} samples is shorter than {SHORTEST}")
 
     code = search_trim(setting)
     deck.say(f"trim code {code} chosen")
