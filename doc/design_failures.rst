@@ -16,7 +16,17 @@ The pass-gate path to the inverted internal clock was 10 ps to 14 ps faster than
 Clock generator skew against load imbalance
 -------------------------------------------
 
-The skew moves by about 0.45 ps per fF of imbalance between the clk0 and clk90 loads. With guessed loads of 140 fF and 100 fF it reached 30 ps. The loads were estimated again from the blocks (50 fF to 60 fF each) and both drivers made equal. Keep the two loads within about 40 fF of each other.
+The skew moves by about 0.45 ps per fF of imbalance between the clk0 and clk90 loads. With guessed loads of 140 fF and 100 fF it reached 30 ps. The loads were then estimated from the blocks at 50 fF to 60 fF each and both drivers made equal. That estimate was wrong, as the next note shows.
+
+Clock skew from the comparators' clock load
+-------------------------------------------
+
+ckgen's two equal drivers were judged on a bench that loaded clk0 with 19 um of gate and 40 fF. In the circuit clk0 carried the comparators' clock switches, resets and equalisers (140 um of gate), trimboost and the sequencer, against about 15 um on clk90. With the real blocks as the load (``benches/ckgen.sp``, schematic) clk90 arrived early by up to 48.1 ps at typ, 67.1 ps at slow and 45.3 ps at fast, over the 35 ps limit. The comparators now have their own two-stage clock buffer (clk0f), and the retime latches and the DAC2 drive an identical twin (clk90r) loaded by a dummy equal to the flash's clock devices less their own. clk90 also carries a dummy for the clock pins of the sequencer and trimboost. The same bench now reads 3.4 ps at typ, 4.1 ps at slow and 7.0 ps at fast. The dummies follow the flash, retime and DAC2 drive, so keep them in step with any change to those blocks.
+
+Clock bench operating point at slow
+-----------------------------------
+
+With the buffered clocks and the real loads, the ckgen bench's operating point at ss, 1.08 V, -20 C failed gmin and source stepping, and the run stopped. The bench now ramps its supplies from zero over 1 ns and starts with ``uic``. The typ and fast figures moved by less than 0.4 ps.
 
 Trim unit width given in metres
 -------------------------------
@@ -128,7 +138,9 @@ The first booster's two clock phases were skewed, so the gate line discharged ba
 Faster solver setting stopped
 -----------------------------
 
-The trap integration with ``set xtrtol=7``, which a short timing study had run at 2.5 s per period, was tried on a 1024-sample record at typical (``make records``, bench ``tone_fast``, schematic of the circuit before the DAC2, trim and power-down repairs). It ran at about 6 s per period with six other simulations on the machine and stopped with "timestep too small" at 3.67 us of 4.39 us. A 72-period run of the same deck took 5.7 s per period with trap and ``xtrtol=7``, 7.0 s with gear and ``xtrtol=7``, and over 8.5 s with the gear setting that the tone bench keeps. The bench keeps gear at a relative tolerance of 1e-3 with KLU until a long record shows that a faster setting reads the same SNDR.
+The trap integration with ``set xtrtol=7``, which a short timing study had run at 2.5 s per period, was tried on a 1024-sample record at typical (``make records``, bench ``tone_fast``, schematic of the circuit before the DAC2, trim and power-down repairs). It ran at about 6 s per period with six other simulations on the machine and stopped with "timestep too small" at 3.67 us of 4.39 us. A 72-period run of the same deck took 5.7 s per period with trap and ``xtrtol=7``, 7.0 s with gear and ``xtrtol=7``, and over 8.5 s with the gear setting that the tone bench keeps. The bench kept gear at a relative tolerance of 1e-3 with KLU until a long record showed that a faster setting reads the same SNDR.
+
+That gear setting then stopped with "timestep too small" near 0.84 us on two 1024-sample records at slow. Trap with ``set xtrtol=7`` and a largest step of 50 ps finished a 1024-sample record at typical and a 512-sample record at slow, and read the same SNDR as gear on both (``make records``, commit 07b2269, extracted amp1 and integ1): 54.32 dB against 54.43 dB at typical and 51.68 dB against 51.68 dB at slow, at 1.34 s and 1.25 s of CPU per period against 1.75 s and 1.71 s. Both records read with the Hann reader, and gear finished at slow this time. The tone bench now runs trap with the 50 ps bound.
 
 Small MIM top plates left open
 ------------------------------
@@ -163,3 +175,9 @@ The 512-sample tone records at slow and fast (``make records``, extracted amp1 a
 An NRZ unit whose current switches at different times in the two directions makes a charge error at every transition, and the number of transitions follows the signal's slope, so the error is even order. The dac_charge bench found such a difference: the DAC1 current crossed zero 60 ps later after a rising code than after a falling one at slow (36 ps at typ, 24 ps at fast). Nearly all of it came from the retime latch, whose input node rises only once the transmission gate's PMOS sees clkb. The latch's storage NMOS (0.4 um to 0.5 um) and output PMOS (2 um to 2.5 um) now favour the other edge, and the two delays differ by 5.6 ps at slow, 2.3 ps at typ and under 1 ps at fast (dac_charge, schematic).
 
 That was not the main source. With the balanced latch (commit b310be0), the 512-sample record at slow read 51.68 dB with the second harmonic at -53.7 dBc, against 49.82 dB and -52.5 dBc before, and CI's records with the tone in bin 4 still show the second harmonic at -55.6 dBc at typ, -50.0 dBc at slow and -58.6 dBc at fast, and the SNDR reads 54.2 dB, 48.84 dB and 57.27 dB. In the first integrator's output, sampled at clk0, the harmonic's bin sits about 48 dB below the 0.4 V tone at typ and at slow. The source is not found yet, and tone_typ and tone_all stay open in ``signoff/pending``.
+
+SNDR reader on the modulator residual
+-------------------------------------
+
+The sine-fit reader (``fit_sndr`` in ``measure/spectrum.py``) took four tries on its known-answer records (``tests/test_spectrum.py``). A plain DPSS multitaper estimate of the residual read 5 dB to 16 dB low, because the tapers leaked the large out-of-band noise, which rises as f^4, into the band. A sine fit on the raw record picked up that noise's leakage from the record's ends, about 9 dB of false noise. The record is now whitened by a double integrator before the fit and the tapers, and the estimate is shaped back. An exact double integrator let white in-band noise pile up near DC and read 2 dB to 9 dB low, so its double pole sits at a quarter of the band edge, and its start state and the offset are fitted terms. Last, a harmonic one bin past the band edge reached into the band through the tapers (47.5 dB read for 94.6 dB), so every harmonic is taken out of the residual and counted by its fitted power, and one within half a bin of the edge counts half.
+
