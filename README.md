@@ -5,13 +5,13 @@ ctdsm is a second-order continuous-time delta-sigma modulator for the baseband o
 ```
           Rin       integ1 + amp1          R21      integ2 + amp2           flash           retime
  INP ---/\/\--+--[ -1/sC1 ]--+-- x1 ----/\/\--+--[ -1/sC2 ]--+-- x2 --[ 7 comparators ]--[ 7 latches ]--+--> T[6:0]
- INN          |              |                |              |          clk0 rising         clk90 high   |
+ INN          |              |                |              |          clk0f rising       clk90r high   |
               |    Rres      |                |              |                                           |
               +----/\/\------|----------------|--------------+                                           |
               |              |                |                                                          |
-            DAC1 (NRZ) <-----|----------------+-- DAC2 (RZ, phase pair from clk90) <---------------------+
+            DAC1 (NRZ) <-----|----------------+-- DAC2 (RZ, phase pair from clk90r) <--------------------+
                              |
- CLK 576 MHz --> ckgen --> clk0, clk90, alt     TRIM --> trimboost --> trim gate lines     EN --> bias, wake_seq --> VALID
+ CLK 576 MHz --> ckgen --> clk0, clk0f, clk90r  TRIM --> trimboost --> trim gate lines     EN --> bias, wake_seq --> VALID
 ```
 
 ## Results
@@ -118,14 +118,14 @@ CLK must run whenever EN is high, because nothing in the macro notices a stopped
 
 | Block | File | Topology |
 |---|---|---|
-| ckgen | circuits/ckgen.sp | CMOS input buffer, divide-by-two of two static latches in a ring (clk0, clk90 a quarter period later), alt toggle (no longer used by DAC2) |
+| ckgen | circuits/ckgen.sp | CMOS input buffer, divide-by-two of two static latches in a ring (clk0, clk90 a quarter period later), a two-stage buffer for the comparators' clock (clk0f) and its matched twin for the retime latches and the DAC2 drive (clk90r), with dummies that balance the two loads |
 | trimboost | circuits/trimboost.sp | one cross-coupled doubler on VREFP per trim bit, clocked by clk0, pumping the trim switches' gate lines to about 1.86 V while the bit and EN are high |
 | bias | circuits/bias.sp | constant-gm (beta-multiplier) reference on rppd, with start-up and power-down |
 | amp1, amp2 | circuits/amp1.sp, circuits/amp2.sp | two-stage Miller fully differential amplifier, NMOS input pair, continuous-time CMFB with resistive sense |
 | integ1 | circuits/integ1.sp | Rin 10 kOhm, C1 0.9 pF with 3-bit trim behind NMOS switches, Rres 278 kOhm (rhigh), reset switches, seven NRZ DAC1 units of 70 kOhm |
-| integ2 | circuits/integ2.sp | R21 7.14 kOhm, C2 0.52 pF with 3-bit trim behind NMOS switches, reset switches, seven RZ DAC2 units of 35 kOhm, each made of two 70 kOhm halves, driven by phases delayed from clk90 |
+| integ2 | circuits/integ2.sp | R21 7.14 kOhm, C2 0.52 pF with 3-bit trim behind NMOS switches, reset switches, seven RZ DAC2 units of 35 kOhm, each made of two 70 kOhm halves, driven by phases delayed from clk90r |
 | flash | circuits/flash.sp | seven differential-difference StrongARM comparators with latches, rppd ladder opened at both ends in power-down |
-| retime | circuits/retime.sp | seven transmission-gate latches, transparent while clk90 is high |
+| retime | circuits/retime.sp | seven transmission-gate latches, transparent while clk90r is high |
 | wake_seq | rtl/wake_seq.sv | two-flop enable synchroniser, 56 cycles of integrator reset, VALID 32 cycles later |
 
 A DAC unit is a complementary resistive cell: two rppd resistors, each written as five series segments, driven from VREFP or VREFN by gates supplied from the references. Each DAC2 unit is made of two halves of 70 kOhm per side. In the RZ return phase both ends of one half go to VREFN and both ends of the other to VREFP, so no switch sits at mid-rail and the differential current is zero. Each half is a multiplexer between its data and its return level, switched by a phase pair (ph, phb) for the drive devices and a pair of return phases (rn, rp) that every unit shares. A half returning to VREFN is timed by the falling edge of phb and one returning to VREFP by the rising edge of ph, so the two kinds of half differ by 0.3% to 5.5% across the corners. Because every unit holds one half of each kind, that difference is common to all units and only scales k2. While EN is low the drive holds ph and rn low and phb and rp high, which puts every driver in high impedance.
@@ -136,7 +136,7 @@ Each trim unit of C1 and C2 sits behind one NMOS switch at the virtual ground, s
 
 | Bench | File | What it runs |
 |---|---|---|
-| tone | benches/tone.py, benches/tone.sp, benches/trim.sp | trim search on the first integrator, then the whole circuit with the sequencer RTL in d_cosim, EN at 20 ns and a -3 dBFS coherent tone, 256 samples after VALID with the tone in bin 4 (4.5 MHz), so that its second harmonic falls at the band edge, read through a Hann window |
+| tone | benches/tone.py, benches/tone.sp, benches/trim.sp | trim search on the first integrator, then the whole circuit with the sequencer RTL in d_cosim, EN at 20 ns and a -3 dBFS tone at 3.94 MHz, whose second harmonic lies inside the band. It reads 512 samples after VALID with a sine fit and a multitaper estimate of the residual (`doc/sndr_reader.rst`), and prints the second and third harmonics, the swings, and the skew between the comparators' clock and the retime clock |
 | pd | benches/pd.sp | whole circuit with the sequencer as kit cells, EN low after a short run, then the clock stopped high for 20 us and low for 20 us. The figure is the sum of the magnitudes of every pin current (VDDA, VDDD, VREFP, VREFN, INP, INN, CLK, EN, TRIM) over the last 2 us of each hold |
 | stab1, stab2 | benches/stab1.sp, benches/stab2.sp | each amplifier in its integrator with the next stage as load, Tian probe at the input gates, common-mode probe at the outputs |
 | startup | benches/startup.sp | bias cell and flash ladder after a 10 us supply ramp with EN low, then EN. It prints the bias settling (the row) and the settling of the ladder taps and VCM, each to 2% of its final value, which set the sequencer's wait |
