@@ -53,6 +53,10 @@ aseq [clkd end] [rstd validd] seqrtl
 .model seqrtl d_cosim simulation="ivlng" sim_args=["{vvp}"]
 aseqout [rstd validd] [rst valid] seqout
 .model seqout dac_bridge out_low=0 out_high={dvdd:g} t_rise=50p t_fall=50p
+
+* clock pins of the eleven kit flip-flops, which ckgen's clk90 dummy balances
+XMCKN vss clk vss vss sg13_lv_nmos w=8.14u l=0.13u ng=2 ad=1.38p as=2.77p pd=8.82u ps=17.64u
+XMCKP vddd clk vddd vddd sg13_lv_pmos w=12.32u l=0.13u ng=4 ad=2.34p as=3.27p pd=13.76u ps=20.49u
 .ends wake_seq_logic
 """
 
