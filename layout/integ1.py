@@ -22,6 +22,10 @@ PAD = 0.4
 TRACK_PITCH = 0.6
 TRUNK_PITCH = 1.2
 GAP = 1.0
+# DAC1 tile, a whole number of trunk slots
+UNIT_PITCH = 21.6
+# DAC1 links and heads, wide enough that a track's neighbours add little
+LINK_PITCH = 1.2
 
 
 def snap(value):
@@ -41,6 +45,9 @@ class Drawing:
         self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
         self.metal = {key: [] for key in ("m1", "m2", "m3", "m4", "m5")}
         self.channels = []
+        self.lanes = {}
+        self.matched = []
+        self.hints = {}
 
     def box(self, layer, x0, y0, x1, y1, net=None):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -98,13 +105,21 @@ class Drawing:
 
 
 class Channel:
-    """Horizontal Metal4 tracks, one for each net, reached from the devices by Metal3 straps."""
+    """Horizontal Metal4 tracks, one for each net, reached from the devices by Metal3 straps.
 
-    def __init__(self, drawing, order=()):
+    Nets that the drawing puts in one lane share a track, so each DAC1 unit's own nets sit at the
+    same heights in every unit. A guard net also takes the channel's top track.
+    """
+
+    def __init__(self, drawing, order=(), guard=None, shared=False, pitch=TRACK_PITCH):
         self.drawing = drawing
+        self.shared = shared
+        self.pitch = pitch
         self.straps = []
         self.tracks = {}
         self.order = order
+        self.guard = guard
+        self.guard_track = None
         self.raised = set()
         drawing.channels.append(self)
 
@@ -113,7 +128,7 @@ class Channel:
         if raised:
             self.raised.add((snap(x), snap(y)))
 
-    def height(self):
+    def lanes(self):
         # mirrored nets on neighbouring tracks, so both sides' straps are about as long
         nets = [net for net, _, _ in self.straps]
         for net in self.order:
@@ -124,18 +139,33 @@ class Channel:
             partner = self.drawing.partner.get(net)
             if partner in nets:
                 self.tracks.setdefault(partner, None)
-        return TRACK_PITCH * (len(self.tracks) + 1)
+        keys = []
+        for net in self.tracks:
+            key = self.lane(net)
+            if key not in keys:
+                keys.append(key)
+        return keys
+
+    def lane(self, net):
+        return self.drawing.lanes.get(net, net) if self.shared else net
+
+    def height(self):
+        return self.pitch * (len(self.lanes()) + 1 + (self.guard is not None))
 
     def build(self, y):
-        self.height()
-        for index, net in enumerate(self.tracks):
-            self.tracks[net] = snap(y + TRACK_PITCH * (index + 1))
+        keys = self.lanes()
+        for net in self.tracks:
+            self.tracks[net] = snap(y + self.pitch * (keys.index(self.lane(net)) + 1))
+        if self.guard is not None:
+            self.guard_track = snap(y + self.pitch * (len(keys) + 1))
         for net, x, start in self.straps:
             track = self.tracks[net]
+            reach = [track, self.guard_track] if net == self.guard else [track]
             if (x, start) not in self.raised:
                 self.drawing.via("m2", x, start, net)
-            self.drawing.box("m3", x - WIRE / 2, min(start, track) - WIRE / 2, x + WIRE / 2, max(start, track) + WIRE / 2, net)
-            self.drawing.via("m3", x, track, net)
+            self.drawing.box("m3", x - WIRE / 2, min(start, *reach) - WIRE / 2, x + WIRE / 2, max(start, *reach) + WIRE / 2, net)
+            for level in reach:
+                self.drawing.via("m3", x, level, net)
         return y + self.height()
 
     def span(self, net):
@@ -154,30 +184,67 @@ def finish(drawing, ports):
     left = min(x for channel in drawing.channels for _, x, _ in channel.straps)
     count = int((axis - left) / TRUNK_PITCH) + 1
     slots = [snap(axis + TRUNK_PITCH * (k + 0.5)) for k in range(-count, 3 * count)]
-    taken, trunks = set(), {}
+    taken, trunks = [], {}
+
+    def reach(net):
+        ys = [channel.tracks[net] for channel in nets[net]]
+        return min(ys) - TRUNK_PITCH, max(ys) + TRUNK_PITCH
+
+    def free(slot, *owners):
+        # a slot is taken only over the height of the trunks already in it
+        for owner in owners:
+            low, high = reach(owner)
+            if any(slot == other and low < top and bottom < high for other, bottom, top in taken):
+                return False
+        return True
 
     def centre(net):
-        xs = [x for channel in nets[net] for x in channel.span(net)]
+        # a DAC1 unit's nets keep their trunks inside the unit's own tile
+        places = [channel for channel in nets[net] if channel.shared] if net in drawing.lanes else nets[net]
+        xs = [x for channel in places for x in channel.span(net)]
         return sum(xs) / len(xs)
 
-    order = sorted((net for net in nets if len(nets[net]) > 1), key=lambda net: net not in drawing.partner)
+    # mirrored nets first, then the DAC1 units' own nets unit by unit, so that every unit gets the same slots
+    order = sorted((net for net in nets if len(nets[net]) > 1),
+                   key=lambda net: (net not in drawing.partner, net not in drawing.lanes))
     for net in order:
         if net in trunks:
             continue
         partner = drawing.partner.get(net)
+        target = drawing.hints.get(net, None)
+        target = centre(net) if target is None else target
         if partner in nets and len(nets[partner]) > 1:
-            free = [slot for slot in slots if slot not in taken and snap(2 * axis - slot) not in taken | {slot}]
-            trunks[net] = min(free, key=lambda slot: abs(slot - centre(net)))
+            choices = [slot for slot in slots if snap(2 * axis - slot) != slot
+                       and free(slot, net, partner) and free(snap(2 * axis - slot), net, partner)]
+            trunks[net] = min(choices, key=lambda slot: abs(slot - target))
             trunks[partner] = snap(2 * axis - trunks[net])
+            taken.append((trunks[partner], *reach(partner)))
         else:
-            trunks[net] = min((slot for slot in slots if slot not in taken), key=lambda slot: abs(slot - centre(net)))
-        taken |= {trunks[net], trunks.get(partner, trunks[net])}
+            trunks[net] = min((slot for slot in slots if free(slot, net)), key=lambda slot: abs(slot - target))
+        taken.append((trunks[net], *reach(net)))
+
+    # tracks, a matched group's all as long as the group's longest, the guard over the whole channel
     for channel in drawing.channels:
-        for net, y in channel.tracks.items():
+        spans = {}
+        for net in channel.tracks:
             xs = channel.span(net) + ([trunks[net]] if net in trunks else [])
-            drawing.box("m4", min(xs) - WIRE / 2, y - WIRE / 2, max(max(xs), min(xs) + 0.6) + WIRE / 2, y + WIRE / 2, net)
+            spans[net] = (min(xs), max(max(xs), min(xs) + 0.6))
+        for group in [] if channel.shared else drawing.matched:
+            present = [net for net in group if net in spans]
+            if present:
+                common = (min(spans[net][0] for net in present), max(spans[net][1] for net in present))
+                spans.update({net: common for net in present})
+        if channel.guard is not None:
+            spans[channel.guard] = (min(low for low, _ in spans.values()), max(high for _, high in spans.values()))
+        for net, y in channel.tracks.items():
+            low, high = spans[net]
+            drawing.box("m4", low - WIRE / 2, y - WIRE / 2, high + WIRE / 2, y + WIRE / 2, net)
             if net in trunks:
                 drawing.via("m4", trunks[net], y, net)
+        if channel.guard is not None:
+            low, high = spans[channel.guard]
+            y = channel.guard_track
+            drawing.box("m4", low - WIRE / 2, y - WIRE / 2, high + WIRE / 2, y + WIRE / 2, channel.guard)
     for net, x in trunks.items():
         ys = [channel.tracks[net] for channel in nets[net]]
         drawing.box("m5", x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, max(ys) + WIRE / 2, net)
@@ -193,13 +260,13 @@ def finish(drawing, ports):
 class Row:
     """Devices placed left to right on one baseline, their terminals strapped up into one channel."""
 
-    def __init__(self, drawing, name, x, y):
+    def __init__(self, drawing, name, x, y, shared=False):
         self.drawing = drawing
         self.name = name
         self.x = x + drawing.offsets.get(name, 0.0)
         self.y = y
         self.top = y
-        self.channel = Channel(drawing)
+        self.channel = Channel(drawing, shared=shared)
         self.wells = []
 
     def mos(self, kind, w, l, ng, drain, gate, source, mirror=False):
@@ -255,6 +322,11 @@ class Row:
 
     def skip(self, space):
         self.x += space
+
+    def goto(self, x):
+        if x < self.x:
+            sys.exit(f"{self.name}: no room to start at {x:.2f}, the row has reached {self.x:.2f}")
+        self.x = x
 
     def well(self, start):
         """An NWell from x start to here, over the row's PMOS devices and their tap."""
@@ -433,13 +505,17 @@ def dac_array(drawing, x, y):
                             for unit, side in (strings if segment % 2 == 0 else strings[::-1])] + [None] * 2
     x += drawing.offsets.get("dac", 0.0)
     drawing.axes["dac"] = x + pitch * (len(columns) - 1) / 2 + 0.5
-    lower = Channel(drawing)
-    links = 14 * TRACK_PITCH
-    base = snap(y + TRACK_PITCH * 16 + 1.6 + links)
+    drives = [f"{'ab'[side]}{unit}" for unit, side in strings]
+    drawing.matched.append(drives)
+    lower = Channel(drawing, ["vss"] + drives, guard="vss", pitch=LINK_PITCH)
+    links = 16 * LINK_PITCH
+    base = snap(y + LINK_PITCH * 17 + 1.6 + links)
     upper = Channel(drawing)
     heads = {}
+    spots = {}
     for index, column in enumerate(columns):
         bottom, top = resistor(drawing, "rppd", x + pitch * index, base, 1, length)
+        spots[index] = (bottom, top)
         if column is None:
             head(drawing, lower, bottom, "vss")
             head(drawing, upper, top, "vss")
@@ -451,22 +527,41 @@ def dac_array(drawing, x, y):
         if segment == 4:
             head(drawing, upper, top, ("gp", "gn")[side])
 
-    # segment links on Metal2 tracks, the odd segments' tops and the even segments' bottoms
-    for (unit, side, segment), (bottom, top) in heads.items():
-        if segment == 4:
-            continue
-        track = 2 * unit + side
-        after = heads[unit, side, segment + 1]
+    # Segment links on Metal2: the even segments' tops and the odd segments' bottoms. Every link of one
+    # group of segments spans the whole group on its own track between two guard tracks on VSS, and every
+    # Metal1 stub runs across all the tracks, so each link node sees the same wiring whatever its string.
+    def level(segment, track):
         if segment % 2 == 0:
-            first, second, height = top, after[1], top[1] + 0.8 + TRACK_PITCH * track
-        else:
-            first, second, height = bottom, after[0], bottom[1] - 0.8 - TRACK_PITCH * track
-        for point in (first, second):
-            drawing.box("m1", point[0] - 0.15, point[1], point[0] + 0.15, height)
-            drawing.via("m1", point[0], height, f"link{unit}{side}{segment}")
-        drawing.box("m2", first[0], height - WIRE / 2, second[0], height + WIRE / 2, f"link{unit}{side}{segment}")
+            return snap(base + length + 0.28 + 0.8 + LINK_PITCH * track)
+        return snap(base - 0.28 - 0.8 - LINK_PITCH * track)
+
+    def stub(point, segment, net, tracks):
+        drawing.box("m1", point[0] - 0.15, point[1], point[0] + 0.15, level(segment, 15), net)
+        for track in tracks:
+            drawing.via("m1", point[0], level(segment, track), net)
+
+    for segment in range(4):
+        first = 2 + 14 * segment
+        last = first + 27
+        dummy = 1 if segment < 2 else len(columns) - 2
+        point = spots[dummy][1 if segment % 2 == 0 else 0]
+        stub(point, segment, "vss", (0, 15))
+        for track in (0, 15):
+            ends = sorted((spots[first][0][0], spots[last][0][0], point[0]))
+            drawing.box("m2", ends[0] - WIRE / 2, level(segment, track) - WIRE / 2, ends[-1] + WIRE / 2,
+                        level(segment, track) + WIRE / 2, "vss")
+        for unit, side in strings:
+            net = f"link{unit}{side}{segment}"
+            track = 2 * unit + side + 1
+            now, after = heads[unit, side, segment], heads[unit, side, segment + 1]
+            end = 1 if segment % 2 == 0 else 0
+            for point in (now[end], after[end]):
+                stub(point, segment, net, (track,))
+            height = level(segment, track)
+            drawing.box("m2", spots[first][0][0] - WIRE / 2, height - WIRE / 2, spots[last][0][0] + WIRE / 2,
+                        height + WIRE / 2, net)
     lower.build(y)
-    return upper.build(snap(base + length + 1.6 + links))
+    return upper.build(snap(base + length + 0.28 + 0.8 + links + 1.0))
 
 
 def input_resistors(drawing, x, y):
@@ -503,41 +598,57 @@ def integ1(offsets=None):
     drawing = Drawing("integ1", offsets, [("gp", "gn"), ("outn", "outp"), ("t0p", "t0n"), ("t1p", "t1n"),
                                           ("t2p", "t2n"), ("inp", "inn"), ("x2p", "x2n")])
 
-    # DAC1 unit inverters and driver NMOS, then the trim and reset switches
-    row = Row(drawing, "drivers", 0, 0)
+    # DAC1 units as seven equal tiles, each unit's own nets in lanes shared by every unit
     for unit in range(7):
+        for role in ("d", "dn", "ga", "gb", "a", "b", "an", "ap", "bn", "bp"):
+            drawing.lanes[f"{role}{unit}"] = role
+
+    # unit input inverters and gate buffers on VDDD, and the enable inverter
+    row = Row(drawing, "inverters", 0, 0, shared=True)
+    start = row.x
+    for unit in range(7):
+        row.goto(start + UNIT_PITCH * unit)
+        row.tap("ntap1", "vddd")
+        row.mos("pmos", 2, 0.13, 1, f"dn{unit}", f"d{unit}", "vddd")
+        row.mos("pmos", 2, 0.13, 1, f"ga{unit}", f"dn{unit}", "vddd")
+        row.mos("pmos", 2, 0.13, 1, f"gb{unit}", "vss", f"dn{unit}")
+    row.goto(start + UNIT_PITCH * 7)
+    row.tap("ntap1", "vddd")
+    row.mos("pmos", 1, 0.13, 1, "enb", "en", "vddd")
+
+    # The shared nets rise past the last unit, so that no trunk crosses one unit's tile alone.
+    drawing.hints.update({net: row.x + 2.0 for net in ("vddd", "vss", "en", "enb")})
+    row.well(start)
+    y = row.close() + 1.5
+
+    # their NMOS, and the drivers' NMOS on VREFN
+    row = Row(drawing, "drivers", 0, y, shared=True)
+    for unit in range(7):
+        row.goto(start + UNIT_PITCH * unit)
         row.tap("ptap1", "vss")
-        row.mos("nmos", 0.5, 0.13, 1, f"db{unit}", f"d{unit}", "vss")
-        row.mos("nmos", 2, 0.13, 1, f"a{unit}", f"d{unit}", f"an{unit}")
+        row.mos("nmos", 1, 0.13, 1, f"dn{unit}", f"d{unit}", "vss")
+        row.mos("nmos", 1, 0.13, 1, f"ga{unit}", f"dn{unit}", "vss")
+        row.mos("nmos", 1, 0.13, 1, f"gb{unit}", "vddd", f"dn{unit}")
+        row.mos("nmos", 2, 0.13, 1, f"a{unit}", f"ga{unit}", f"an{unit}")
         row.mos("nmos", 2, 0.13, 1, f"an{unit}", "en", "vrefn")
         row.mos("nmos", 2, 0.13, 1, f"bn{unit}", "en", "vrefn")
-        row.mos("nmos", 2, 0.13, 1, f"b{unit}", f"db{unit}", f"bn{unit}")
+        row.mos("nmos", 2, 0.13, 1, f"b{unit}", f"gb{unit}", f"bn{unit}")
+    row.goto(start + UNIT_PITCH * 7)
     row.tap("ptap1", "vss")
     row.mos("nmos", 0.5, 0.13, 1, "enb", "en", "vss")
     row.tap("ptap1", "vss")
     y = row.close() + 1.5
 
-    # DAC1 driver PMOS on VREFP
-    row = Row(drawing, "references", 0, y)
-    start = row.x
+    # drivers' PMOS on VREFP
+    row = Row(drawing, "references", 0, y, shared=True)
     for unit in range(7):
+        row.goto(start + UNIT_PITCH * unit)
         row.tap("ntap1", "vrefp")
         row.mos("pmos", 4, 0.13, 1, f"ap{unit}", "enb", "vrefp")
-        row.mos("pmos", 4, 0.13, 1, f"a{unit}", f"d{unit}", f"ap{unit}")
-        row.mos("pmos", 4, 0.13, 1, f"b{unit}", f"db{unit}", f"bp{unit}")
+        row.mos("pmos", 4, 0.13, 1, f"a{unit}", f"ga{unit}", f"ap{unit}")
+        row.mos("pmos", 4, 0.13, 1, f"b{unit}", f"gb{unit}", f"bp{unit}")
         row.mos("pmos", 4, 0.13, 1, f"bp{unit}", "enb", "vrefp")
     row.tap("ntap1", "vrefp")
-    row.well(start)
-    y = row.close() + 1.5
-
-    # inverters on VDDD, reset PMOS on VDDA
-    row = Row(drawing, "inverters", 0, y)
-    start = row.x
-    row.tap("ntap1", "vddd")
-    for unit in range(7):
-        row.mos("pmos", 1, 0.13, 1, f"db{unit}", f"d{unit}", "vddd")
-    row.mos("pmos", 1, 0.13, 1, "enb", "en", "vddd")
-    row.tap("ntap1", "vddd")
     row.well(start)
     y = row.close() + 1.5
 
