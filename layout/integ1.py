@@ -108,18 +108,18 @@ class Channel:
     """Horizontal Metal4 tracks, one for each net, reached from the devices by Metal3 straps.
 
     Nets that the drawing puts in one lane share a track, so each DAC1 unit's own nets sit at the
-    same heights in every unit. A guard net also takes the channel's top track.
+    same heights in every unit. A shield net takes a track below, between and above all the others.
     """
 
-    def __init__(self, drawing, order=(), guard=None, shared=False, pitch=TRACK_PITCH):
+    def __init__(self, drawing, order=(), shield=None, shared=False, pitch=TRACK_PITCH):
         self.drawing = drawing
         self.shared = shared
         self.pitch = pitch
         self.straps = []
         self.tracks = {}
         self.order = order
-        self.guard = guard
-        self.guard_track = None
+        self.shield = shield
+        self.shields = []
         self.raised = set()
         drawing.channels.append(self)
 
@@ -142,7 +142,7 @@ class Channel:
         keys = []
         for net in self.tracks:
             key = self.lane(net)
-            if key not in keys:
+            if key not in keys and net != self.shield:
                 keys.append(key)
         return keys
 
@@ -150,17 +150,21 @@ class Channel:
         return self.drawing.lanes.get(net, net) if self.shared else net
 
     def height(self):
-        return self.pitch * (len(self.lanes()) + 1 + (self.guard is not None))
+        count = len(self.lanes())
+        return self.pitch * (2 * count + 2 if self.shield else count + 1)
 
     def build(self, y):
         keys = self.lanes()
+        step = 2 if self.shield else 1
         for net in self.tracks:
-            self.tracks[net] = snap(y + self.pitch * (keys.index(self.lane(net)) + 1))
-        if self.guard is not None:
-            self.guard_track = snap(y + self.pitch * (len(keys) + 1))
+            if net != self.shield:
+                self.tracks[net] = snap(y + self.pitch * (step * keys.index(self.lane(net)) + step))
+        if self.shield:
+            self.shields = [snap(y + self.pitch * (2 * index + 1)) for index in range(len(keys) + 1)]
+            self.tracks[self.shield] = self.shields[0]
         for net, x, start in self.straps:
             track = self.tracks[net]
-            reach = [track, self.guard_track] if net == self.guard else [track]
+            reach = self.shields if net == self.shield else [track]
             if (x, start) not in self.raised:
                 self.drawing.via("m2", x, start, net)
             self.drawing.box("m3", x - WIRE / 2, min(start, *reach) - WIRE / 2, x + WIRE / 2, max(start, *reach) + WIRE / 2, net)
@@ -223,7 +227,7 @@ def finish(drawing, ports):
             trunks[net] = min((slot for slot in slots if free(slot, net)), key=lambda slot: abs(slot - target))
         taken.append((trunks[net], *reach(net)))
 
-    # tracks, a matched group's all as long as the group's longest, the guard over the whole channel
+    # tracks, a matched group's all as long as the group's longest, the shields over the whole channel
     for channel in drawing.channels:
         spans = {}
         for net in channel.tracks:
@@ -234,17 +238,16 @@ def finish(drawing, ports):
             if present:
                 common = (min(spans[net][0] for net in present), max(spans[net][1] for net in present))
                 spans.update({net: common for net in present})
-        if channel.guard is not None:
-            spans[channel.guard] = (min(low for low, _ in spans.values()), max(high for _, high in spans.values()))
+        if channel.shield:
+            spans[channel.shield] = (min(low for low, _ in spans.values()), max(high for _, high in spans.values()))
         for net, y in channel.tracks.items():
             low, high = spans[net]
             drawing.box("m4", low - WIRE / 2, y - WIRE / 2, high + WIRE / 2, y + WIRE / 2, net)
             if net in trunks:
                 drawing.via("m4", trunks[net], y, net)
-        if channel.guard is not None:
-            low, high = spans[channel.guard]
-            y = channel.guard_track
-            drawing.box("m4", low - WIRE / 2, y - WIRE / 2, high + WIRE / 2, y + WIRE / 2, channel.guard)
+        for y in channel.shields[1:]:
+            low, high = spans[channel.shield]
+            drawing.box("m4", low - WIRE / 2, y - WIRE / 2, high + WIRE / 2, y + WIRE / 2, channel.shield)
     for net, x in trunks.items():
         ys = [channel.tracks[net] for channel in nets[net]]
         drawing.box("m5", x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, max(ys) + WIRE / 2, net)
@@ -507,9 +510,10 @@ def dac_array(drawing, x, y):
     drawing.axes["dac"] = x + pitch * (len(columns) - 1) / 2 + 0.5
     drives = [f"{'ab'[side]}{unit}" for unit, side in strings]
     drawing.matched.append(drives)
-    lower = Channel(drawing, ["vss"] + drives, guard="vss", pitch=LINK_PITCH)
-    links = 16 * LINK_PITCH
-    base = snap(y + LINK_PITCH * 17 + 1.6 + links)
+    lower = Channel(drawing, drives, shield="vss", pitch=LINK_PITCH)
+    highest = 2 * len(strings)
+    links = highest * LINK_PITCH
+    base = snap(y + LINK_PITCH * (highest + 2) + 1.6 + links)
     upper = Channel(drawing)
     heads = {}
     spots = {}
@@ -528,15 +532,17 @@ def dac_array(drawing, x, y):
             head(drawing, upper, top, ("gp", "gn")[side])
 
     # Segment links on Metal2: the even segments' tops and the odd segments' bottoms. Every link of one
-    # group of segments spans the whole group on its own track between two guard tracks on VSS, and every
+    # group of segments spans the whole group on its own track, with a VSS shield on either side, and every
     # Metal1 stub runs across all the tracks, so each link node sees the same wiring whatever its string.
+    # Without the shields a link between two links that swing the other way carries more charge than one
+    # beside a fixed track, which made the units at the stack's ends 100 ps early.
     def level(segment, track):
         if segment % 2 == 0:
             return snap(base + length + 0.28 + 0.8 + LINK_PITCH * track)
         return snap(base - 0.28 - 0.8 - LINK_PITCH * track)
 
     def stub(point, segment, net, tracks):
-        drawing.box("m1", point[0] - 0.15, point[1], point[0] + 0.15, level(segment, 15), net)
+        drawing.box("m1", point[0] - 0.15, point[1], point[0] + 0.15, level(segment, highest), net)
         for track in tracks:
             drawing.via("m1", point[0], level(segment, track), net)
 
@@ -545,14 +551,14 @@ def dac_array(drawing, x, y):
         last = first + 27
         dummy = 1 if segment < 2 else len(columns) - 2
         point = spots[dummy][1 if segment % 2 == 0 else 0]
-        stub(point, segment, "vss", (0, 15))
-        for track in (0, 15):
+        stub(point, segment, "vss", range(0, highest + 1, 2))
+        for track in range(0, highest + 1, 2):
             ends = sorted((spots[first][0][0], spots[last][0][0], point[0]))
             drawing.box("m2", ends[0] - WIRE / 2, level(segment, track) - WIRE / 2, ends[-1] + WIRE / 2,
                         level(segment, track) + WIRE / 2, "vss")
         for unit, side in strings:
             net = f"link{unit}{side}{segment}"
-            track = 2 * unit + side + 1
+            track = 2 * (2 * unit + side) + 1
             now, after = heads[unit, side, segment], heads[unit, side, segment + 1]
             end = 1 if segment % 2 == 0 else 0
             for point in (now[end], after[end]):
@@ -561,7 +567,7 @@ def dac_array(drawing, x, y):
             drawing.box("m2", spots[first][0][0] - WIRE / 2, height - WIRE / 2, spots[last][0][0] + WIRE / 2,
                         height + WIRE / 2, net)
     lower.build(y)
-    return upper.build(snap(base + length + 0.28 + 0.8 + links + 1.0))
+    return upper.build(snap(base + length + 0.28 + 0.8 + links + 1.6))
 
 
 def input_resistors(drawing, x, y):

@@ -95,10 +95,10 @@ def main():
               for column in columns}
     if arguments.rst:
         print(".. list-table::\n   :header-rows: 1\n")
-        print("   * - Unit\n" + "".join(f"     - {column}\n" for column in columns), end="")
-        for unit, row in table.items():
-            print(f"   * - {unit}\n" + "".join(f"     - {row[column]:.1f}\n" for column in columns), end="")
-        print("   * - spread\n" + "".join(f"     - {spread[column]:.2f}\n" for column in columns), end="")
+        print("   * - Net\n" + "".join(f"     - {unit}\n" for unit in table) + "     - Spread\n", end="")
+        for column in columns:
+            print(f"   * - {column}\n" + "".join(f"     - {row[column]:.2f}\n" for row in table.values())
+                  + f"     - {spread[column]:.2f}\n", end="")
         return 0
     print("unit " + " ".join(f"{column:>6}" for column in columns))
     for unit, row in table.items():
