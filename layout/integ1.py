@@ -553,9 +553,17 @@ def dac_array(drawing, x, y):
         point = spots[dummy][1 if segment % 2 == 0 else 0]
         stub(point, segment, "vss", range(0, highest + 1, 2))
         for track in range(0, highest + 1, 2):
-            ends = sorted((spots[first][0][0], spots[last][0][0], point[0]))
+            ends = sorted((spots[first][0][0] - pitch / 2, spots[last][0][0] + pitch / 2, point[0]))
             drawing.box("m2", ends[0] - WIRE / 2, level(segment, track) - WIRE / 2, ends[-1] + WIRE / 2,
                         level(segment, track) + WIRE / 2, "vss")
+
+        # VSS between the stubs too, because the strings at the ends of a group have a stub of their own
+        # string beside them, where every other stub has one that swings the other way
+        for column in range(first - 1, last + 1):
+            middle = (spots[column][0][0] + spots[column + 1][0][0]) / 2
+            drawing.box("m1", middle - 0.15, level(segment, 0), middle + 0.15, level(segment, highest), "vss")
+            for track in range(0, highest + 1, 2):
+                drawing.via("m1", middle, level(segment, track), "vss")
         for unit, side in strings:
             net = f"link{unit}{side}{segment}"
             track = 2 * (2 * unit + side) + 1
