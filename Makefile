@@ -59,7 +59,7 @@ schematic_flag = $(if $(filter $(1),$(SCHEMATIC_ONLY)),--schematic)
 
 # block characterisation benches, outside CI
 benches: setup rtl layout
-	$(foreach bench,flash ckgen dac1_step trim_switch dac_charge trim_branch swing1 swing2 trim, \
+	$(foreach bench,flash ckgen dac1_step trim_switch dac_charge dac_centroid trim_branch swing1 swing2 trim, \
 		for corner in typ slow fast; do \
 			signoff sim benches/blocks.toml $(bench) $(call schematic_flag,$(bench)) --corner $$corner; \
 		done;)
