@@ -62,6 +62,10 @@ Benches
      - ckgen
      - clk0 to clk90 skew, power
      - the clock generator bench
+   * - dac_centroid
+     - DAC1 units in the extracted integ1, DAC2 in integ2, ckgen, retime
+     - ``dac1_uK_centroid_ps`` for each unit K, ``dac1_centroid_spread_ps``, ``dac1_h2_dbc``, ``dac2_h2_dbc``, ``cpu_s_per_period``
+     - a modulator's code sequence into held virtual grounds, ``benches/dac_centroid.py`` and ``measure/centroid.py``
 
 Amplifier gain and swing
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -94,6 +98,15 @@ Comparator threshold and decision time
 
 ``tK_offset_mv`` is the measured threshold of comparator K minus its ideal level of (K - 3) times 97 mV, signed, so a negative offset on the upper comparators means the thresholds are compressed. Every decision delay is timed from the clk0 rising edge to the output at half the supply. ``tau_ps`` and ``delay_ps`` come from one fit over all comparators, delay = offset - tau ln(overdrive / 1 mV), with one offset per output edge, using decisions between 0.25 mV and 4 mV of overdrive. The bench gives most comparators only one or two decisions near 1 mV, too few for a fit of their own. ``tK_delay_ps`` therefore moves each decision of comparator K between 0.1 mV and 4 mV of overdrive to 1 mV along the shared tau, averages each edge and takes the slower edge it showed. Where a comparator showed only rising decisions, its figure is the rising edge, which is the slower edge in the fit at every corner run so far (see ``delay_ps`` against the per-edge log lines of ``measure/flash.py``).
 
+DAC unit centroids
+~~~~~~~~~~~~~~~~~~
+
+The dac_centroid bench drives the real ckgen and retime, and through them the seven DAC1 units of the extracted integ1 and the DAC2 of integ2, with 1034 periods of the codes of an ideal second-order modulator. Its quantizer has eight levels and feeds its error back through 2z^-1 - z^-2, and its input is a -3 dBFS tone in bin 16 of 1024 (4.5 MHz). The codes reach the retime inputs through 1 kOhm with 50 ps edges, 300 ps after each clk0 rising edge. The virtual grounds of both integrators are held at 0.6 V by sources, and every idle line is held at a fixed level. The trim gate lines are held at 1.86 V, because with the trim switches off their units' middle nodes float and integ2 finds no operating point. The bench is part of ``make benches``, not of ``make characterise``, because one run takes about as long as the flash bench.
+
+The units share gp and gn, so ``measure/centroid.py`` separates them by linear least squares. The charge of each clk0 period, and its first moment about the period's start, are fitted on a constant, on every unit's bit in the present and the two previous periods, and on the products of each unit's bits in neighbouring periods. The products take up any difference between a unit's rising and falling edges, so a unit's linear terms are its response to its bit being set for exactly one period. The unit's centroid is the first moment of that response about the clk0 edge that starts the period, divided by the response's charge. Units that are alike give the same figure, whatever their edges. ``dac1_centroid_spread_ps`` is the largest centroid less the smallest.
+
+``dac1_h2_dbc`` and ``dac2_h2_dbc`` take each DAC's charge per period over the last 1024 periods, subtract its least-squares fit on a constant and the present and previous codes, and give the residual's power at bin 32 over the charge's power at bin 16. No window is needed, because the tone is coherent. A delay that grows with the unit index makes the charge a curved function of the code, which is what these figures show.
+
 RC after trim
 ~~~~~~~~~~~~~
 
@@ -109,6 +122,8 @@ Both amplifiers have 47 dB of DC gain at every corner and in every sample. Their
 The flash thresholds are compressed against the ideal ladder. The outer comparators sit 15 mV inside their ideal levels at typical, 24 mV at slow and 7 mV at fast, and the offsets fall in proportion towards the middle comparator. With mismatch every sample gave figures, because the ramps now tile the input range, and the thresholds move far more than the input quad's area alone suggests: the standard deviation over the eight samples is 6 mV to 20 mV per comparator, and the worst threshold lies 42.7 mV from its ideal level, 0.44 of an LSB. The loop model must use each corner's measured thresholds and the sampled spread, not the ideal ladder. The decision time at 1 mV of overdrive is 281 ps to 300 ps at typical, 657 ps to 750 ps at slow and 174 ps to 180 ps at fast, so at slow the slowest comparator leaves about 120 ps before clk90 rises.
 
 The DAC edges lag the clock edge that starts them. DAC1's current crosses zero about 670 ps after clk90 rises at typical (890 ps at slow, 550 ps at fast), within 6 ps for a rising and a falling code at every corner. DAC2's pulse starts about 518 ps after clk90 rises and ends about 525 ps after it falls (736 ps and 804 ps at slow). The loop model must add these to the quarter-period delay of the plan. The DAC2 units' charges agree within 0.08% at every corner, and within 0.42% to 0.95% over the mismatch samples.
+
+The dac_centroid bench puts the seven DAC1 units of the extracted integ1 within 10.9 ps of each other at typical, 19.0 ps at slow and 7.0 ps at fast, against 2.3 ps on the schematic at typical. The residual second harmonic of the DAC1 charge is -73.8 dBc at typical, -69.7 dBc at slow and -87.2 dBc at fast (-79.4 dBc on the schematic), and that of DAC2 is -104.5, -83.2 and -80.0 dBc. These runs are not part of the table below. The schematic run was made on commit 1e992e5, the typical and fast runs on commit 83b839b and the slow run on commit cfc8e20, each with ``signoff sim benches/blocks.toml dac_centroid`` at one corner, and each took 1.1 s to 1.4 s of CPU per period on the faster ngspice build. The extracted wiring puts every DAC1 pulse about 1.16 ns later than the schematic at typical, which the loop model must add to the DAC1 delay.
 
 Every trim branch settles with a time constant under 42 ps at every corner and in every sample (schematic), against the 104 ps (0.03 T) that the design allows.
 
