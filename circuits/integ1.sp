@@ -73,10 +73,10 @@ XMI dn d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 XMIp dn d vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * gate buffers, one stage each, so that the a and b sides switch together
-* The b side's stage is a pass gate that is always on, which keeps the polarity and adds about an inverter's delay.
+* The b side's stage is a pass gate that is always on, which keeps the polarity. Its delay against the a buffer is not measured yet.
 XMGA ga dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 6 um of driver gate and the tile's wire at fan-out 3
 XMGAp ga dn vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMT gb vddd dn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the same width as the a buffer, for about its resistance
+XMT gb vddd dn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the a buffer's widths, for about its resistance
 XMTp gb vss dn vddd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tri-state drivers supplied from the references

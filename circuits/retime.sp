@@ -20,7 +20,7 @@ XM6 n1 clk fp vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=
 XM7 n1 clkb fn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XM8 fn n2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
-* output driver for two DAC driver inputs and the wire
+* output driver for the DAC1 and DAC2 input inverters and the wire
 XM9 d n2 vddd vddd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XM10 d n2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends retime_latch
