@@ -21,11 +21,14 @@ LEVELS = 8
 # periods before the record, and the record with the two periods its fit looks back on
 WARM = 8
 COUNT = RECORD + centroid.LAGS - 1
-# The codes change this long after clk0 rises, about as the flash's latches would, well before clk90.
+# The codes change this long after the comparators' clock rises, about as the flash's latches
+# would, well before clk90r.
 CODE_DELAY = 0.3e-9
 EDGE = 50e-12
 SOURCE_OHMS = 1000
-NODES = "v(clk0) i(vg1p) i(vg1n) i(vg2p) i(vg2n)"
+# the sequencer as kit cells, a load on clk0 (make rtl)
+LOGIC = f".include {deck.ROOT / 'build/rtl/wake_seq_logic.sp'}\n"
+NODES = "v(clk0f) i(vg1p) i(vg1n) i(vg2p) i(vg2n)"
 
 
 def modulator_codes(count, tone_bin=TONE_BIN, record=RECORD):
@@ -76,40 +79,40 @@ def code_sources(codes, start, supply):
 
 
 def first_edge(setting):
-    """The first clk0 rising edge after start-up, from a short run with the codes at zero."""
+    """The comparators' first clock edge after start-up, from a short run with the codes at zero."""
     stop = 14e-9
-    extra = code_sources(np.zeros(2, dtype=int), 0.0, setting["dvdd"])
-    extra += control(stop, "v(clk0)", "phase.raw")
+    extra = LOGIC + code_sources(np.zeros(2, dtype=int), 0.0, setting["dvdd"])
+    extra += control(stop, "v(clk0f)", "phase.raw")
     deck.run(setting, "phase", deck.compose(setting, "benches/dac_centroid.sp", extra))
     record = rawfile.read(setting["folder"] / "phase.raw")
-    return waveform.first_crossing(record["time"], record["v(clk0)"], setting["dvdd"] / 2, after=6e-9)
+    return waveform.first_crossing(record["time"], record["v(clk0f)"], setting["dvdd"] / 2, after=6e-9)
 
 
 def main():
     setting = deck.environment()
     supply = setting["dvdd"]
     edge = first_edge(setting)
-    deck.say(f"clk0 first rises at {edge * 1e9:.3f} ns")
+    deck.say(f"clk0f first rises at {edge * 1e9:.3f} ns")
 
     # codes from the first edge on, the warm-up periods first
     codes = modulator_codes(WARM + COUNT)
     start = edge + CODE_DELAY
     stop = edge + (WARM + COUNT + 1.5) * PERIOD
-    extra = code_sources(codes, start, supply) + control(stop, NODES, "dac_centroid.raw")
+    extra = LOGIC + code_sources(codes, start, supply) + control(stop, NODES, "dac_centroid.raw")
     deck.say(f"{WARM + COUNT} periods, tone in bin {TONE_BIN} of {RECORD}")
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     deck.run(setting, "dac_centroid", deck.compose(setting, "benches/dac_centroid.sp", extra))
     rate = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began) / (stop / PERIOD)
     record = rawfile.read(setting["folder"] / "dac_centroid.raw")
 
-    # every code must change at the same place in its period, long before clk90 opens the latches
-    edges = waveform.crossings(record["time"], record["v(clk0)"], supply / 2)
+    # every code must change at the same place in its period, long before clk90r opens the latches
+    edges = waveform.crossings(record["time"], record["v(clk0f)"], supply / 2)
     edges = edges[edges > edge - PERIOD / 2][:WARM + COUNT]
     if edges.size < WARM + COUNT:
-        raise deck.BenchError(f"{edges.size} clk0 edges, {WARM + COUNT} needed")
+        raise deck.BenchError(f"{edges.size} clk0f edges, {WARM + COUNT} needed")
     late = np.abs(start + PERIOD * np.arange(edges.size) - edges - CODE_DELAY)
     if late.max() > 0.1e-9:
-        raise deck.BenchError(f"clk0 drifts {late.max() * 1e12:.0f} ps from the code timing")
+        raise deck.BenchError(f"clk0f drifts {late.max() * 1e12:.0f} ps from the code timing")
 
     result = centroid.figures(record, codes[WARM:], edges[WARM] - PERIOD / 2, supply, tone_bin=TONE_BIN)
     print(f"periods = {WARM + COUNT}")

@@ -13,16 +13,17 @@ VEN ens 0 pwl(0 0 1n 0 1.1n {dvdd})
 REN ens en 500
 
 * clocks and retiming, the codes come from benches/dac_centroid.py on t0 to t6
-XCKGEN clk en clk0 clk90 alt vddd 0 ckgen
-Xretime t0 t1 t2 t3 t4 t5 t6 clk90 d0 d1 d2 d3 d4 d5 d6 vddd 0 retime
+XCKGEN clk en clk0 clk0f clk90r vddd 0 ckgen
+Xretime t0 t1 t2 t3 t4 t5 t6 clk90r d0 d1 d2 d3 d4 d5 d6 vddd 0 retime
 
-* clk0 load, the flash clock gate, the sequencer clock pins and the route
-XMC0N 0 clk0 0 0 sg13_lv_nmos w=11u l=0.13u ng=3 ad=1.9p as=1.9p pd=14u ps=14u
-XMC0P vddd clk0 vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.4p as=1.4p pd=10u ps=10u
-XCC0 clk0 0 cparasitic c=40f
-
-* clk90 route
-XCC9 clk90 0 cparasitic c=30f
+* the other clock loads, the flash a quarter LSB above mid-scale, the booster and the sequencer
+VHI hi 0 {dvdd}
+VCM cm 0 0.6
+VFP fp 0 0.612
+VFN fn 0 0.588
+Xflash fp fn clk0f en vrefp vrefn cm f0 f1 f2 f3 f4 f5 f6 vdda vddd 0 flash
+Xtrimboost clk0 en hi hi hi tb0 tb1 tb2 vrefp vddd 0 trimboost
+Xseq clk0 en seq_rst seq_valid vddd 0 wake_seq_logic
 
 * first integrator with its virtual grounds held and every idle line fixed
 Xinteg1 in1p in1n g1p g1n o1p o1n x2p x2n d0 d1 d2 d3 d4 d5 d6 rst en tg0 tg1 tg2 vrefp vrefn vdda vddd 0 integ1
@@ -43,7 +44,7 @@ VTG1 tg1 0 1.86
 VTG2 tg2 0 1.86
 
 * second integrator the same way, its DAC2 driven from the same retimed code
-Xinteg2 x1p x1n g2p g2n o2p o2n d0 d1 d2 d3 d4 d5 d6 clk90 alt rst en tg0 tg1 tg2 vrefp vrefn vdda vddd 0 integ2
+Xinteg2 x1p x1n g2p g2n o2p o2n d0 d1 d2 d3 d4 d5 d6 clk90r rst en tg0 tg1 tg2 vrefp vrefn vdda vddd 0 integ2
 VG2P g2p 0 0.6
 VG2N g2n 0 0.6
 VX1P x1p 0 0.6

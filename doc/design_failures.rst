@@ -174,7 +174,9 @@ The 512-sample tone records at slow and fast (``make records``, extracted amp1 a
 
 An NRZ unit whose current switches at different times in the two directions makes a charge error at every transition, and the number of transitions follows the signal's slope, so the error is even order. The dac_charge bench found such a difference: the DAC1 current crossed zero 60 ps later after a rising code than after a falling one at slow (36 ps at typ, 24 ps at fast). Nearly all of it came from the retime latch, whose input node rises only once the transmission gate's PMOS sees clkb. The latch's storage NMOS (0.4 um to 0.5 um) and output PMOS (2 um to 2.5 um) now favour the other edge, and the two delays differ by 5.6 ps at slow, 2.3 ps at typ and under 1 ps at fast (dac_charge, schematic).
 
-That was not the main source. With the balanced latch (commit b310be0), the 512-sample record at slow read 51.68 dB with the second harmonic at -53.7 dBc, against 49.82 dB and -52.5 dBc before, and CI's records with the tone in bin 4 still show the second harmonic at -55.6 dBc at typ, -50.0 dBc at slow and -58.6 dBc at fast, and the SNDR reads 54.2 dB, 48.84 dB and 57.27 dB. In the first integrator's output, sampled at clk0, the harmonic's bin sits about 48 dB below the 0.4 V tone at typ and at slow. The source is not found yet, and tone_typ and tone_all stay open in ``signoff/pending``.
+That was not the main source. With the balanced latch (commit b310be0), the 512-sample record at slow read 51.68 dB with the second harmonic at -53.7 dBc, against 49.82 dB and -52.5 dBc before, and CI's records with the tone in bin 4 still show the second harmonic at -55.6 dBc at typ, -50.0 dBc at slow and -58.6 dBc at fast, and the SNDR reads 54.2 dB, 48.84 dB and 57.27 dB. In the first integrator's output, sampled at clk0, the harmonic's bin sits about 48 dB below the 0.4 V tone at typ and at slow.
+
+The source was the drawn DAC1 array. Every unit's drivers sat in one long row with each net on its own track, so a unit's wiring (d, db, a, b and the links between its segments) grew with its index, and the b-side gates were driven by a 0.5/1 um inverter over a long route. The units' charge centroids then spread over 573 ps at typical, 791 ps at slow and 457 ps at fast, and thermometer coding turns a delay that grows with the unit index into a second harmonic. The units are now identical tiles, each with its own 1/2 um input inverter that drives the a-side gates through an inverter and the b-side gates through an always-on pass gate of the same size. Every unit's nets run at the same height and take the same trunk slot in its tile, and every link and drive track is as long as its neighbours. With equal wiring alone the spread was still 114.7 ps at typical, and with the tracks shielded by VSS 78.2 ps at typical and 91.5 ps at slow, because the strings at the ends of the interleave (units 0 and 6) have no neighbour that swings the other way and see less coupling. VSS shields between the Metal1 stubs as well brought the spread on the extraction to 10.9 ps at typical, 19.0 ps at slow and 7.0 ps at fast (``dac_centroid`` bench of ``benches/blocks.toml``), with every link within 0.08 fF of the others (``scripts/dac_wiring.py``). The price is delay. On the extraction the units' centroids now lie about 1.16 ns after the schematic's at typical, mostly from the 18 fF of each shielded link, which the change of the loop delay must take back.
 
 SNDR reader on the modulator residual
 -------------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification and working concrete cases by hand and with a small loop model. A second reading of the plan added two cases (14 and 15) about the loop model and the agreement figure. Rows 16 to 20 come from a review of the first whole-circuit version, which ran an exact-in-time model of the loop through the project's SNDR reader, small decks on the DAC2 units and the blocks in power-down, and a timing study of the whole-circuit deck. Rows 21 and 22 were found while the DAC2 drive was repaired, and row 23 records the reading of the trim gate booster, a block added by those repairs. Each row gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it today. Where nothing covers a case yet, the row says so and the item stands in ``signoff/pending``.
+The plan was reviewed before design work by reading it against the specification and working concrete cases by hand and with a small loop model. A second reading of the plan added two cases (14 and 15) about the loop model and the agreement figure. Rows 16 to 20 come from a review of the first whole-circuit version, which ran an exact-in-time model of the loop through the project's SNDR reader, small decks on the DAC2 units and the blocks in power-down, and a timing study of the whole-circuit deck. Rows 21 and 22 were found while the DAC2 drive was repaired, and row 23 records the reading of the trim gate booster, a block added by those repairs. Rows 24 to 30 come from a review of the corners version, which reran the tone bench on the extraction and the schematic, ran long records of variants of the drawn first integrator, timed the tone deck under several solver settings, and ran the SNDR reader on an exact-in-time model of the loop. Each row gives the failing case, its severity, the fix taken or the reason for none, and the test or run that covers it today. Where nothing covers a case yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ The plan was reviewed before design work by reading it against the specification
    * - 20
      - The whole-circuit run cost 8.5 s per period at the slow corner, so a 1024-sample record would take hours per corner and CI could not fit a machine with two cores.
      - high
-     - The wake-up is shortened (row 7), so each run simulates about 100 fewer periods. Trap with ``set xtrtol=7`` stopped with "timestep too small" at 3.67 us of a 1024-sample record, so it is not used. Gear with ``set xtrtol=7`` read 59.55 dB on a 1024-sample record at typical against 60.49 dB with the first setting, at 5.3 s against 11.6 s per period, so CI uses it. CI takes 256 samples at each corner and the long records are a make target.
+     - The wake-up is shortened (row 7), so each run simulates about 100 fewer periods. Trap with ``set xtrtol=7`` stopped with "timestep too small" at 3.67 us of a 1024-sample record, so it was not used then. Gear with ``set xtrtol=7`` read 59.55 dB on a 1024-sample record at typical against 60.49 dB with the first setting, at 5.3 s against 11.6 s per period, so CI used it until the trap setting of row 28 replaced it. The long records are a make target.
      - CI prints its wall time and total CPU (47 min 40 s and 167 min 8 s on 8 cores in the last clean-clone run). ``make records`` runs the long records and the solver comparison. The comparison ran at typical on the schematic of the version before the DAC2 split, and the 512-sample records at slow and fast have not been run.
    * - 21
      - DAC2's odd unit took its return level from alt, which toggles 185 ps (typical) to 297 ps (slow) after clk90 falls and so raced the return edge. The unit's charge alternated by 4.7% from period to period, a weight error at fs/2 on one unit.
@@ -127,4 +127,38 @@ The plan was reviewed before design work by reading it against the specification
      - medium
      - Read against the specification by a developer who did not design it. The gate-to-channel voltage of every switch stays at or below 1.32 V, within the 1.65 V gate rating that the kit's process specification gives for the thin-oxide devices. Gate to bulk reaches 1.87 V on the switches and about 1.94 V on the refresh pair, above the 1.6 V operating-area check of the kit's model file, while their channels are inverted. The lines rest at VREFP while EN is low and the booster then draws under 30 nA. The AC benches (trim search, stab1, stab2) hold the lines at 1.86 V through 100 kOhm, because an AC analysis cannot run the pump.
      - The trim branch bench prints the line levels (1.84 V to 1.87 V), their ripple (5 mV to 11 mV peak to peak), start-up (under 48 ns) and idle current at each corner. The gate-to-bulk voltage of the refresh pair was measured on an earlier version only.
-
+   * - 24
+     - The drawn DAC1 array gave its units wiring that grew with the unit index, so their charge centroids after clk0 spread over 573 ps at typical, 791 ps at slow and 457 ps at fast. Thermometer coding turns that into a second harmonic, and the 1024-sample record at typical read 50.0 dB on the extraction against 66.5 dB on the schematic.
+     - high
+     - The seven units are identical tiles, each driven by its own 1/2 um input inverter, with the a-side gates behind an inverter and the b-side gates behind an always-on pass gate of the same size. Every unit's nets take the same height and trunk slot in its tile, every link and drive track is as long as its neighbours, and VSS shields run between the tracks and between the Metal1 stubs. The links' shielding adds about 1.16 ns of delay on the extraction at typical, which row 25 must take back.
+     - The ``dac_centroid`` bench (``benches/blocks.toml``, ``make benches``) drives the real ckgen, retime and both DAC arrays from 1024 periods of modulator codes into held virtual grounds, with integ1 extracted, and prints each DAC1 unit's charge centroid and the residual second harmonic. Its spread reads 10.9 ps at typical, 19.0 ps at slow and 7.0 ps at fast against 50 ps (2.3 ps on the schematic), and the residual second harmonic -73.8, -69.7 and -87.2 dBc. The 1024-sample tone record at typical (``make records``, commit 764b289) reads 63.37 dB on the extraction against 63.53 dB on the schematic.
+   * - 25
+     - The loop delay is far from a quarter period. The DAC1 current crosses half its step 0.44 T after sampling on the schematic at typical and 0.7 T to 0.86 T on the extraction, and DAC2's pulse runs from 0.40 T to 0.90 T. Most of it is the RC of the 70 kOhm rppd lines (about 2.7 ns in the kit's model), so the eld_loss row would judge a loop that no corner has.
+     - high
+     - Not fixed yet. The unit resistance, its width and its drive must be chosen for the delay, with the coefficients refitted, once the loop model can judge each step.
+     - Not covered yet. The tone bench prints the clock skew but not the loop delay, and ``signoff/pending`` lists the loop delay.
+   * - 26
+     - clk0 carried the comparators' clock devices, trimboost and the sequencer (about 250 fF) against about 40 fF on clk90, while ckgen's equal drivers hold the quarter period only within 40 fF of load, and no bench had the real loads.
+     - medium
+     - The comparators have their own clock buffer (clk0f) with a matched twin for the retime latches and the DAC2 drive (clk90r), each loaded alike by a dummy. The ckgen and DAC charge benches now carry the real blocks as their clock load.
+     - The ckgen bench (``make benches``, schematic) read 48.1 ps, 67.1 ps and 45.3 ps of skew at typ, slow and fast before the change and 3.4 ps, 4.1 ps and 7.0 ps after it. The tone bench prints the skew between clk0f and clk90r over its record at every corner (``skew_worst_ps``).
+   * - 27
+     - DAC2's unit charge spreads by 0.42% to 0.95% over the eight mismatch samples, because the return devices' strength sets the RZ width and the halves are 0.5 um wide, and the mismatch budget leaves DAC2 out.
+     - medium
+     - Not fixed yet. The RZ width must be set by clock edges through matched devices, and the halves sized for matching, together with the loop delay change of row 25.
+     - Not covered yet. The ``sndr_mismatch`` row needs the loop model.
+   * - 28
+     - The tone bench's gear setting stopped with "timestep too small" near 0.84 us on two 1024-sample records at slow, so CI's slow run could fail at random.
+     - high
+     - The tone bench runs trap with ``set xtrtol=7`` and a largest step of 50 ps.
+     - ``make records`` (commit 07b2269, extracted amp1 and integ1): trap read 54.32 dB against 54.43 dB for gear on 1024 samples at typical and 51.68 dB against 51.68 dB on 512 samples at slow, at 1.34 s and 1.25 s against 1.75 s and 1.71 s of CPU per period. On the circuit with the buffered clocks and the redrawn DAC1 array (commit 764b289) trap finished 1024-sample records at typical, slow and fast and on the schematic at typical.
+   * - 29
+     - A 256-sample record reads its in-band noise from three bins, so on the ideal loop the Hann reader scattered from 59.5 dB to 71.6 dB over twelve records, and the tone rows were judged partly by chance.
+     - high
+     - CI takes 512 samples, the most that its CPU budget allows on the stock ngspice build, and reads them with a four-parameter sine fit and a multitaper estimate of the residual's in-band power, with the harmonics fitted beside the tone (``doc/sndr_reader.rst``).
+     - ``tests/test_spectrum.py``: known-answer records whose in-band noise is known in closed form, known harmonics, and the spread over 24 seeded records of the discrete-time ideal loop (fit 59.0 dB to 70.8 dB at 256 samples, 60.7 dB to 65.5 dB at 512, 60.6 dB to 67.1 dB at 1024). That loop is the discrete-time equivalent, not an exact-in-time model.
+   * - 30
+     - CI took 77 minutes of wall time and 247 CPU minutes, with tone runs timed on the faster ngspice build that sessions run, while CI runs the stock build at 3 to 4 times the CPU per period.
+     - high
+     - CI's record length was set from tone runs on the stock build (``make tone-timing``), the tone bench runs the trap setting of row 28, and the two configurations run side by side on split cores with the tone bench listed last. Merging identical fingers of the extracted cells (about 7%) was not tried.
+     - @CITIME@
