@@ -23,6 +23,11 @@ Clock skew from the comparators' clock load
 
 ckgen's two equal drivers were judged on a bench that loaded clk0 with 19 um of gate and 40 fF. In the circuit clk0 carried the comparators' clock switches, resets and equalisers (140 um of gate), trimboost and the sequencer, against about 15 um on clk90. With the real blocks as the load (``benches/ckgen.sp``, schematic) clk90 arrived early by up to 48.1 ps at typ, 67.1 ps at slow and 45.3 ps at fast, over the 35 ps limit. The comparators now have their own two-stage clock buffer (clk0f), and the retime latches and the DAC2 drive an identical twin (clk90r) loaded by a dummy equal to the flash's clock devices less their own. clk90 also carries a dummy for the clock pins of the sequencer and trimboost. The same bench now reads 3.4 ps at typ, 4.1 ps at slow and 7.0 ps at fast. The dummies follow the flash, retime and DAC2 drive, so keep them in step with any change to those blocks.
 
+Clock skew in the whole circuit at slow
+---------------------------------------
+
+The first 1024-sample tone record at slow with the buffered clocks printed a skew of 33.0 ps on rising edges and 35.2 ps at worst between clk0f and clk90r, against 4.1 ps on the ckgen bench. In the tone deck the sequencer runs as RTL in d_cosim, whose input bridge puts no load on clk0, while ckgen's clk90 dummy balances the kit flip-flops' clock pins, so clk0 ran early. The sequencer's stand-in in ``benches/tone.py`` now carries the eleven flip-flops' clock-pin gates, and a 256-sample record at slow then printed 9.6 ps on rising edges and 11.2 ps at worst (bench ``tone_short`` of ``benches/records.toml``, before the DAC1 redraw).
+
 Clock bench operating point at slow
 -----------------------------------
 

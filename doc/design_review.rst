@@ -141,7 +141,7 @@ The plan was reviewed before design work by reading it against the specification
      - clk0 carried the comparators' clock devices, trimboost and the sequencer (about 250 fF) against about 40 fF on clk90, while ckgen's equal drivers hold the quarter period only within 40 fF of load, and no bench had the real loads.
      - medium
      - The comparators have their own clock buffer (clk0f) with a matched twin for the retime latches and the DAC2 drive (clk90r), each loaded alike by a dummy. The ckgen and DAC charge benches now carry the real blocks as their clock load.
-     - The ckgen bench (``make benches``, schematic) read 48.1 ps, 67.1 ps and 45.3 ps of skew at typ, slow and fast before the change and 3.4 ps, 4.1 ps and 7.0 ps after it. The tone bench prints the skew between clk0f and clk90r over its record at every corner (``skew_worst_ps``).
+     - The ckgen bench (``make benches``, schematic) read 48.1 ps, 67.1 ps and 45.3 ps of skew at typ, slow and fast before the change and 3.4 ps, 4.1 ps and 7.0 ps after it. The tone bench prints the skew between clk0f and clk90r over its record at every corner (``skew_worst_ps``), with the sequencer's stand-in loaded by the kit flip-flops' clock pins.
    * - 27
      - DAC2's unit charge spreads by 0.42% to 0.95% over the eight mismatch samples, because the return devices' strength sets the RZ width and the halves are 0.5 um wide, and the mismatch budget leaves DAC2 out.
      - medium
