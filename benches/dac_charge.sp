@@ -5,11 +5,13 @@ DAC unit charge per period with static codes
 .include build/rtl/wake_seq_logic.sp
 
 * supplies, references held stiff so that no unit sees another's drop
-VDDD vddd 0 {dvdd}
-VDDA vdda 0 {vdd}
-VHI hi 0 {dvdd}
-VREFP vrefp 0 1.0
-VREFN vrefn 0 0.2
+* They ramp from zero and the run starts there (uic), because at ss and -20 C the operating
+* point fails on the DAC1 units' input stages with the clock loads in place.
+VDDD vddd 0 pwl(0 0 1n {dvdd})
+VDDA vdda 0 pwl(0 0 1n {vdd})
+VHI hi 0 pwl(0 0 1n {dvdd})
+VREFP vrefp 0 pwl(0 0 1n 1.0)
+VREFN vrefn 0 pwl(0 0 1n 0.2)
 
 * 576 MHz clock and enable
 VCLK clks 0 pulse(0 {dvdd} 1n 50p 50p 818.06p 1736.11p)
@@ -106,7 +108,7 @@ while pass < 2
     alterparam first = 1
     reset
   end
-  tran 1p 21n 0 5p
+  tran 1p 21n 0 5p uic
   if pass = 0
     set level = d1
     let sign = 1

@@ -31,7 +31,7 @@ The first 1024-sample tone record at slow with the buffered clocks printed a ske
 Clock bench operating point at slow
 -----------------------------------
 
-With the buffered clocks and the real loads, the ckgen bench's operating point at ss, 1.08 V, -20 C failed gmin and source stepping, and the run stopped. The bench now ramps its supplies from zero over 1 ns and starts with ``uic``. The typ and fast figures moved by less than 0.4 ps.
+With the buffered clocks and the real loads, the ckgen bench's operating point at ss, 1.08 V, -20 C failed gmin and source stepping, and the run stopped. The bench now ramps its supplies from zero over 1 ns and starts with ``uic``. The typ and fast figures moved by less than 0.4 ps. The DAC charge bench failed the same way at slow once the DAC1 units had their own input stages, and it now starts the same way.
 
 Trim unit width given in metres
 -------------------------------
