@@ -148,7 +148,8 @@ Each trim unit of C1 and C2 sits behind one NMOS switch at the virtual ground, s
 | swing1, swing2 | benches/swing1.sp, benches/swing2.sp | each amplifier driven open loop at its gates by a slow ramp, with the other integrator's virtual grounds held, for its DC gain, the output at which its gain has halved and its clipping level (`make benches`) |
 | trim | benches/trim_search.py, benches/trim.sp | the trim search alone, printing the code, integ1's unity-gain frequency at that code and its RC error from the design value (`make benches`) |
 | crossings | benches/crossings.toml | startup, trim_branch, the trim search, stab1, stab2, flash, ckgen and dac_charge at the five crossings of the ranges, and the tone bench at slow MOS with fast passives (`make crossings`, `doc/crossings.rst`) |
-| records | benches/records.toml | the long tone records, 1024 samples at typical and 512 at slow and fast, and the solver comparison (`make records`) |
+| dac_centroid | benches/dac_centroid.py, benches/dac_centroid.sp | the real ckgen, retime and both DAC arrays, with integ1 extracted and the real clock loads, driven by 1024 periods of an ideal modulator's codes into held virtual grounds. It prints each DAC1 unit's charge centroid after the comparators' clock, their spread, and the residual second harmonic of each DAC's charge per period (`make benches`) |
+| records | benches/records.toml | the long tone records, 1024 samples at every corner and on the schematic at typical, and the same record with the gear setting at typical and slow (`make records`). CI's record on the stock ngspice build, for its CPU per period (`make tone-timing`) |
 
 The measurements (SNDR, edges, power, phase margin, settling, trim choice) are Python in `measure/`, with their tests in `tests/`.
 
@@ -163,7 +164,7 @@ make tone     # installs the Python packages, builds the RTL, runs the whole mod
 make test     # the same set-up, then the measurement tests
 ```
 
-`make tone CORNER=slow` runs another corner. `make signoff` runs the full sign-off, and `make benches` the block characterisation benches. `make characterise` runs the block benches that the loop model reads at every corner and over eight mismatch samples, and writes `doc/characterisation_table.txt` (see `doc/characterisation.rst`). `make layout` draws amp1 and integ1 into `build/gds`, which the sign-off configurations need. `make crossings` runs every block's shortest bench at the five crossings of the ranges, and `make records` the long tone records.
+`make tone CORNER=slow` runs another corner. `make signoff` runs the full sign-off, and `make benches` the block characterisation benches. `make characterise` runs the block benches that the loop model reads at every corner and over eight mismatch samples, and writes `doc/characterisation_table.txt` (see `doc/characterisation.rst`). `make layout` draws amp1 and integ1 into `build/gds`, which the sign-off configurations need. `make crossings` runs every block's shortest bench at the five crossings of the ranges, `make records` the long tone records, and `make tone-timing` CI's tone record on the stock ngspice build.
 
 ## Sign-off
 
@@ -171,4 +172,4 @@ make test     # the same set-up, then the measurement tests
 
 `signoff/integ1.toml` is the analog configuration of the drawn first integrator. It checks DRC and LVS of amp1 and integ1 (`make layout` draws them) and the phase margin of amp1 on their extraction, and it plants a missing via to check that LVS catches it.
 
-CI (`.ci/run`) installs the Python packages, builds the RTL, runs `make test`, then `signoff run` on every configuration in `signoff/`, prints the pending list, and ends with its wall time and total CPU time.
+CI (`.ci/run`) installs the Python packages, builds the RTL and the layout, runs `make test`, then `signoff run` on every configuration in `signoff/`, the two side by side on split cores, prints each tone run's CPU per period and the pending list, and ends with its wall time and total CPU time.
