@@ -13,6 +13,8 @@ from measure import cli, rawfile, waveform  # noqa: E402
 
 LAGS = 3
 TONE_BIN = 16
+# the comparators' clock, which starts each period
+CLOCK = "v(clk0f)"
 
 
 class MeasureError(cli.MeasureError):
@@ -159,7 +161,7 @@ def figures(record, codes, first, supply, units=7, tone_bin=TONE_BIN):
     n-th rising edge after the time first.
     """
     time = record["time"]
-    edges = waveform.crossings(time, record["v(clk0)"], supply / 2)
+    edges = waveform.crossings(time, record[CLOCK], supply / 2)
     edges = edges[edges > first]
     count = codes.size
     if edges.size < count + 1:
@@ -189,7 +191,7 @@ def figures(record, codes, first, supply, units=7, tone_bin=TONE_BIN):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("raw", help="binary raw file with v(clk0), i(vg1p), i(vg1n), i(vg2p), i(vg2n)")
+    parser.add_argument("raw", help="binary raw file with v(clk0f), i(vg1p), i(vg1n), i(vg2p), i(vg2n)")
     parser.add_argument("codes", help="code of each period, one a line")
     parser.add_argument("--first", type=float, required=True, help="time after which the first period starts, s")
     parser.add_argument("--supply", type=float, required=True, help="digital supply, V")
@@ -200,7 +202,7 @@ def main():
             record = rawfile.read(arguments.raw)
         except rawfile.RawFileError as error:
             raise MeasureError(str(error)) from None
-        for name in ("time", "v(clk0)", "i(vg1p)", "i(vg1n)", "i(vg2p)", "i(vg2n)"):
+        for name in ("time", CLOCK, "i(vg1p)", "i(vg1n)", "i(vg2p)", "i(vg2n)"):
             if name not in record:
                 raise MeasureError(f"{arguments.raw}: no vector {name}")
         try:

@@ -56,7 +56,7 @@ def record_for(codes, delays, scales=None, late_rise=None, supply=1.2):
     lead = np.mod(time - START + PERIOD / 4, PERIOD) - PERIOD / 4
     clock = supply * np.clip(0.5 + np.minimum(lead, PERIOD / 2 - lead) / 20e-12, 0, 1)
     total = sum(unit_current(time, codes, unit, delays[unit], scales[unit], late_rise[unit]) for unit in range(7))
-    return {"time": time, "v(clk0)": clock, "i(vg1n)": total / 2, "i(vg1p)": -total / 2,
+    return {"time": time, "v(clk0f)": clock, "i(vg1n)": total / 2, "i(vg1p)": -total / 2,
             "i(vg2n)": 0.5 * total / 2, "i(vg2p)": -0.5 * total / 2}
 
 

@@ -46,34 +46,33 @@ That CI run took 77 min 23 s of wall time and 246 min 57 s of total CPU time on 
 
 ### Long records
 
-The long records run outside CI (`make records`, `benches/records.toml`), with amp1 and integ1 extracted and the tone at 2.8 MHz (512 samples) or 3.1 MHz (1024 samples), so that the second and third harmonics fall inside the band.
+The long records run outside CI (`make records`, `benches/records.toml`) with 1024 samples after VALID, the same tone and the same reader as CI. They ran on commit 426e890, which holds the present circuit and tone bench, with amp1 and integ1 extracted except where the source says schematic, and four records sharing the machine.
 
-| Record | Commit | SNDR | Second harmonic | VALID | Overloads | CPU per period |
-|---|---|---|---|---|---|---|
-| slow, 512 samples | 0ecae03 | 49.82 dB | -52.5 dBc | 313.7 ns | 0 | 6.36 s |
-| fast, 512 samples | 0ecae03 | 57.2 dB | -60.2 dBc | 311.5 ns | 0 | 8.11 s |
-| slow, 512 samples | b310be0 | 51.68 dB | -53.7 dBc | 313.7 ns | 0 | 7.88 s |
+| Record | Source | SNDR (fit) | SNDR (Hann) | Second harmonic | Third harmonic | VALID | Overloads | Skew, worst | CPU per period |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | extracted amp1 and integ1 | 64.08 dB | 63.68 dB | -72.6 dBc | -59.9 dBc | 311.6 ns | 0 | 14.8 ps | 0.85 s |
+| typ | schematic | 61.86 dB | 62.74 dB | -78.2 dBc | -59.5 dBc | 311.6 ns | 0 | 14.8 ps | 0.68 s |
+| slow | extracted amp1 and integ1 | 61.04 dB | 61.78 dB | -72.2 dBc | -71.5 dBc | 313.6 ns | 0 | 11.3 ps | 0.65 s |
+| fast | extracted amp1 and integ1 | 63.64 dB | 63.12 dB | -94.4 dBc | -58.4 dBc | 311.5 ns | 0 | 12.8 ps | 0.92 s |
 
-Commit 0ecae03 is the circuit with the comparators' latch nodes equalised and b310be0 the same with the retime latch's edges balanced. The records at typ (1024 samples) and fast of commit b310be0 had not finished when this was written.
+The CPU per period is that of the faster ngspice build that the `ngspice` command runs outside CI. The third harmonic of the 3.94 MHz tone lies at 11.8 MHz, outside the band, so it does not count in the SNDR. Its level of about -59 dBc at typ and fast is not explained yet. It would fall inside the band for a tone below 3 MHz.
 
-The SNDR figures of CI come from 256 samples after VALID, because a 1024-sample record does not fit CI's hour. On noise shaped by (1 - z^-1)^2 the Hann reader scatters by 3.8 dB from one 256-sample record to the next, 2.3 dB at 512 and 1.6 dB at 1024, so these figures are rough. The two 1024-sample records at typical below read 59.6 and 60.5 dB.
+The extraction reads 2.2 dB above the schematic at typical, which is within the scatter of one 1024-sample record (60.6 dB to 67.1 dB over 24 records of the discrete-time ideal loop, `doc/sndr_reader.rst`). An earlier pair of the same circuit, whose sequencer stand-in did not yet load clk0 with the flip-flops' clock pins, read 63.37 dB on the extraction and 63.53 dB on the schematic. Before the DAC1 array was redrawn, the extraction read 54.32 dB at typ and 51.68 dB at slow with the second harmonic near -55 dBc (commit 07b2269, Hann reader, tone at 3.1 MHz and 2.8 MHz).
 
 ### Solver setting
 
-Any XSPICE element (here d_cosim and its bridges) makes ngspice lower trtol to 1, which about doubles the time points of the whole-circuit run. `set xtrtol=7` restores it. The two gear settings were compared on one 1024-sample record each at typical (`make records`, benches tone_first and tone_gear7 of `benches/records.toml`), on the schematic of the version before the DAC2 split and before amp1 and integ1 were drawn (commit b958b55), with two to seven other simulations sharing the machine.
+Any XSPICE element (here d_cosim and its bridges) makes ngspice lower trtol to 1, which about doubles the time points of the whole-circuit run. `set xtrtol=7` restores it. The gear setting with `set xtrtol=7` stopped with "timestep too small" on long records at slow, so trap integration with `set xtrtol=7` and a largest step of 50 ps was compared with it on a 1024-sample record at typical and a 512-sample record at slow (`make records` on commit 07b2269, bench `tone_gear7` and the trap bench that `tone_long` now runs, extracted amp1 and integ1 before the DAC1 redraw, Hann reader).
 
-| Setting | SNDR, 1024 samples | VALID | Overloads | CPU per period |
+| Setting | typ, 1024 samples | CPU per period | slow, 512 samples | CPU per period |
 |---|---|---|---|---|
-| gear, reltol 1e-3, KLU (first setting) | 60.49 dB | 311.6 ns | 0 | 11.6 s |
-| gear with `set xtrtol=7` (CI) | 59.55 dB | 311.7 ns | 0 | 5.3 s |
+| gear, reltol 1e-3, KLU, `set xtrtol=7` | 54.43 dB | 1.75 s | 51.68 dB | 1.71 s |
+| trap, reltol 1e-3, KLU, `set xtrtol=7`, step at most 50 ps (CI) | 54.32 dB | 1.34 s | 51.68 dB | 1.25 s |
 
-The two readings agree within 1 dB (0.94 dB apart), so CI keeps the gear setting with `set xtrtol=7`, at less than half the CPU time. Trap integration with `set xtrtol=7` ran at 5.7 s per period on a 72-period run but stopped with "timestep too small" at 3.67 us of a 1024-sample record, so it is not used.
-
-Note that these long records read 4 to 5 dB below CI's 256-sample figure at typical. The 1024-sample records are the better estimate of the circuit's SNDR, and the 256-sample figures of CI only show that a run converts.
+Both records finished with both settings and read within 0.11 dB, so the tone bench runs trap. An older comparison on commit b958b55 had read 60.49 dB with the first gear setting (no `xtrtol`) and 59.55 dB with `set xtrtol=7`.
 
 ### Block characterisation
 
-`make -j2 characterise` runs the block benches that the loop model will read, at typ, slow and fast and over eight fixed-seed mismatch samples at typical, and writes `doc/characterisation_table.txt` (generated by `scripts/characterise.py`). The figures below come from that table. amp1 and integ1 are simulated from their extraction and the other blocks from their schematic. flash, stab1, stab2, swing1, swing2 and trim ran at commit 7b26419 and dac_charge and trim_branch at commit 2bf59a9, which differ only in the retime latch. The spread is over the eight samples at typical.
+`make -j2 characterise` runs the block benches that the loop model will read, at typ, slow and fast and over eight fixed-seed mismatch samples at typical, and writes `doc/characterisation_table.txt` (generated by `scripts/characterise.py`). The figures below come from that table. amp1 and integ1 are simulated from their extraction and the other blocks from their schematic. flash, stab1, stab2, swing1, swing2 and trim ran at commit 7b26419 and dac_charge and trim_branch at commit 2bf59a9, which differ only in the retime latch. The spread is over the eight samples at typical. The table predates the clock buffers and the redrawn DAC1 units, and `make characterise` has not been run on them. Since then the DAC charge bench (schematic, commit 95a668a) reads clk90r to the DAC1 current's zero crossing in 728 ps and 727 ps at typ, 982 ps and 981 ps at slow and 592 ps and 587 ps at fast for rising and falling codes, and a DAC2 spread of 0.006%, 0.013% and 0.008%.
 
 | Figure | typ | slow | fast | Samples, min to max (std) |
 |---|---|---|---|---|
@@ -128,7 +127,7 @@ CLK must run whenever EN is high, because nothing in the macro notices a stopped
 | retime | circuits/retime.sp | seven transmission-gate latches, transparent while clk90r is high |
 | wake_seq | rtl/wake_seq.sv | two-flop enable synchroniser, 56 cycles of integrator reset, VALID 32 cycles later |
 
-A DAC unit is a complementary resistive cell: two rppd resistors, each written as five series segments, driven from VREFP or VREFN by gates supplied from the references. Each DAC2 unit is made of two halves of 70 kOhm per side. In the RZ return phase both ends of one half go to VREFN and both ends of the other to VREFP, so no switch sits at mid-rail and the differential current is zero. Each half is a multiplexer between its data and its return level, switched by a phase pair (ph, phb) for the drive devices and a pair of return phases (rn, rp) that every unit shares. A half returning to VREFN is timed by the falling edge of phb and one returning to VREFP by the rising edge of ph, so the two kinds of half differ by 0.3% to 5.5% across the corners. Because every unit holds one half of each kind, that difference is common to all units and only scales k2. While EN is low the drive holds ph and rn low and phb and rp high, which puts every driver in high impedance.
+A DAC unit is a complementary resistive cell: two rppd resistors, each written as five series segments, driven from VREFP or VREFN by gates supplied from the references. Each DAC1 unit has its own 1/2 um input inverter, which drives the a-side gates through an inverter and the b-side gates through an always-on pass gate of the same size, and every unit is drawn as an identical tile with shielded tracks (`doc/layout.rst`). Each DAC2 unit is made of two halves of 70 kOhm per side. In the RZ return phase both ends of one half go to VREFN and both ends of the other to VREFP, so no switch sits at mid-rail and the differential current is zero. Each half is a multiplexer between its data and its return level, switched by a phase pair (ph, phb) for the drive devices and a pair of return phases (rn, rp) that every unit shares. A half returning to VREFN is timed by the falling edge of phb and one returning to VREFP by the rising edge of ph, so the two kinds of half differ by 0.3% to 5.5% across the corners. Because every unit holds one half of each kind, that difference is common to all units and only scales k2. While EN is low the drive holds ph and rn low and phb and rp high, which puts every driver in high impedance.
 
 Each trim unit of C1 and C2 sits behind one NMOS switch at the virtual ground, sized at 1 um per 50 fF. Its gate line is pumped by trimboost to about 1.86 V, which keeps the gate-to-channel voltage near 1.26 V, within the 1.65 V gate rating of the thin-oxide devices, and every branch's time constant near 0.012 T. While EN is low the lines rest at VREFP.
 
