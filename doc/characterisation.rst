@@ -63,7 +63,7 @@ Benches
      - skew of clk90r against clk0f, rising and falling, worst and mean over six periods (``skew_ps`` is the worst of both), power
      - the clock generator bench
    * - dac_centroid
-     - DAC1 units in the extracted integ1, DAC2 in integ2, ckgen, retime
+     - DAC1 units in the extracted integ1, DAC2 in integ2, ckgen, retime, with the flash, trimboost and the sequencer as clock loads
      - ``dac1_uK_centroid_ps`` for each unit K, ``dac1_centroid_spread_ps``, ``dac1_h2_dbc``, ``dac2_h2_dbc``, ``cpu_s_per_period``
      - a modulator's code sequence into held virtual grounds, ``benches/dac_centroid.py`` and ``measure/centroid.py``
 
@@ -101,9 +101,9 @@ Comparator threshold and decision time
 DAC unit centroids
 ~~~~~~~~~~~~~~~~~~
 
-The dac_centroid bench drives the real ckgen and retime, and through them the seven DAC1 units of the extracted integ1 and the DAC2 of integ2, with 1034 periods of the codes of an ideal second-order modulator. Its quantizer has eight levels and feeds its error back through 2z^-1 - z^-2, and its input is a -3 dBFS tone in bin 16 of 1024 (4.5 MHz). The codes reach the retime inputs through 1 kOhm with 50 ps edges, 300 ps after each clk0 rising edge. The virtual grounds of both integrators are held at 0.6 V by sources, and every idle line is held at a fixed level. The trim gate lines are held at 1.86 V, because with the trim switches off their units' middle nodes float and integ2 finds no operating point. The bench is part of ``make benches``, not of ``make characterise``, because one run takes about as long as the flash bench.
+The dac_centroid bench drives the real ckgen and retime, and through them the seven DAC1 units of the extracted integ1 and the DAC2 of integ2, with 1034 periods of the codes of an ideal second-order modulator. Its quantizer has eight levels and feeds its error back through 2z^-1 - z^-2, and its input is a -3 dBFS tone in bin 16 of 1024 (4.5 MHz). The codes reach the retime inputs through 1 kOhm with 50 ps edges, 300 ps after each rising edge of the comparators' clock (clk0f). The flash, held a quarter LSB above mid-scale, trimboost and the sequencer's kit cells load the clocks as in the whole circuit. The virtual grounds of both integrators are held at 0.6 V by sources, and every idle line is held at a fixed level. The trim gate lines are held at 1.86 V, because with the trim switches off their units' middle nodes float and integ2 finds no operating point. The bench is part of ``make benches``, not of ``make characterise``, because one run takes about as long as the flash bench.
 
-The units share gp and gn, so ``measure/centroid.py`` separates them by linear least squares. The charge of each clk0 period, and its first moment about the period's start, are fitted on a constant, on every unit's bit in the present and the two previous periods, and on the products of each unit's bits in neighbouring periods. The products take up any difference between a unit's rising and falling edges, so a unit's linear terms are its response to its bit being set for exactly one period. The unit's centroid is the first moment of that response about the clk0 edge that starts the period, divided by the response's charge. Units that are alike give the same figure, whatever their edges. ``dac1_centroid_spread_ps`` is the largest centroid less the smallest.
+The units share gp and gn, so ``measure/centroid.py`` separates them by linear least squares. The charge of each clk0f period, and its first moment about the period's start, are fitted on a constant, on every unit's bit in the present and the two previous periods, and on the products of each unit's bits in neighbouring periods. The products take up any difference between a unit's rising and falling edges, so a unit's linear terms are its response to its bit being set for exactly one period. The unit's centroid is the first moment of that response about the clk0f edge that starts the period, divided by the response's charge. Units that are alike give the same figure, whatever their edges. ``dac1_centroid_spread_ps`` is the largest centroid less the smallest.
 
 ``dac1_h2_dbc`` and ``dac2_h2_dbc`` take each DAC's charge per period over the last 1024 periods, subtract its least-squares fit on a constant and the present and previous codes, and give the residual's power at bin 32 over the charge's power at bin 16. No window is needed, because the tone is coherent. A delay that grows with the unit index makes the charge a curved function of the code, which is what these figures show.
 
@@ -123,7 +123,7 @@ The flash thresholds are compressed against the ideal ladder. The outer comparat
 
 The DAC edges lag the clock edge that starts them. DAC1's current crosses zero about 670 ps after clk90 rises at typical (890 ps at slow, 550 ps at fast), within 6 ps for a rising and a falling code at every corner. DAC2's pulse starts about 518 ps after clk90 rises and ends about 525 ps after it falls (736 ps and 804 ps at slow). The loop model must add these to the quarter-period delay of the plan. The DAC2 units' charges agree within 0.08% at every corner, and within 0.42% to 0.95% over the mismatch samples.
 
-The dac_centroid bench puts the seven DAC1 units of the extracted integ1 within 10.9 ps of each other at typical, 19.0 ps at slow and 7.0 ps at fast, against 2.3 ps on the schematic at typical. The residual second harmonic of the DAC1 charge is -73.8 dBc at typical, -69.7 dBc at slow and -87.2 dBc at fast (-79.4 dBc on the schematic), and that of DAC2 is -104.5, -83.2 and -80.0 dBc. These runs are not part of the table below. The schematic run was made on commit 1e992e5, the typical and fast runs on commit 83b839b and the slow run on commit cfc8e20, each with ``signoff sim benches/blocks.toml dac_centroid`` at one corner, and each took 1.1 s to 1.4 s of CPU per period on the faster ngspice build. The extracted wiring puts every DAC1 pulse about 1.16 ns later than the schematic at typical, which the loop model must add to the DAC1 delay.
+The dac_centroid bench puts the seven DAC1 units of the extracted integ1 within 10.9 ps of each other at typical, 19.0 ps at slow and 7.0 ps at fast, against 2.3 ps on the schematic at typical. The residual second harmonic of the DAC1 charge is -73.8 dBc at typical, -69.7 dBc at slow and -87.2 dBc at fast (-79.4 dBc on the schematic), and that of DAC2 is -104.5, -83.2 and -80.0 dBc. These runs are not part of the table below. The schematic run was made on commit 1e992e5, the typical and fast runs on commit 83b839b and the slow run on commit cfc8e20, each with ``signoff sim benches/blocks.toml dac_centroid`` at one corner, and each took 1.1 s to 1.4 s of CPU per period on the faster ngspice build. Those runs loaded the clocks with guessed loads and timed the centroids from clk0. With the real clock loads and clk0f as the reference (commit 426e890, typical, figures computed again from the bench's record after the measurement took the new clock's name) the spread is 11.6 ps, the residual second harmonic -78.0 dBc for DAC1 and -90.8 dBc for DAC2, and the units' centroids lie 4.57 ns after clk0f. That run took about 50 minutes beside the CI run and four tone records. The extracted wiring puts every DAC1 pulse about 1.16 ns later than the schematic at typical, which the loop model must add to the DAC1 delay.
 
 Every trim branch settles with a time constant under 42 ps at every corner and in every sample (schematic), against the 104 ps (0.03 T) that the design allows.
 

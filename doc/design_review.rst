@@ -131,7 +131,7 @@ The plan was reviewed before design work by reading it against the specification
      - The drawn DAC1 array gave its units wiring that grew with the unit index, so their charge centroids after clk0 spread over 573 ps at typical, 791 ps at slow and 457 ps at fast. Thermometer coding turns that into a second harmonic, and the 1024-sample record at typical read 50.0 dB on the extraction against 66.5 dB on the schematic.
      - high
      - The seven units are identical tiles, each driven by its own 1/2 um input inverter, with the a-side gates behind an inverter and the b-side gates behind an always-on pass gate of the same size. Every unit's nets take the same height and trunk slot in its tile, every link and drive track is as long as its neighbours, and VSS shields run between the tracks and between the Metal1 stubs. The links' shielding adds about 1.16 ns of delay on the extraction at typical, which row 25 must take back.
-     - The ``dac_centroid`` bench (``benches/blocks.toml``, ``make benches``) drives the real ckgen, retime and both DAC arrays from 1024 periods of modulator codes into held virtual grounds, with integ1 extracted, and prints each DAC1 unit's charge centroid and the residual second harmonic. Its spread reads 10.9 ps at typical, 19.0 ps at slow and 7.0 ps at fast against 50 ps (2.3 ps on the schematic), and the residual second harmonic -73.8, -69.7 and -87.2 dBc. The 1024-sample tone record at typical (``make records``, commit 764b289) reads 63.37 dB on the extraction against 63.53 dB on the schematic.
+     - The ``dac_centroid`` bench (``benches/blocks.toml``, ``make benches``) drives the real ckgen, retime and both DAC arrays from 1024 periods of modulator codes into held virtual grounds, with integ1 extracted, and prints each DAC1 unit's charge centroid and the residual second harmonic. Its spread reads 10.9 ps at typical, 19.0 ps at slow and 7.0 ps at fast against 50 ps (2.3 ps on the schematic), and 11.6 ps at typical with the real clock loads, and the residual second harmonic -73.8, -69.7 and -87.2 dBc. The 1024-sample tone records at typical (``make records``, commit 426e890) read 64.08 dB on the extraction against 61.86 dB on the schematic, 2.2 dB apart in the extraction's favour, where an earlier pair without the flip-flops' clock load on the sequencer's stand-in read 63.37 dB and 63.53 dB.
    * - 25
      - The loop delay is far from a quarter period. The DAC1 current crosses half its step 0.44 T after sampling on the schematic at typical and 0.7 T to 0.86 T on the extraction, and DAC2's pulse runs from 0.40 T to 0.90 T. Most of it is the RC of the 70 kOhm rppd lines (about 2.7 ns in the kit's model), so the eld_loss row would judge a loop that no corner has.
      - high
@@ -151,7 +151,7 @@ The plan was reviewed before design work by reading it against the specification
      - The tone bench's gear setting stopped with "timestep too small" near 0.84 us on two 1024-sample records at slow, so CI's slow run could fail at random.
      - high
      - The tone bench runs trap with ``set xtrtol=7`` and a largest step of 50 ps.
-     - ``make records`` (commit 07b2269, extracted amp1 and integ1): trap read 54.32 dB against 54.43 dB for gear on 1024 samples at typical and 51.68 dB against 51.68 dB on 512 samples at slow, at 1.34 s and 1.25 s against 1.75 s and 1.71 s of CPU per period. On the circuit with the buffered clocks and the redrawn DAC1 array (commit 764b289) trap finished 1024-sample records at typical, slow and fast and on the schematic at typical.
+     - ``make records`` (commit 07b2269, extracted amp1 and integ1): trap read 54.32 dB against 54.43 dB for gear on 1024 samples at typical and 51.68 dB against 51.68 dB on 512 samples at slow, at 1.34 s and 1.25 s against 1.75 s and 1.71 s of CPU per period. On the circuit with the buffered clocks and the redrawn DAC1 array (commit 426e890) trap finished 1024-sample records at typical, slow and fast and on the schematic at typical.
    * - 29
      - A 256-sample record reads its in-band noise from three bins, so on the ideal loop the Hann reader scattered from 59.5 dB to 71.6 dB over twelve records, and the tone rows were judged partly by chance.
      - high
@@ -161,4 +161,4 @@ The plan was reviewed before design work by reading it against the specification
      - CI took 77 minutes of wall time and 247 CPU minutes, with tone runs timed on the faster ngspice build that sessions run, while CI runs the stock build at 3 to 4 times the CPU per period.
      - high
      - CI's record length was set from tone runs on the stock build (``make tone-timing``), the tone bench runs the trap setting of row 28, and the two configurations run side by side on split cores with the tone bench listed last. Merging identical fingers of the extracted cells (about 7%) was not tried.
-     - @CITIME@
+     - The clean-clone CI run of commit 33cd141 with the stock build took 39 min 33 s of wall time and 125 min 17 s of CPU on 8 cores, with tone runs at 3.38 s (typ), 2.72 s (slow) and 3.70 s (fast) of CPU per period. CI prints both times and each tone run's CPU per period at its end.

@@ -16,33 +16,39 @@ ctdsm is a second-order continuous-time delta-sigma modulator for the baseband o
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 0032b2d, simulated in ngspice 45 by the bench named in the last column. amp1 and integ1 are simulated from the extraction of their layout (`make layout`, `doc/layout.rst`) and every other block from its schematic, so the column "Source" says which of the two a figure depends on. That commit differs from this one only in documents, the pending list, and the characterisation script's table header and one figure name that it reads. The DAC charge and trim branch figures come from `make characterise` runs, not from CI.
+The figures below come from one `.ci/run` on a clean clone of commit 33cd141 with the stock ngspice 45 build that CI runs, simulated by the bench named in the last column. amp1 and integ1 are simulated from the extraction of their layout (`make layout`, `doc/layout.rst`) and every other block from its schematic, so the column "Source" says which of the two a figure depends on. The DAC figures come from `make benches` runs, not from CI, on the commits that the notes below name.
 
 | Row | Limit | typ | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
-| SNDR, -3 dBFS at 4.5 MHz, 256 samples after VALID, dB | 58 dB at typ, 55 dB at every corner | 54.2 | 48.84 | 57.27 | tone | extracted amp1 and integ1 |
+| SNDR, -3 dBFS at 3.94 MHz, 512 samples after VALID, sine fit, dB | 58 dB at typ, 55 dB at every corner | 63.39 | 61.45 | 62.00 | tone | extracted amp1 and integ1 |
+| Second / third harmonic, dBc (the third lies outside the band) | | -72.0 / -57.4 | -71.6 / -65.1 | -73.3 / -57.8 | tone | extracted amp1 and integ1 |
 | Samples beyond overload | 0 | 0 | 0 | 0 | tone | extracted amp1 and integ1 |
-| Valid after enable, ns | 1000 ns | 311.7 | 313.7 | 311.5 | tone | extracted amp1 and integ1 |
-| Power at 288 MHz, mW | 9 mW at typ | 5.61 | 3.78 | 8.33 | tone | extracted amp1 and integ1 |
-| Peak swing per side, x1 / x2, mV | 250 mV (design) | 209 / 238 | 219 / 245 | 220 / 235 | tone | extracted amp1 and integ1 |
-| Power-down current, every pin, uA | 5 uA at fast | | | 1.97 (clock high), 1.97 (clock low) | pd | extracted amp1 and integ1 |
-| amp1 phase margin, differential / common mode, deg | 50 deg | 59.2 / 63.7 | 61.6 / 66.9 | 57.8 / 57.1 | stab1 | extracted amp1 and integ1 |
+| Valid after enable, ns | 1000 ns | 311.6 | 313.6 | 311.5 | tone | extracted amp1 and integ1 |
+| Power at 288 MHz, mW | 9 mW at typ | 5.79 | 3.92 | 8.57 | tone | extracted amp1 and integ1 |
+| Peak swing per side, x1 / x2, mV | 250 mV (design) | 218 / 245 | 228 / 243 | 219 / 244 | tone | extracted amp1 and integ1 |
+| Skew of clk90r against clk0f, worst over the record, ps | 35 ps (design) | 12.6 | 11.3 | 12.8 | tone | schematic |
+| Power-down current, every pin, uA | 5 uA at fast | | | 2.20 (clock high), 2.19 (clock low) | pd | extracted amp1 and integ1 |
+| amp1 phase margin, differential / common mode, deg | 50 deg | 59.4 / 63.1 | 61.7 / 66.3 | 58.1 / 56.4 | stab1 | extracted amp1 and integ1 |
 | amp2 phase margin, differential / common mode, deg | 50 deg | 74.0 / 62.5 | 75.8 / 65.4 | 73.2 / 57.1 | stab2 | extracted amp1 and integ1 |
-| amp1 and amp2 loop UGF, MHz | 900 and 600 (design) | 931 / 758 | 809 / 645 | 1044 / 860 | stab1, stab2 | extracted amp1 and integ1 |
+| amp1 and amp2 loop UGF, MHz | 900 and 600 (design) | 910 / 758 | 792 / 645 | 1020 / 860 | stab1, stab2 | extracted amp1 and integ1 |
 | Bias start-up to 2%, ns | 500 ns | 42.2 | 47.9 | 43.6 | startup | schematic |
 | Ladder taps and VCM to 2%, ns (sets the sequencer's wait) | | 76.4 | 91.4 | 63.1 | startup | schematic |
 | Sequencer bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic | RTL |
 | Sequencer setup and hold slack, 5% derate, ns | 0 ns | | 1.852, 0.249 | 2.358, 0.076 | flow | kit cells |
 | Sequencer routing and antenna violations | 0 | 0 | | | flow | kit cells |
-| DAC1 rising against falling delay, ps | | 2.3 | 5.6 | 0.1 | dac_charge | schematic |
-| DAC2 unit charge spread | 0.5% (design) | 0.016% | 0.076% | 0.012% | dac_charge | schematic |
-| Worst trim branch time constant, ps | 104 ps, 0.03 T (design) | 38.2 | 41.4 | 36.3 | trim_branch | schematic |
+| DAC1 unit centroid spread, ps | 50 ps (design) | 11.6 | 19.0 | 7.0 | dac_centroid | extracted integ1 |
+| DAC1 residual second harmonic, dBc | | -78.0 | -69.7 | -87.2 | dac_centroid | extracted integ1 |
+| DAC1 rising against falling delay, ps | | 1.2 | 0.2 | 4.8 | dac_charge | schematic |
+| DAC2 unit charge spread | 0.5% (design) | 0.006% | 0.013% | 0.008% | dac_charge | schematic |
+| Worst trim branch time constant, ps | 104 ps, 0.03 T (design) | 38.9 | 41.4 | 36.3 | trim_branch | schematic |
 
-The SNDR misses tone_typ (58 dB at typ) and tone_all (55 dB at every corner) at typ and slow, and `signoff/pending` lists both rows with what is known. CI's short record now puts the tone at 4.5 MHz, so that its second harmonic falls at the band edge. The same circuit read 62.99 dB at typ and 62.48 dB at slow with the tone at 5.6 MHz, where both harmonics fall outside the band, and the second harmonic at 9 MHz reads -55.6 dBc at typ, -50.0 dBc at slow and -58.6 dBc at fast (see the design failure note on the second harmonic in the band). Its source is not found yet. The other rows of the table are met. `signoff run signoff/integ1.toml` ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match for amp1 and integ1, the planted missing via caught, and the amp1 phase margin on the extraction 59.2, 61.6 and 57.8 degrees at typ, slow and fast. CI's ctdsm sign-off ended SIGNOFF OPEN, with tone_typ, tone_all and the model and pulse rows open.
+Every row of the table is met. `signoff run signoff/ctdsm.toml` ended SIGNOFF OPEN in that run, with only the loop model rows and the coefficient agreement open, which `signoff/pending` lists because the model and the pulse bench are not built yet. `signoff run signoff/integ1.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match for amp1 and integ1, the planted missing via caught, and the amp1 phase margin on the extraction 59.4, 61.7 and 58.1 degrees at typ, slow and fast. The Hann reading of the same records is 63.76, 58.12 and 64.80 dB. A 512-sample record scatters by several dB from one record to the next (`doc/sndr_reader.rst`), so the long records below are the better estimate.
 
-The loop model rows (SNDR after trim, mismatch, loop-delay loss, the stretch goal) and the coefficient agreement are not built yet, and `signoff/pending` lists them.
+The DAC figures come from these runs. dac_centroid ran at fast on commit 83b839b and at slow on commit cfc8e20, which holds the same layout, with guessed clock loads and the centroids timed from clk0, and at typ on commit 426e890 with the real clock loads and the centroids timed from clk0f, where the figures were computed again from the bench's record after the measurement was changed to the new clock's name. The spread does not depend on the clock's own delay. dac_charge ran on commit 95a668a, and trim_branch at typ on commit 4b7114c and at slow and fast on commit 2bf59a9 (before the clock buffers).
 
-That CI run took 77 min 23 s of wall time and 246 min 57 s of total CPU time on 8 cores, over the budget of an hour and 200 CPU minutes, and `signoff/pending` lists this. The three tone runs now take 8.8 s (slow), 10.9 s (typ) and 11.4 s (fast) of CPU per period, against 5.9 s to 7.3 s on commit 6d88dae, which ran in 47 min 40 s and 167 min 8 s. One other simulation shared the machine for the whole run and up to three more for its first 35 minutes. How much of the slowdown comes from that load and how much from the comparator and retime changes is not known yet.
+That CI run took 39 min 33 s of wall time and 125 min 17 s of total CPU time on 8 cores, inside the budget of an hour and 200 CPU minutes, so it also fits a 2-core machine inside 120 minutes. The tone runs took 3.38 s (typ), 2.72 s (slow) and 3.70 s (fast) of CPU per period on the stock build, and every other bench had finished within eight minutes of the start.
+
+The loop delay is not a quarter period yet. On the extraction the DAC1 units' charge centroids lie 4.57 ns (typ), 5.0 ns (slow) and 4.29 ns (fast) after the comparators' clock, where an NRZ pulse from T/4 to 5T/4 has its centroid at 2.60 ns, and `signoff/pending` lists this with the DAC2 matching.
 
 ### Long records
 
