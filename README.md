@@ -46,7 +46,7 @@ Every row of the table is met. `signoff run signoff/ctdsm.toml` ended SIGNOFF OP
 
 The DAC figures come from these runs. dac_centroid ran at fast on commit 83b839b and at slow on commit cfc8e20, which holds the same layout, with guessed clock loads and the centroids timed from clk0, and at typ on commit 426e890 with the real clock loads and the centroids timed from clk0f, where the figures were computed again from the bench's record after the measurement was changed to the new clock's name. The spread does not depend on the clock's own delay. dac_charge ran on commit 95a668a, and trim_branch at typ on commit 4b7114c and at slow and fast on commit 2bf59a9 (before the clock buffers).
 
-That CI run took 39 min 33 s of wall time and 125 min 17 s of total CPU time on 8 cores, inside the budget of an hour and 200 CPU minutes, so it also fits a 2-core machine inside 120 minutes. The tone runs took 3.38 s (typ), 2.72 s (slow) and 3.70 s (fast) of CPU per period on the stock build, and every other bench had finished within eight minutes of the start.
+That CI run took 39 min 33 s of wall time and 125 min 17 s of total CPU time on 8 cores, inside the budget of an hour and 200 CPU minutes, so it also fits a 2-core machine inside 120 minutes. The tone runs took 3.38 s (typ), 2.72 s (slow) and 3.70 s (fast) of CPU per period on the stock build, and every other bench had finished within eight minutes of the start. A second clean-clone run of commit 82bea30, which differs in the DAC centroid measurement's clock name and in documents, printed the same figures in 41 min 6 s of wall time and 128 min 10 s of CPU, with tone runs at 3.55 s, 2.76 s and 3.88 s per period.
 
 The loop delay is not a quarter period yet. On the extraction the DAC1 units' charge centroids lie 4.57 ns (typ), 5.0 ns (slow) and 4.29 ns (fast) after the comparators' clock, where an NRZ pulse from T/4 to 5T/4 has its centroid at 2.60 ns, and `signoff/pending` lists this with the DAC2 matching.
 
