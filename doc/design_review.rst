@@ -160,5 +160,5 @@ The plan was reviewed before design work by reading it against the specification
    * - 30
      - CI took 77 minutes of wall time and 247 CPU minutes, with tone runs timed on the faster ngspice build that sessions run, while CI runs the stock build at 3 to 4 times the CPU per period.
      - high
-     - CI's record length was set from tone runs on the stock build (``make tone-timing``), the tone bench runs the trap setting of row 28, and the two configurations run side by side on split cores with the tone bench listed last. Merging identical fingers of the extracted cells (about 7%) was not tried.
+     - CI's record length was set from tone runs on the stock build (``make tone-timing``), the tone bench runs the trap setting of row 28, and the two configurations run side by side on split cores (two and six on 8 cores). Listing the tone bench last in its configuration did not make signoff start it after the short benches: the tone runs started in the first minute, and the short benches had finished within eight minutes. Merging identical fingers of the extracted cells (about 7%) was not tried.
      - The clean-clone CI run of commit 33cd141 with the stock build took 39 min 33 s of wall time and 125 min 17 s of CPU on 8 cores, with tone runs at 3.38 s (typ), 2.72 s (slow) and 3.70 s (fast) of CPU per period. A second run of commit 82bea30 took 41 min 6 s and 128 min 10 s. CI prints both times and each tone run's CPU per period at its end.
