@@ -1,0 +1,155 @@
+"""Block parameters of the loop at one corner"""
+
+import dataclasses
+import math
+
+from model import design
+
+UNITS = design.UNITS
+
+
+class BlockError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Amplifier:
+    gain: float
+    gbw_hz: float
+    pole2_hz: float
+    swing_v: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Blocks:
+    """Effective values of the loop's parts at one corner and sample, in SI units."""
+
+    rin: float
+    rres: float
+    c1: float
+    rdac1: float
+    r21: float
+    c2: float
+    rdac2: float
+    dac1_current: tuple
+    dac2_current: tuple
+    dac1_edge: float
+    dac1_lag: float
+    dac2_start: float
+    dac2_end: float
+    dac2_lag: float
+    amp1: Amplifier
+    amp2: Amplifier
+    thresholds: tuple
+    comp_delay: float
+    comp_tau: float
+    noise_v2_per_hz: float
+    trim_code: int = -1
+
+    def moved(self, shift):
+        """The same blocks with both DAC pulses moved by shift seconds."""
+        return dataclasses.replace(self, dac1_edge=self.dac1_edge + shift, dac2_start=self.dac2_start + shift,
+                                   dac2_end=self.dac2_end + shift)
+
+    def at_quarter(self):
+        """The same blocks with the loop delay of the technique: each DAC line's charge centroid a
+        quarter period after the sample (its step a lag earlier), the DAC2 pulse half a period wide."""
+        return dataclasses.replace(self, dac1_edge=design.DAC1_EDGE - self.dac1_lag,
+                                   dac2_start=design.DAC2_START - self.dac2_lag,
+                                   dac2_end=design.DAC2_END - self.dac2_lag)
+
+    def loop_delay(self):
+        """Time from the sample to the DAC1 charge centroid less half a period, and the DAC2 pulse's
+        centroid start and end."""
+        return (self.dac1_edge + self.dac1_lag, self.dac2_start + self.dac2_lag, self.dac2_end + self.dac2_lag)
+
+
+def ideal(gain=1e6, gbw_hz=1e13, noise_v2_per_hz=0.0, rres=design.RRES):
+    """Drawn values with near-ideal amplifiers, comparators and DACs, edges at a quarter period."""
+    amplifier = Amplifier(gain, gbw_hz, 1e14, 10.0)
+    return Blocks(
+        rin=design.RIN, rres=rres, c1=design.C1, rdac1=design.RDAC1, r21=design.R21, c2=design.C2,
+        rdac2=design.RDAC2, dac1_current=(design.DAC1_CURRENT,) * UNITS,
+        dac2_current=(design.DAC2_CURRENT,) * UNITS, dac1_edge=design.DAC1_EDGE, dac1_lag=0.0,
+        dac2_start=design.DAC2_START, dac2_end=design.DAC2_END, dac2_lag=0.0, amp1=amplifier,
+        amp2=amplifier, thresholds=design.THRESHOLDS, comp_delay=0.0, comp_tau=1e-15,
+        noise_v2_per_hz=noise_v2_per_hz)
+
+
+# block figures that the model reads, from benches/model_blocks.py
+SCALARS = ("trim_code", "integ1_ugf_hz", "integ1_target_hz", "integ2_ugf_hz", "integ2_target_hz", "rin_ohm",
+           "rres_ohm", "r21_ohm", "dac1_delay_s", "dac1_rise_s", "dac2_start_s", "dac2_end_s", "dac2_rise_s",
+           "amp1_gain", "amp1_gbw_hz", "amp1_pole2_hz", "amp1_swing_v", "amp2_gain", "amp2_gbw_hz",
+           "amp2_pole2_hz", "amp2_swing_v", "comp_delay_s", "comp_tau_s", "noise_v2_per_hz")
+VECTORS = ("dac1_charge_c", "dac2_charge_c", "comp_threshold_v")
+
+# a 10-90% edge of a first-order lag spans ln 9 time constants, and its 50% point lies ln 2 after the step
+TEN_NINETY = math.log(9)
+HALF = math.log(2)
+
+
+def _figure(figures, name):
+    if name not in figures:
+        raise BlockError(f"block figure {name} is missing")
+    try:
+        value = float(figures[name])
+    except (TypeError, ValueError):
+        raise BlockError(f"block figure {name} is not a number: {figures[name]!r}") from None
+    if not math.isfinite(value):
+        raise BlockError(f"block figure {name} is not finite: {value}")
+    return value
+
+
+def _positive(figures, name):
+    value = _figure(figures, name)
+    if value <= 0:
+        raise BlockError(f"block figure {name} must be positive, not {value}")
+    return value
+
+
+def from_figures(figures):
+    """Blocks from the figures of the block runs. A missing, garbled or impossible figure raises."""
+    for name in SCALARS:
+        _figure(figures, name)
+    vectors = {name: tuple(_figure(figures, f"{name}_{index}") for index in range(UNITS)) for name in VECTORS}
+    code = _figure(figures, "trim_code")
+    if code != int(code) or not 0 <= code <= 7:
+        raise BlockError(f"trim code {code} is not one of 0 to 7")
+
+    # integrating capacitors from the RC products after trim, resistors as measured
+    rin = _positive(figures, "rin_ohm")
+    r21 = _positive(figures, "r21_ohm")
+    tau1 = design.RIN * design.C1 * _positive(figures, "integ1_target_hz") / _positive(figures, "integ1_ugf_hz")
+    tau2 = design.R21 * design.C2 * _positive(figures, "integ2_target_hz") / _positive(figures, "integ2_ugf_hz")
+
+    # DAC unit currents from their charges, DAC2 over its pulse width
+    dac1_lag = _positive(figures, "dac1_rise_s") / TEN_NINETY
+    dac2_lag = _positive(figures, "dac2_rise_s") / TEN_NINETY
+    start = _positive(figures, "dac2_start_s")
+    end = _positive(figures, "dac2_end_s")
+    if end <= start:
+        raise BlockError(f"the DAC2 pulse ends at {end:.4g} s, before it starts at {start:.4g} s")
+    for name in ("dac1_charge_c", "dac2_charge_c"):
+        if min(vectors[name]) <= 0:
+            raise BlockError(f"a {name} figure is not positive: {vectors[name]}")
+    thresholds = vectors["comp_threshold_v"]
+    if list(thresholds) != sorted(thresholds):
+        raise BlockError(f"the comparator thresholds are out of order: {thresholds}")
+
+    def amplifier(name):
+        return Amplifier(*(_positive(figures, f"{name}_{part}") for part in ("gain", "gbw_hz", "pole2_hz", "swing_v")))
+
+    noise = _figure(figures, "noise_v2_per_hz")
+    if noise < 0:
+        raise BlockError(f"negative noise density {noise}")
+    scale = rin / design.RIN
+    return Blocks(
+        rin=rin, rres=_positive(figures, "rres_ohm"), c1=tau1 / rin, rdac1=design.RDAC1 * scale, r21=r21,
+        c2=tau2 / r21, rdac2=design.RDAC2 * scale,
+        dac1_current=tuple(charge / design.PERIOD for charge in vectors["dac1_charge_c"]),
+        dac2_current=tuple(charge / (end - start) for charge in vectors["dac2_charge_c"]),
+        dac1_edge=_positive(figures, "dac1_delay_s") - HALF * dac1_lag, dac1_lag=dac1_lag,
+        dac2_start=start - HALF * dac2_lag, dac2_end=end - HALF * dac2_lag, dac2_lag=dac2_lag,
+        amp1=amplifier("amp1"), amp2=amplifier("amp2"), thresholds=thresholds,
+        comp_delay=_positive(figures, "comp_delay_s"), comp_tau=_positive(figures, "comp_tau_s"),
+        noise_v2_per_hz=noise, trim_code=int(code))

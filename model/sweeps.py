@@ -1,0 +1,34 @@
+"""Loop delay, amplitude and mismatch sweeps of the model"""
+
+import math
+
+from model import design, loop
+
+RECORD = 8192
+DELAY_STEP = 0.1 * design.PERIOD
+
+
+def eld_sweep(parts, samples=RECORD):
+    """SNDR at a quarter-period loop delay and 0.1 period either way, coefficients held, and the loss."""
+    centre = parts.at_quarter()
+    readings = {name: loop.sndr(centre.moved(shift), samples)["sndr_db"]
+                for name, shift in (("early", -DELAY_STEP), ("quarter", 0.0), ("late", DELAY_STEP))}
+    return readings, worst_loss(readings)
+
+
+def worst_loss(readings):
+    """Largest SNDR loss of the moved delays against the quarter period."""
+    return max(readings["quarter"] - readings["early"], readings["quarter"] - readings["late"])
+
+
+def worst(values):
+    """The lowest of several SNDR readings and where it lies."""
+    index = min(range(len(values)), key=values.__getitem__)
+    return values[index], index
+
+
+def noise_estimate(parts):
+    """Input-referred in-band noise and the SNR it allows for a -3 dBFS tone."""
+    power = parts.noise_v2_per_hz * design.BAND_HZ
+    tone = (design.FULL_SCALE * 10 ** (-3 / 20)) ** 2 / 2
+    return math.sqrt(power), 10 * math.log10(tone / power) if power > 0 else math.inf
