@@ -4,7 +4,7 @@ import math
 
 from model import design, loop
 
-RECORD = 8192
+RECORD = 32768
 DELAY_STEP = 0.1 * design.PERIOD
 
 
