@@ -26,7 +26,7 @@ The plan was reviewed before design work by reading it against the specification
      - DAC2 returning to VCM through mid-rail transmission gates is nearly off at the slow corner, so the unit resistor carries the node charge and k2 grows 10% to 19%, which overloads the quantizer from +12%.
      - high
      - Each unit is two halves. In the return phase both ends of one half are driven to VREFN and both ends of the other to VREFP, by gates supplied from the references. There is no VCM switch.
-     - The overload row of the tone bench at every corner. The pulse bench, which measures the RZ pulse charge for the model, is not built yet.
+     - The overload row of the tone bench at every corner. The pulse bench (``benches/pulse.py``, typical) measures DAC2's sampled response through the real second integrator, -138.3 mV at x2 for one unit (``doc/agreement.rst``), and its agreement with the model waits for the model's block runs.
    * - 4
      - In power-down the cleared sequencer closes the reset switches and the ladder's one switch leaves VCM at VREFP, so 11 uA to 17 uA flow from VREFP through the ladder, the DAC units and Rin to the inputs.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading it against the specification
      - Long rppd resistors are distributed RC lines that the kit's model lumps at the ends. A DAC1 unit delays its current by about 0.13 T, and an rppd Rres would move the NTF zeros.
      - medium
      - Rres is rhigh, and every DAC unit and Rres is written as five series segments. The DAC1 step bench (``benches/dac1_step.sp``, schematic, typical) shows the unit current crossing its midpoint 0.43 ns (0.12 T) after the driver input.
-     - The whole-circuit tone bench carries the segmented units. The pulse bench and the model's DAC edge times are not built yet.
+     - The whole-circuit tone bench carries the segmented units. The pulse bench times both DAC paths through the segmented units from the comparators' clock, and its DAC1 coefficients place the effective pulse 0.82 T after the sample (``doc/agreement.rst``). The model's DAC edge times come from its block runs, which are not in this tree yet.
    * - 9
      - d_cosim draws no current, so a power-down bench with RTL leaves out the logic's leakage of about 0.8 uA.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reading it against the specification
      - Comparing the agreement coefficients one by one fails on a near-zero term, and a model without the non-overlap and the clk90-to-DAC delay is off by up to 17% in one term.
      - medium
      - The model takes each corner's DAC edge times from block runs, and the error is taken over each DAC path's largest sample.
-     - Not covered yet: the pulse bench and the model are not built.
+     - The pulse bench takes both DAC paths' responses timed from the comparators' clock, and ``measure/pulse.py`` takes the error over each path's largest coefficient (``tests/test_pulse.py``). The figure waits for the model's block runs, so the row stays in its pending entry.
    * - 11
      - DAC1 unit mismatch of 0.09% without DWA gives -68 dBc of distortion in the worst of eight samples.
      - medium
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reading it against the specification
      - The agreement figure taken over six raw samples of each DAC path's response passes a loop delay that is 0.2 T late (4% against 5%), because DAC1's samples grow through two integrators and its largest sample dwarfs the first.
      - high
      - The sampled responses must be turned into the numerator coefficients of the discrete-time loop filter, removing the known resonator recursion, and those compared within 5% (the late case then gives about 19%).
-     - Not covered yet: the pulse bench is not built. The rule stands in its pending row.
+     - ``tests/test_pulse.py`` fits the ideal loop's closed-form responses with the resonator removed, and the same loop with both pulses 0.2 T late reads 18.9%. The row itself waits for the model's block runs and stands in its pending entry.
    * - 16
      - The SNDR reader took a rectangular window over 256 samples with the tone in bin 1, so every low bin picked up leakage from the first integrator's drift. On the ideal loop forty consecutive records read 40.3 dB to 66.9 dB, and the tone figures of the first version said nothing about the circuit.
      - high

@@ -103,6 +103,10 @@ Every comparator gave figures in every sample, because the flash bench's ramps n
 
 `make crossings` runs every block's shortest bench at five crossings of the ranges (slow and hot at 1.08 V, fast and hot at 1.08 V, fast and cold at 1.32 V, slow MOS with fast passives, fast MOS with slow passives), and the tone bench at slow MOS with fast passives, where the trim search picks code 6. There the tone run (schematic, 256 samples after VALID, version before the DAC2 split) read 62.1 dB with no overload. The stab2 bench first found no operating point at slow and hot, which led to the present operating-point setting of the stability benches. At slow and hot the comparators held their last decision against several millivolts, because their latch nodes came back from reset unequal. The latch nodes are now equalised while the clock is low, and the flash bench there gives decision times of 491 ps to 563 ps at 1 mV with no inconsistent decision (schematic, commit 0ecae03). `doc/crossings.rst` lists every figure with the version it ran on.
 
+### Model agreement
+
+The pulse bench (`signoff sim signoff/ctdsm.toml pulse --corner typ`, commit 82fce14, amp1 and integ1 extracted) measures the numerator coefficients of the loop filter on transistors. With the drawn resonator in place of the model's denominator, one DAC1 unit gives b1 to b3 of -1.47, -41.00 and -29.59 mV at x2, and one DAC2 unit gives -138.33 and +139.28 mV. DAC1's b3 is 0.72 of b2, where the quarter-period delay of the technique gives 0.045, because its pulse starts 0.82 T after the sample (the open loop delay). The agreement figure itself is not measured yet, because the loop model and its block runs at the corner (`benches/model_blocks.py`) are not in this tree, so the bench stops after printing the transistor responses. `doc/agreement.rst` describes the bench and the figures.
+
 ## Ports
 
 | Pin | Direction | Description |
@@ -145,6 +149,7 @@ Each trim unit of C1 and C2 sits behind one NMOS switch at the virtual ground, s
 | pd | benches/pd.sp | whole circuit with the sequencer as kit cells, EN low after a short run, then the clock stopped high for 20 us and low for 20 us. The figure is the sum of the magnitudes of every pin current (VDDA, VDDD, VREFP, VREFN, INP, INN, CLK, EN, TRIM) over the last 2 us of each hold |
 | stab1, stab2 | benches/stab1.sp, benches/stab2.sp | each amplifier in its integrator with the next stage as load, Tian probe at the input gates, common-mode probe at the outputs |
 | startup | benches/startup.sp | bias cell and flash ladder after a 10 us supply ramp with EN low, then EN. It prints the bias settling (the row) and the settling of the ladder taps and VCM, each to 2% of its final value, which set the sequencer's wait |
+| pulse | benches/pulse.py, benches/pulse.sp | trim search, then the real clocks, both integrators (integ1 extracted) and the flash as the load of x2, with the loop opened at the retime inputs. One unit's bit is raised for one period on DAC1 alone and on DAC2 alone, and x2 is sampled at the comparators' clock edges against a baseline run. `measure/pulse.py` turns both DAC paths' responses and the loop model's into numerator coefficients of the discrete-time loop filter and prints `coef_error_pct` (`doc/agreement.rst`) |
 | logic | benches/logic.py | self-checking sequencer bench against a reference model, and a reset test, in Icarus |
 | flow | benches/flow.py | sequencer through the kit's stock OpenROAD flow, slack at slow and fast with a 5% derate |
 | flash, ckgen, dac1_step, trim_switch | benches/blocks.toml | block characterisation, run by `make benches` outside CI |
@@ -156,7 +161,7 @@ Each trim unit of C1 and C2 sits behind one NMOS switch at the virtual ground, s
 | dac_centroid | benches/dac_centroid.py, benches/dac_centroid.sp | the real ckgen, retime and both DAC arrays, with integ1 extracted and the real clock loads, driven by 1024 periods of an ideal modulator's codes into held virtual grounds. It prints each DAC1 unit's charge centroid after the comparators' clock, their spread, and the residual second harmonic of each DAC's charge per period (`make benches`) |
 | records | benches/records.toml | the long tone records, 1024 samples at every corner and on the schematic at typical, and the same record with the gear setting at typical and slow (`make records`). CI's record on the stock ngspice build, for its CPU per period (`make tone-timing`) |
 
-The measurements (SNDR, edges, power, phase margin, settling, trim choice) are Python in `measure/`, with their tests in `tests/`.
+The measurements (SNDR, edges, power, phase margin, settling, trim choice, loop-filter coefficients) are Python in `measure/`, with their tests in `tests/`.
 
 The phase margin of each loop is taken at its highest 0 dB crossing, which is the amplifier's own crossover. Around amp2 the loop also holds the resonator of the loop filter, whose notch near 6 MHz adds two low-frequency crossings. Their margin is printed as `pm_worst_deg` and gates nothing.
 
