@@ -29,17 +29,22 @@ def environment():
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "dvdd": float(os.environ.get("SIGNOFF_DVDD", os.environ["SIGNOFF_VDD"])),
             "corner": os.environ.get("SIGNOFF_CORNER", ""),
+            "temp": float(os.environ["SIGNOFF_TEMP"]) if "SIGNOFF_TEMP" in os.environ else None,
         }
     except KeyError as error:
         raise BenchError(f"{error.args[0]} is not set; run this bench through signoff") from None
 
 
-def compose(setting, body, extra=""):
-    """A deck: the body's title line, the corner header, the cells, extra lines, then the body."""
+def compose(setting, body, extra="", stdcells=True):
+    """A deck: the body's title line, the corner header, the cells, extra lines, then the body.
+
+    Decks that place no kit cell of their own leave out the second copy of the cell library.
+    """
     lines = (ROOT / body).read_text().splitlines()
     title, rest = lines[0], "\n".join(lines[1:])
     header = setting["header"].read_text()
-    return (f"{title}\n{header}\n.include {setting['netlist']}\n.include {STDCELLS}\n"
+    cells = f".include {STDCELLS}\n" if stdcells else ""
+    return (f"{title}\n{header}\n.include {setting['netlist']}\n{cells}"
             f".include {ROOT / 'circuits/ctdsm.sp'}\n{extra}\n{rest}\n")
 
 

@@ -36,9 +36,20 @@ RTR1 tr1_s tr1 100k
 VTR2 tr2_s 0 0
 RTR2 tr2_s tr2 100k
 
+* starting point and a DC path for the nodes that switched-off devices leave floating
+* Without them every code's operating point failed gmin and source stepping and fell back
+* to a transient one, which took 90% of the search.
+.option rshunt=1e12 itl1=400
+.nodeset v(vcm)=0.6 v(x1p)=0.586 v(x1n)=0.586 v(gp)=0.599 v(gn)=0.599
+.nodeset v(vbn)=0.417 v(xbias.vn)=0.415 v(xbias.vp)={vdd-0.583} v(xbias.src)=0.098 v(xbias.x)=0.007
+.nodeset v(xbias.enb)=0 v(xbias.vbnf)=0.0031 v(xbias.vnf)=0.0015 v(xbias.srcf)=0.0015
+.nodeset v(xamp1.tail)=0.166 v(xamp1.o1n)={vdd-0.647} v(xamp1.o1p)={vdd-0.647} v(xamp1.cmg)={vdd-0.595}
+.nodeset v(xamp1.cmd)={vdd-0.615} v(xamp1.cms)=0.585 v(xamp1.zp)=0.585 v(xamp1.zn)=0.585 v(xamp1.ctail)=0.159
+.nodeset v(xamp1.tailf)=0.0033 v(xamp1.sinkfp)=0.004 v(xamp1.sinkfn)=0.004 v(xamp1.ctailf)=0.0033 v(xamp1.kick)=0
+.nodeset v(xamp1.low)=0.001 v(xamp1.lowf)=0.0001 v(xamp1.pdn)=0.0105 v(xamp1.run)={vdd}
+
 .control
 set num_threads=1
-op
 set level = 1.86
 foreach bit2 0 1
   foreach bit1 0 1
@@ -46,7 +57,9 @@ foreach bit2 0 1
       alter vtr0 dc = $bit0 * $level
       alter vtr1 dc = $bit1 * $level
       alter vtr2 dc = $bit2 * $level
-      ac dec 100 2meg 200meg
+      * 8 to 50 MHz holds every code's unity gain at every corner and crossing (11.6 to 29 MHz
+      * for RC from -19% to +21%), 40 points a decade keep the interpolation within 0.03%
+      ac dec 40 8meg 50meg
       let gain = db(v(x1p) - v(x1n))
       let ugf = -1
       meas ac ugf when gain=0 fall=1
