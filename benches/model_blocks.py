@@ -95,10 +95,11 @@ def dac2_start(instance, bits, ground=0.6, supply=1.2):
                 values[f"xu{unit}.x{half}.{line}"] = start
                 for step in range(1, 5):
                     values[f"xu{unit}.x{half}.{line}{step}"] = start + step / 5 * (ground - start)
-            values[f"xu{unit}.x{half}.an"] = 0.2
-            values[f"xu{unit}.x{half}.bp"] = 1.0
-            values[f"xu{unit}.x{half}.ap"] = 0.2 if high else 1.0
-            values[f"xu{unit}.x{half}.bn"] = 0.2 if not high else 0.0
+            # a switched-off pair leaves its middle node near 0.8 V (PMOS) or 0.15 V (NMOS)
+            values[f"xu{unit}.x{half}.an"] = 0.2 if high else 0.15
+            values[f"xu{unit}.x{half}.ap"] = 0.8 if high else 1.0
+            values[f"xu{unit}.x{half}.bn"] = 0.15 if high else 0.2
+            values[f"xu{unit}.x{half}.bp"] = 1.0 if high else 0.8
         lines.append(".nodeset " + " ".join(f"v({instance}.{node})={value:.4g}" for node, value in values.items()))
     return "\n".join(lines) + "\n"
 
@@ -346,17 +347,20 @@ def measure(setting):
     return results
 
 
-def ordered(results):
-    """Figures in the order that the brief of each block gives them."""
-    return dict(sorted(results.items(), key=lambda item: ORDER.index(re.sub(r"_\d$", "", item[0]))
-                       if re.sub(r"_\d$", "", item[0]) in ORDER else len(ORDER)))
-
-
+# figures in the order that the loop model lists them, each list in index order
 ORDER = ["trim_code", "integ1_ugf_hz", "integ1_target_hz", "integ2_ugf_hz", "integ2_target_hz",
          "rin_ohm", "rres_ohm", "r21_ohm", "dac1_charge_c", "dac2_charge_c", "dac1_delay_s",
          "dac1_rise_s", "dac2_start_s", "dac2_end_s", "dac2_rise_s", "amp1_gain", "amp1_gbw_hz",
          "amp1_pole2_hz", "amp1_swing_v", "amp2_gain", "amp2_gbw_hz", "amp2_pole2_hz", "amp2_swing_v",
          "comp_threshold_v", "comp_delay_s", "comp_tau_s", "noise_v2_per_hz", "noise_check_ratio", "cpu_s"]
+
+
+def ordered(results):
+    def rank(name):
+        base = re.sub(r"_\d$", "", name)
+        return (ORDER.index(base) if base in ORDER else len(ORDER), name)
+
+    return dict(sorted(results.items(), key=lambda item: rank(item[0])))
 
 
 def main():

@@ -44,8 +44,9 @@ VTG2 tg2_s 0 {1.86*trim2}
 RTG2 tg2_s tg2 100k noisy=0
 
 * starting point, so that the operating point converges without gmin stepping
-.nodeset v(vcm)=0.6 v(x1p)=0.6 v(x1n)=0.6 v(x2p)=0.6 v(x2n)=0.6
-.nodeset v(g1p)=0.6 v(g1n)=0.6 v(g2p)=0.6 v(g2n)=0.6
+* The integrators' own nodes have none. Set to 0.6 V, they sent a mismatch sample into 80 s of
+* source stepping, because the loops settle tens of mV away from it.
+.nodeset v(vcm)=0.6
 .nodeset v(vbn)=0.417 v(xbias.vn)=0.415 v(xbias.vp)={vdd-0.583} v(xbias.src)=0.098 v(xbias.x)=0.007
 .nodeset v(xbias.enb)=0 v(xbias.vbnf)=0.0031 v(xbias.vnf)=0.0015 v(xbias.srcf)=0.0015
 .nodeset v(xamp1.tail)=0.166 v(xamp1.o1n)={vdd-0.647} v(xamp1.o1p)={vdd-0.647} v(xamp1.cmg)={vdd-0.595}

@@ -153,6 +153,7 @@ Each trim unit of C1 and C2 sits behind one NMOS switch at the virtual ground, s
 | swing1, swing2 | benches/swing1.sp, benches/swing2.sp | each amplifier driven open loop at its gates by a slow ramp, with the other integrator's virtual grounds held, for its DC gain, the output at which its gain has halved and its clipping level (`make benches`) |
 | trim | benches/trim_search.py, benches/trim.sp | the trim search alone, printing the code, integ1's unity-gain frequency at that code and its RC error from the design value (`make benches`) |
 | crossings | benches/crossings.toml | startup, trim_branch, the trim search, stab1, stab2, flash, ckgen and dac_charge at the five crossings of the ranges, and the tone bench at slow MOS with fast passives (`make crossings`, `doc/crossings.rst`) |
+| model_blocks | benches/model_blocks.py and the decks benches/model_*.sp | the block figures that the loop model reads, at one corner or sample in about 40 s of CPU: the trim search, the amplifiers' gain, swing and bandwidth with their loads, the integrators' resistors, unity gain and noise, the flash thresholds and decision delay, and the DAC charges and edge times (`doc/characterisation.rst`) |
 | dac_centroid | benches/dac_centroid.py, benches/dac_centroid.sp | the real ckgen, retime and both DAC arrays, with integ1 extracted and the real clock loads, driven by 1024 periods of an ideal modulator's codes into held virtual grounds. It prints each DAC1 unit's charge centroid after the comparators' clock, their spread, and the residual second harmonic of each DAC's charge per period (`make benches`) |
 | records | benches/records.toml | the long tone records, 1024 samples at every corner and on the schematic at typical, and the same record with the gear setting at typical and slow (`make records`). CI's record on the stock ngspice build, for its CPU per period (`make tone-timing`) |
 
