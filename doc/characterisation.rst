@@ -112,6 +112,182 @@ RC after trim
 
 The ``trim`` bench runs the trim search of the tone bench alone. It measures the unity-gain frequency of integ1 at every code, with 100 kOhm of DC feedback a side so that the operating point holds, and picks the code nearest the design target of 17.60 MHz (Rin 10 kOhm into C1 0.9 pF with that feedback). ``rc_error_pct`` is the error of the RC product at the picked code, target over measured frequency less one, in percent. The bench sees only the network and amp1 of integ1, so it does not include the trim branch switches' own delay, which ``trim_branch`` gives.
 
+Block runs for the loop model
+-----------------------------
+
+The loop model reads its block parameters at each corner and mismatch sample from one short bench, ``model_blocks``. The model's bench calls it at every corner, over eight mismatch samples and again under a planted fault, so the block runs of one corner must fit in 150 s of CPU on the stock ngspice build. The bench is ``benches/model_blocks.py``. The model's own bench imports it and calls ``measure(setting)`` with the setting of ``benches/deck.environment()``. To run it alone, you type::
+
+    signoff sim benches/blocks.toml model_blocks --corner typ
+
+It prints every figure as ``name = value``, the per-unit and per-comparator figures as ``name_0`` to ``name_6``, writes the same figures to ``blocks.json`` in the run folder and exits non-zero on any failure. Add ``--samples 2`` for mismatch samples. As in the rest of ``benches/blocks.toml``, amp1 and integ1 are simulated from their extraction and every other block from its schematic. The bench runs seven short decks, each through the corner header and netlist:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 50 18
+
+   * - Deck
+     - Blocks
+     - What it does
+     - CPU at typ (s)
+   * - ``trim.sp``
+     - bias, flash, amp1, integ1
+     - the tone bench's trim search: integ1's AC response from INP and INN at every code
+     - 3.6
+   * - ``model_amp.sp``
+     - bias, flash, amp1, amp2, integ1, integ2
+     - both amplifiers at unity gain for DC through 1 kH and open for AC, loaded by both integrators with their virtual grounds held (C1 and R21 on x1, C2, the resonator and the flash on x2). One AC sweep from 10 MHz to 20 GHz, then one DC sweep that takes both outputs from +1.2 V to -1.2 V in 60 mV steps and then the DAC1 code from 0 to 7
+     - 6.2
+   * - ``model_integ.sp``
+     - bias, flash, amp1, amp2, integ1, integ2
+     - both integrators as in the loop, their DC held through 1 kH, the resonator returned to AC ground and code 4 on both DACs, balanced by one unit of input. An AC run of integ2 from x1, and ``.noise`` of integ1 with the default solver
+     - 7.2
+   * - ``model_rnoise.sp``
+     - the kit's rppd
+     - ``.noise`` of one DAC1 unit segment fed by a current source
+     - 0.2
+   * - ``model_flash.sp``
+     - flash, retime
+     - the threshold search below, with the retime latches held opaque as the comparators' load
+     - 12.6
+   * - ``model_dac.sp``
+     - ckgen, retime, DAC2
+     - ckgen from a 576 MHz clock, code 7 and then code 0 into the retime latches through 1 kOhm, each DAC2 unit into its own held virtual grounds, for three periods
+     - 5.4
+   * - ``model_dac1.sp``
+     - retime, integ1
+     - the retime latches held transparent, one DAC1 unit switched every 10 ns, up to code 7 and back down, into held virtual grounds
+     - 4.6
+
+The figures are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Meaning
+   * - ``trim_code``
+     - the trim search's code, as the tone bench picks it
+   * - ``integ1_ugf_hz``, ``integ1_target_hz``
+     - integ1's unity-gain frequency from the input at that code, with the trim search's 100 kOhm of DC feedback, and the design target of ``measure/trim.py``
+   * - ``integ2_ugf_hz``, ``integ2_target_hz``
+     - integ2's unity-gain frequency from x1 with amp2 at the same code, and 1/(2 pi R21 C2) of the drawn R21 (rppd, 260 Ohm/sq) and of C2's nominal value, its fixed MIM part (1.5 fF/um^2) over 0.75
+   * - ``rin_ohm``, ``rres_ohm``, ``r21_ohm``
+     - each resistor's resistance per side, averaged over both sides, from currents into held virtual grounds: Rin at 0.1 V across it, Rres and R21 from the slope of current against voltage while the amplifier outputs stay within 0.3 V
+   * - ``dac1_charge_c_K``
+     - DAC1 unit K's differential charge per period (into gn less into gp) with its bit high less with its bit low, over two, from the DC current step as the code passes K
+   * - ``dac2_charge_c_K``
+     - the same for DAC2 unit K, one RZ pulse, integrated from one rise of clk90r to the next
+   * - ``dac1_delay_s``, ``dac1_delay_s_K``, ``dac1_rise_s``
+     - clk0f (its rise through half of VDDD at the flash) to the 50% point of DAC1 unit K's current step, averaged over both code directions, and the mean over the units. The rise is the current's 10-90% time, averaged over units and directions
+   * - ``dac2_start_s``, ``dac2_end_s``, ``dac2_rise_s``
+     - the DAC2 pulse's 50% start and end after clk0f, and its 10-90% edge time, averaged over units, both signs and both edges
+   * - ``ampN_gain``, ``ampN_swing_v``
+     - peak incremental differential gain (V/V) of the DC sweep, and the differential output at which the incremental gain has fallen to half of it, the smaller side, as ``swing_v`` of ``measure/swing.py``
+   * - ``ampN_gbw_hz``, ``ampN_pole2_hz``
+     - unity-gain frequency of the open-loop differential gain with the loads above, and the second pole that a two-pole amplifier with that gain needs for the phase at that frequency
+   * - ``comp_threshold_v_K``
+     - comparator K's threshold as a differential x2 voltage at the bench's source, ahead of its 200 Ohm a side. K = 0 is the lowest, ideally -291 mV, K = 3 is 0 and K = 6 is +291 mV
+   * - ``comp_delay_s``, ``comp_tau_s``
+     - clk0f to the output t3 at 1 mV of overdrive, the slower edge, and the slope of that delay against ln(overdrive), from the middle comparator
+   * - ``noise_v2_per_hz``
+     - integ1's input-referred noise density (V^2/Hz), averaged over 0.1 to 9 MHz at the corner's temperature, as an estimate from ``.noise``
+   * - ``noise_check_ratio``
+     - a lone rppd segment's simulated noise over 4kTR. The bench fails outside 0.8 to 1.25, because the noise figure then means nothing
+   * - ``cpu_s``
+     - the CPU time of the seven ngspice runs
+
+How the runs are kept short
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Most of the old benches' time went into operating points that failed gmin and source stepping and fell back to a transient. Every deck here sets ``rshunt=1e12``, which gives the nodes that switched-off devices leave floating a DC path, and ``itl1=400``, and starts each amplifier's and the bias cell's nodes from their typical values, with the PMOS-side nodes written as offsets from ``{vdd}`` so that they fit every supply. DAC2's lines in their return phase are started at their reference and falling towards the virtual ground (``dac2_start`` in the bench). With these, every operating point at typ, slow and fast and in two mismatch samples converged without stepping, except the flash deck's in one sample, whose gmin stepping completed. Note that a starting value for the integrators' own outputs and virtual grounds does harm: set to 0.6 V, it sent one mismatch sample into 80 s of source stepping.
+
+A DC sweep of an open-loop amplifier does not converge, so each amplifier sits at unity gain through 1 MOhm in series with 1 kH. At DC the loop is closed, and from 10 MHz up the inductor leaves the amplifier open and its output loaded only by the integrators. The open-loop gain is read at 10 MHz and above, because below about 100 kHz integ2, which then has no DC feedback, leaves amp1's R21 load on a virtual ground that is no longer at AC ground (its gain read 257 there against 231 at DC).
+
+The comparator thresholds come from a bisection inside one transient. The control section stops 0.9 period after each rise of clk0f, reads the comparator under test, moves the input while clk0f is low and resumes. Each period tests one comparator, in rounds up and down the ladder, and six rounds take each threshold from a 128 mV window to 2 mV. The middle comparator then gets three more halvings and decisions 4, 2, 1 and 0.5 mV either side of its threshold, alternately, so that its output flips at every one, and those decisions give the delay law. The decisions are written to ``decisions.txt``, because ngspice's messages interleave with echoed lines in its log.
+
+DAC1's units share gp and gn inside the extraction, so their edges are taken apart in time. ``model_dac.sp`` times each line from clk0f through ckgen and the clocked retime latches, and ``model_dac1.sp`` times each unit's current from its own line, stepping one unit every 10 ns (a unit's current is within 0.01% of its final value by then). Each step starts on a breakpoint of its control voltage, so a 200 ps bound on the step holds the 50% points within 8 ps of a run with 20 ps steps at reltol 1e-4. ``model_dac.sp`` needs a 20 ps bound throughout, because edges follow the 576 MHz clock everywhere. The DAC1 step heights come from the DC sweep of ``model_amp.sp``.
+
+``model_dac.sp`` leaves out the blocks that only load its clocks and lines, and stands gate dummies in for them: the sequencer's and trimboost's clock pins on clk0 (as ckgen's own clk90 dummy does), the flash's 112/28 um of clock gate and 20 fF on clk0f, and on every DAC line the DAC1 unit's input inverter and the wiring that the extraction puts on that line, summed from ``$SIGNOFF_NETLIST``. With the real flash the run took 14 s against 9 s, and clk0f's 50% points moved by 2 ps, although its 10-90% time was 109 ps against 80 ps with the dummy.
+
+The trim search itself was sped up the same way, with the same codes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Corner
+     - Before (s)
+     - After (s)
+     - Codes and integ1 unity gain
+   * - typ
+     - 85
+     - 3.6
+     - code 3 both, 17.435 against 17.441 MHz
+   * - slow
+     - 115
+     - 2.9
+     - code 1 both, 16.941 MHz both
+   * - fast
+     - 19
+     - 2.7
+     - code 6 both, within 0.05% at every code
+
+Before is the deck at commit 1f511e0, which ran 200 AC points a decade from 2 MHz to 200 MHz after an operating point that failed gmin stepping at every code. After is this one, with the DC path and starting point above and 40 points a decade from 8 MHz to 50 MHz, which holds every code's unity gain at every corner and crossing (11.6 MHz to 29 MHz for RC from -19% to +21%).
+
+CPU time
+~~~~~~~~
+
+One corner took 39.8 s of ngspice CPU at typ with ``FARM_NGSPICE=0`` (44.6 s for the whole command with signoff and Python), and 35.3 s at slow and 37.3 s at fast with the default build. On this machine the stock build ran as fast as the default one (the old trim search took 91 s and 85 s), so the bench keeps below 45 s whichever build CI takes. The timings vary by about 30% with the load that the other jobs put on the machine, most in the flash deck (11 s to 23 s).
+
+Results against the characterisation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures come from ``signoff sim benches/blocks.toml model_blocks`` at each corner, with amp1 and integ1 extracted. The characterisation table below was made by the slower benches at commit 7b26419 (dac_charge at 2bf59a9), before the clock buffers and the redrawn DAC1 units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - typ, slow, fast here
+     - typ, slow, fast in the table
+     - Why they differ
+   * - trim code, integ1 unity gain
+     - 3, 1, 6; 17.44, 16.94, 17.47 MHz
+     - 3, 1, 6; 17.44, 16.95, 17.47 MHz
+     - they agree
+   * - amp1 DC gain
+     - 231, 228, 234
+     - 227, 225, 228 (47.12, 47.05, 47.17 dB)
+     - the table reads the lower of two 4 us transient ramps, with the other amplifier and code 4 in place; not traced further
+   * - amp1, amp2 swing (V)
+     - 0.754, 0.628, 0.700; 0.752, 0.609, 0.709
+     - 0.748, 0.616, 0.700; 0.730, 0.586, 0.694
+     - the same ramps; not traced further
+   * - DAC1 unit charge (fC)
+     - 39.05, 35.63, 42.96
+     - 39.05, 35.62, 42.96
+     - they agree
+   * - DAC2 unit charge (fC)
+     - 38.71, 35.12, 42.55
+     - 38.97, 35.50, 42.78
+     - the table's run predates the clock buffers; not traced further
+   * - outer thresholds t0, t6 from ideal (mV)
+     - +11, +17, +1; -11, -17, -1
+     - +15.0, +23.8, +7.1; -15.0, -23.8, -7.1
+     - the table reads the input at the flash at the clock edge, after the kickback through 200 Ohm has moved it. Read that way here, typ gives +16.0 and -16.0 mV
+   * - decision delay at 1 mV (ps)
+     - 270, 606, 170
+     - 287, 690, 177 (t3: 283, 657, 175)
+     - one comparator here, the table fits all seven with thresholds known to 1 mV
+   * - regeneration time constant (ps)
+     - 20.0, 66.4, 9.8
+     - 35.0, 113.4, 14.5
+     - the table's fit over 0.25 to 4 mV of overdrive carries its 1 mV threshold error. The StrongARM's own xb and yb give 15 ps to 16 ps at typ from 0.5 mV to 32 mV
+
+At typ, integ2's unity gain reads 40.4 MHz against its drawn 43.2 MHz (code 3, which trims integ1). amp2's finite gain over the DAC2 units' 5 kOhm on its virtual ground takes most of it, so the model must take integ2's figure, not the drawn one. integ1's input-referred noise averages 1.37e-15 V^2/Hz at typ, 1.16e-15 at slow and 1.73e-15 at fast (85 C). amp1's flicker noise dominates below about 1 MHz (110 nV/sqrt(Hz) at 100 kHz against 30 nV/sqrt(Hz) at 9 MHz at typ), so over the 9 MHz band the first integrator alone gives 1.5e-8 V^2 at fast, more than the 1.0e-8 V^2 that the plan budgets for the whole modulator. In two mismatch samples at typ the DAC1 unit charges spread by 0.3% and 0.2%, the DAC2 unit charges by 0.3% and 0.5%, and the thresholds moved by up to 32 mV from their typical values.
+
 Results
 -------
 
