@@ -83,8 +83,8 @@ def dac2_start(instance, bits, ground=0.6, supply=1.2):
     """Starting points of DAC2's units in their return phase, each half's two lines at its
     reference and falling in five equal steps to the virtual ground.
 
-    Without them the operating point of the second integrator closed by amp2 failed every
-    gmin step at the slow corner and took 20 s of source stepping.
+    Without them the second integrator's operating point, closed by amp2, took 20 s of gmin
+    stepping at the slow corner.
     """
     lines = []
     for unit, high in enumerate(bits):
