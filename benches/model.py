@@ -26,7 +26,7 @@ def main():
 
     # loop delay sweep with the drawn coefficients
     deck.say("loop delay at a quarter period and 0.1 period either way")
-    readings, loss = sweeps.eld_sweep(parts)
+    readings, loss, kept = sweeps.eld_sweep(parts)
 
     # thermal noise, an estimate from .noise
     rms, snr = sweeps.noise_estimate(parts)
@@ -36,6 +36,7 @@ def main():
     print(f"eld_loss_db = {loss:.3f}")
     for name, value in readings.items():
         print(f"sndr_{name}_db = {value:.3f}")
+    print(f"eld_lags_kept = {int(kept)}")
     print(f"dac1_centroid_t = {first / design.PERIOD:.4f}")
     print(f"dac2_start_t = {start / design.PERIOD:.4f}")
     print(f"dac2_end_t = {end / design.PERIOD:.4f}")

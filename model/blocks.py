@@ -51,12 +51,14 @@ class Blocks:
         return dataclasses.replace(self, dac1_edge=self.dac1_edge + shift, dac2_start=self.dac2_start + shift,
                                    dac2_end=self.dac2_end + shift)
 
-    def at_quarter(self):
+    def at_quarter(self, keep_lags=True):
         """The same blocks with the loop delay of the technique: each DAC line's charge centroid a
-        quarter period after the sample (its step a lag earlier), the DAC2 pulse half a period wide."""
-        return dataclasses.replace(self, dac1_edge=design.DAC1_EDGE - self.dac1_lag,
-                                   dac2_start=design.DAC2_START - self.dac2_lag,
-                                   dac2_end=design.DAC2_END - self.dac2_lag)
+        quarter period after the sample (its step a lag earlier), the DAC2 pulse half a period wide.
+        Without keep_lags the pulses are rectangles with their edges at the centroids' places."""
+        lag1, lag2 = (self.dac1_lag, self.dac2_lag) if keep_lags else (0.0, 0.0)
+        return dataclasses.replace(self, dac1_edge=design.DAC1_EDGE - lag1, dac1_lag=lag1,
+                                   dac2_start=design.DAC2_START - lag2, dac2_end=design.DAC2_END - lag2,
+                                   dac2_lag=lag2)
 
     def loop_delay(self):
         """Time from the sample to the DAC1 charge centroid less half a period, and the DAC2 pulse's

@@ -9,11 +9,19 @@ DELAY_STEP = 0.1 * design.PERIOD
 
 
 def eld_sweep(parts, samples=RECORD):
-    """SNDR at a quarter-period loop delay and 0.1 period either way, coefficients held, and the loss."""
-    centre = parts.at_quarter()
+    """SNDR at a quarter-period loop delay and 0.1 period either way, coefficients held, the loss, and
+    whether the measured DAC lags were kept.
+
+    The pulses keep their measured lags where the earliest step still follows the sample. A lag
+    longer than that cannot place its charge centroid 0.15 period after the sample, and the sweep
+    then takes rectangular pulses.
+    """
+    keep = min(parts.dac1_lag, parts.dac2_lag) >= 0 and max(parts.dac1_lag, parts.dac2_lag) < \
+        design.DAC1_EDGE - DELAY_STEP
+    centre = parts.at_quarter(keep_lags=keep)
     readings = {name: loop.sndr(centre.moved(shift), samples)["sndr_db"]
                 for name, shift in (("early", -DELAY_STEP), ("quarter", 0.0), ("late", DELAY_STEP))}
-    return readings, worst_loss(readings)
+    return readings, worst_loss(readings), keep
 
 
 def worst_loss(readings):
