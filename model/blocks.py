@@ -90,6 +90,42 @@ TEN_NINETY = math.log(9)
 HALF = math.log(2)
 
 
+# DC feedback of the trim search's deck, per side
+TRIM_FEEDBACK = 100e3
+
+
+def gain(amplifier, frequency):
+    """The amplifier's open-loop gain at a frequency, as the model's two poles give it."""
+    omega = 2 * math.pi * frequency
+    tau1 = amplifier.gain / (2 * math.pi * amplifier.gbw_hz)
+    tau2 = 1 / (2 * math.pi * amplifier.pole2_hz)
+    return amplifier.gain / ((1 + 1j * omega * tau1) * (1 + 1j * omega * tau2))
+
+
+def capacitance(unity_hz, resistor, load, feedback, amplifier):
+    """Integrating capacitance for which an integrator has unit gain at unity_hz.
+
+    The integrator has its input resistor, a conductance load and a feedback conductance (from the
+    opposite output) at its virtual ground, and the model's amplifier, so that
+    x/u = 1 / (R (jwC (1 + 1/A) + (1/R + load + feedback)/A + feedback)).
+    """
+    inverse = 1 / gain(amplifier, unity_hz)
+    slope = 2j * math.pi * unity_hz * (1 + inverse)
+    rest = (1 / resistor + load + feedback) * inverse + feedback
+
+    # |slope C + rest| = 1/R, the larger root
+    a = abs(slope) ** 2
+    b = 2 * (slope * rest.conjugate()).real
+    c = abs(rest) ** 2 - 1 / resistor ** 2
+    discriminant = b * b - 4 * a * c
+    if discriminant < 0:
+        raise BlockError(f"no capacitance gives unit gain at {unity_hz:.4g} Hz with this amplifier")
+    value = (-b + math.sqrt(discriminant)) / (2 * a)
+    if value <= 0:
+        raise BlockError(f"unit gain at {unity_hz:.4g} Hz needs a capacitance of {value:.4g} F")
+    return value
+
+
 def _figure(figures, name):
     if name not in figures:
         raise BlockError(f"block figure {name} is missing")
@@ -114,15 +150,26 @@ def from_figures(figures):
     for name in SCALARS:
         _figure(figures, name)
     vectors = {name: tuple(_figure(figures, f"{name}_{index}") for index in range(UNITS)) for name in VECTORS}
+
+    def amplifier(name):
+        return Amplifier(*(_positive(figures, f"{name}_{part}") for part in ("gain", "gbw_hz", "pole2_hz", "swing_v")))
+
     code = _figure(figures, "trim_code")
     if code != int(code) or not 0 <= code <= 7:
         raise BlockError(f"trim code {code} is not one of 0 to 7")
 
-    # integrating capacitors from the RC products after trim, resistors as measured
+    # resistors as measured, the DAC units scaled with Rin because they are the same rppd
     rin = _positive(figures, "rin_ohm")
     r21 = _positive(figures, "r21_ohm")
-    tau1 = design.RIN * design.C1 * _positive(figures, "integ1_target_hz") / _positive(figures, "integ1_ugf_hz")
-    tau2 = design.R21 * design.C2 * _positive(figures, "integ2_target_hz") / _positive(figures, "integ2_ugf_hz")
+    rres = _positive(figures, "rres_ohm")
+    scale = rin / design.RIN
+    amp1, amp2 = amplifier("amp1"), amplifier("amp2")
+
+    # integrating capacitors that give each integrator its measured unity gain with the model's own
+    # amplifier and loads, as the trim search (DAC1 off, 100 kOhm DC feedback) and the integ2 run
+    # (DAC2 units returning, no feedback at AC) measure them
+    c1 = capacitance(_positive(figures, "integ1_ugf_hz"), rin, 1 / rres, 1 / TRIM_FEEDBACK, amp1)
+    c2 = capacitance(_positive(figures, "integ2_ugf_hz"), r21, UNITS / (design.RDAC2 * scale), 0.0, amp2)
 
     # DAC unit currents from their charges, DAC2 over its pulse width
     dac1_lag = _positive(figures, "dac1_rise_s") / TEN_NINETY
@@ -138,20 +185,15 @@ def from_figures(figures):
     if list(thresholds) != sorted(thresholds):
         raise BlockError(f"the comparator thresholds are out of order: {thresholds}")
 
-    def amplifier(name):
-        return Amplifier(*(_positive(figures, f"{name}_{part}") for part in ("gain", "gbw_hz", "pole2_hz", "swing_v")))
-
     noise = _figure(figures, "noise_v2_per_hz")
     if noise < 0:
         raise BlockError(f"negative noise density {noise}")
-    scale = rin / design.RIN
     return Blocks(
-        rin=rin, rres=_positive(figures, "rres_ohm"), c1=tau1 / rin, rdac1=design.RDAC1 * scale, r21=r21,
-        c2=tau2 / r21, rdac2=design.RDAC2 * scale,
+        rin=rin, rres=rres, c1=c1, rdac1=design.RDAC1 * scale, r21=r21, c2=c2, rdac2=design.RDAC2 * scale,
         dac1_current=tuple(charge / design.PERIOD for charge in vectors["dac1_charge_c"]),
         dac2_current=tuple(charge / (end - start) for charge in vectors["dac2_charge_c"]),
         dac1_edge=_positive(figures, "dac1_delay_s") - HALF * dac1_lag, dac1_lag=dac1_lag,
         dac2_start=start - HALF * dac2_lag, dac2_end=end - HALF * dac2_lag, dac2_lag=dac2_lag,
-        amp1=amplifier("amp1"), amp2=amplifier("amp2"), thresholds=thresholds,
+        amp1=amp1, amp2=amp2, thresholds=thresholds,
         comp_delay=_positive(figures, "comp_delay_s"), comp_tau=_positive(figures, "comp_tau_s"),
         noise_v2_per_hz=noise, trim_code=int(code))

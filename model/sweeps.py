@@ -25,8 +25,8 @@ def eld_sweep(parts, samples=RECORD):
 
 
 def worst_loss(readings):
-    """Largest SNDR loss of the moved delays against the quarter period."""
-    return max(readings["quarter"] - readings["early"], readings["quarter"] - readings["late"])
+    """Largest SNDR loss of the moved delays against the quarter period, zero where both read higher."""
+    return max(readings["quarter"] - readings["early"], readings["quarter"] - readings["late"], 0.0)
 
 
 def worst(values):

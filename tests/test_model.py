@@ -112,6 +112,7 @@ def test_worst_loss_either_order():
     print("loop delay loss, worst side in either order")
     assert sweeps.worst_loss({"early": 60.0, "quarter": 62.0, "late": 61.5}) == pytest.approx(2.0)
     assert sweeps.worst_loss({"early": 61.5, "quarter": 62.0, "late": 60.0}) == pytest.approx(2.0)
+    assert sweeps.worst_loss({"early": 62.5, "quarter": 62.0, "late": 62.3}) == 0.0
 
 
 def figures():
@@ -130,11 +131,14 @@ def figures():
     return values
 
 
-def test_figures_give_the_drawn_values():
-    print("block figures at their design values")
-    parts = blocks.from_figures(figures())
-    assert parts.c1 == pytest.approx(design.C1, rel=1e-9)
-    assert parts.c2 == pytest.approx(design.C2, rel=1e-9)
+def test_figures_set_the_model():
+    print("block figures near their design values")
+    values = figures()
+    parts = blocks.from_figures(values)
+    amp2 = blocks.Amplifier(200, 0.8e9, 3e9, 0.7)
+    assert parts.c2 == pytest.approx(blocks.capacitance(40e6, 7.14e3, 7 / 35e3, 0, amp2), rel=1e-9)
+    assert 0.8e-12 < parts.c1 < 0.95e-12
+    assert parts.rres == 278e3
     assert parts.dac1_current[0] == pytest.approx(39.7e-15 / T)
     assert parts.dac2_current[0] == pytest.approx(39.7e-15 / 1.7e-9)
     assert parts.dac1_edge + blocks.HALF * parts.dac1_lag == pytest.approx(0.5e-9)
@@ -144,8 +148,30 @@ def test_figures_give_the_drawn_values():
 def test_slow_integrator_means_larger_capacitor():
     print("integ1 unity gain 10% low")
     values = figures()
-    values["integ1_ugf_hz"] = 17.5e6 / 1.1
-    assert blocks.from_figures(values).c1 == pytest.approx(design.C1 * 1.1, rel=1e-9)
+    base = blocks.from_figures(values).c1
+    values["integ1_ugf_hz"] /= 1.1
+    assert blocks.from_figures(values).c1 == pytest.approx(base * 1.1, rel=2e-3)
+
+
+def test_capacitance_of_an_ideal_integrator():
+    print("unit gain of R into C with an ideal amplifier, with and without DC feedback")
+    ideal = blocks.Amplifier(1e9, 1e18, 1e20, 1.0)
+    assert blocks.capacitance(17.68e6, 10e3, 0, 0, ideal) == pytest.approx(0.9e-12, rel=2e-3)
+    target = math.sqrt((100e3 / 10e3) ** 2 - 1) / (2 * math.pi * 100e3 * 0.9e-12)
+    assert blocks.capacitance(target, 10e3, 1e-6, 1e-5, ideal) == pytest.approx(0.9e-12, rel=1e-6)
+
+
+def test_capacitance_takes_the_amplifier_out():
+    print("the same unity gain with a 1 GHz amplifier and a 200 uS load needs less capacitance")
+    real = blocks.Amplifier(230, 0.8e9, 0.9e9, 1.0)
+    ideal = blocks.Amplifier(1e9, 1e18, 1e20, 1.0)
+    loaded = blocks.capacitance(40e6, 7.14e3, 200e-6, 0, real)
+    assert loaded < 0.95 * blocks.capacitance(40e6, 7.14e3, 200e-6, 0, ideal)
+    # the model's own integrator then has unit gain there
+    omega = 2 * math.pi * 40e6
+    inverse = 1 / blocks.gain(real, 40e6)
+    response = 1 / (7.14e3 * (1j * omega * loaded * (1 + inverse) + (1 / 7.14e3 + 200e-6) * inverse))
+    assert abs(response) == pytest.approx(1, rel=1e-9)
 
 
 @pytest.mark.parametrize("change", [
