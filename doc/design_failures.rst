@@ -188,3 +188,8 @@ SNDR reader on the modulator residual
 
 The sine-fit reader (``fit_sndr`` in ``measure/spectrum.py``) took four tries on its known-answer records (``tests/test_spectrum.py``). A plain DPSS multitaper estimate of the residual read 5 dB to 16 dB low, because the tapers leaked the large out-of-band noise, which rises as f^4, into the band. A sine fit on the raw record picked up that noise's leakage from the record's ends, about 9 dB of false noise. The record is now whitened by a double integrator before the fit and the tapers, and the estimate is shaped back. An exact double integrator let white in-band noise pile up near DC and read 2 dB to 9 dB low, so its double pole sits at a quarter of the band edge, and its start state and the offset are fitted terms. Last, a harmonic one bin past the band edge reached into the band through the tapers (47.5 dB read for 94.6 dB), so every harmonic is taken out of the residual and counted by its fitted power, and one within half a bin of the edge counts half.
 
+
+Model capacitances counted the amplifier twice
+----------------------------------------------
+
+The first loop model took each integrating capacitance from the integrator's measured unity-gain frequency as if the amplifier were ideal, and then simulated the amplifier's finite gain, poles and virtual-ground loads again. At 40 MHz amp2 has a gain of about 20, and integ2's virtual ground carries R21 and seven DAC2 units (about 340 uS), so the measured unity gain of integ2 lies 7% below its drawn target for reasons the model already holds. The model's C2 came out at 0.558 pF, and its pulse coefficients were 11% (DAC2) and 15% (DAC1) below the transistors' (pulse bench at typ, commit 164cfca, 17.3%). Each capacitance is now the one for which the model's own integrator, with its amplifier and the loads of the bench that measured it, has unit gain at the measured frequency (``model/blocks.py``, ``capacitance``). C2 then comes out at 0.486 pF and C1 at 0.883 pF, and the same transistor responses agree with the model within 1.45% (DAC1) and 0.61% (DAC2).
