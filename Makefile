@@ -6,7 +6,7 @@ STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CORNER ?= typ
 
-.PHONY: all setup rtl layout layout-plot test tone signoff benches records tone-timing characterise crossings clean
+.PHONY: all setup rtl layout layout-plot test tone signoff benches records tone-timing characterise crossings datasheet clean
 
 all: rtl
 
@@ -107,6 +107,18 @@ crossings: setup rtl
 		done; \
 	done
 	signoff sim benches/crossings.toml tone --corner slow_mos_fast_rc --out build/crossings/tone-slow_mos_fast_rc
+
+# datasheet curves from the loop model with the block runs at typ, and the long transistor record if there is one
+DATASHEET_OUT := build/datasheet
+TRANSISTOR_CODES = $(wildcard build/records/long-typ/spec/tone_long/typ/codes.txt)
+
+datasheet: setup rtl layout
+	rm -rf $(DATASHEET_OUT)
+	signoff sim benches/blocks.toml model_blocks --corner typ --out $(DATASHEET_OUT)/blocks
+	$(PYTHON) scripts/datasheet.py $(DATASHEET_OUT)/blocks/spec/model_blocks/typ/blocks.json \
+		--source "model_blocks at typ, commit $$(git rev-parse --short HEAD)" --output doc \
+		$(if $(TRANSISTOR_CODES),--transistor $(TRANSISTOR_CODES) --transistor-label "make records, typ, extracted") \
+		> $(DATASHEET_OUT)/curves.json
 
 clean:
 	rm -rf build
