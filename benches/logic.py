@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sequencer bench and reset test in Icarus"""
+"""Logic benches and reset test in Icarus"""
 
 import pathlib
 import re
@@ -8,15 +8,20 @@ import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl/wake_seq.sv"
-BENCHES = {"failures": ROOT / "rtl/tb/wake_seq_tb.sv", "reset_unknowns": ROOT / "rtl/tb/wake_seq_reset_tb.sv"}
+RTL = [ROOT / "rtl" / name for name in ("wake_seq.sv", "therm2bin.sv", "ctdsm_logic.sv")]
+BENCHES = [
+    ("failures", ROOT / "rtl/tb/wake_seq_tb.sv"),
+    ("failures", ROOT / "rtl/tb/therm2bin_tb.sv"),
+    ("reset_unknowns", ROOT / "rtl/tb/ctdsm_logic_reset_tb.sv"),
+]
 LEAST_CHECKS = 100
 
 
 def simulate(bench, figure, folder):
     print(f"running {bench.name}", file=sys.stderr, flush=True)
     image = folder / f"{bench.stem}.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RTL), str(bench)], check=True)
+    subprocess.run(["iverilog", "-g2012", "-s", bench.stem, "-o", str(image), *map(str, RTL), str(bench)],
+                   check=True)
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
     print(result.stdout.replace(" = ", ": "), file=sys.stderr)
     checks = re.findall(r"^checks = (\d+)$", result.stdout, re.M)
@@ -29,8 +34,11 @@ def simulate(bench, figure, folder):
 
 
 def main():
+    # sum each figure over the benches that report it
+    results = {}
     with tempfile.TemporaryDirectory() as folder:
-        results = {figure: simulate(bench, figure, pathlib.Path(folder)) for figure, bench in BENCHES.items()}
+        for figure, bench in BENCHES:
+            results[figure] = results.get(figure, 0) + simulate(bench, figure, pathlib.Path(folder))
     for figure, value in results.items():
         print(f"{figure} = {value}")
 
