@@ -17,19 +17,23 @@ build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-# sequencer for d_cosim, and as kit cells for the power-down bench
-rtl: build/rtl/wake_seq.vvp build/rtl/wake_seq_logic.sp
+# sequencer and output encoder, for d_cosim and as kit cells for the benches that load clk0
+# insbuf puts a kit buffer between clk and clkout, which the RTL connects directly.
+LOGIC_RTL := rtl/wake_seq.sv rtl/therm2bin.sv rtl/ctdsm_logic.sv
 
-build/rtl/wake_seq.vvp: rtl/wake_seq.sv
+rtl: build/rtl/ctdsm_logic.vvp build/rtl/ctdsm_logic.sp
+
+build/rtl/ctdsm_logic.vvp: $(LOGIC_RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $^
 
-build/rtl/wake_seq.json: rtl/wake_seq.sv
+build/rtl/ctdsm_logic.json: $(LOGIC_RTL)
 	mkdir -p build/rtl
-	yosys -q -p "read_slang $<; synth -top wake_seq -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; write_json $@"
+	yosys -q -p "read_slang $^; synth -top ctdsm_logic -flatten; dfflibmap -liberty $(LIBERTY); opt_merge; \
+		abc -liberty $(LIBERTY); opt_clean -purge; insbuf -buf sg13g2_buf_1 A X o:*; write_json $@"
 
-build/rtl/wake_seq_logic.sp: build/rtl/wake_seq.json scripts/gate_spice.py
-	$(PYTHON) scripts/gate_spice.py $< --top wake_seq --name wake_seq_logic \
+build/rtl/ctdsm_logic.sp: build/rtl/ctdsm_logic.json scripts/gate_spice.py
+	$(PYTHON) scripts/gate_spice.py $< --top ctdsm_logic --name ctdsm_logic \
 		--library $(STDCELLS)/spice/sg13g2_stdcell.spice --output $@
 
 # amp1 and integ1 from the kit's PCells

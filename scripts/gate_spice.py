@@ -26,11 +26,15 @@ def convert(netlist, top, library, name, power, ground):
     ports = cell_ports(library)
 
     # name every bit by its port, else by a net name of its own
+    # A bit on two ports would merge them into one node, so the flow must buffer it (insbuf).
     names = {}
     for port, info in module["ports"].items():
         bits = info["bits"]
         for index, bit in enumerate(bits):
-            names[bit] = port if len(bits) == 1 else f"{port}_{index}"
+            label = port if len(bits) == 1 else f"{port}_{index}"
+            if bit in names:
+                raise SystemExit(f"{names[bit]} and {label} of {top} are one net; buffer one of them")
+            names[bit] = label
     for net, info in module["netnames"].items():
         for index, bit in enumerate(info["bits"]):
             if bit not in names and isinstance(bit, int):
