@@ -1,6 +1,6 @@
 * Clock generator skew at the blocks that use its clocks
 
-.include build/rtl/wake_seq_logic.sp
+.include build/rtl/ctdsm_logic.sp
 
 * supplies and references ramped from zero, the clock loads on their own VDDD
 * The run starts from zero (uic), because at ss and -20 C the operating point of the
@@ -34,9 +34,18 @@ Xretime th0 th1 th2 th3 th4 th5 th6 clk90r d0 d1 d2 d3 d4 d5 d6 vdddl 0 retime
 * second integrator with every node held at the common mode, so its DAC2 drive runs on the codes
 Xinteg2 cm cm cm cm cm cm d0 d1 d2 d3 d4 d5 d6 clk90r lo en tg0 tg1 tg2 vrefp vrefn vdda vdddl 0 integ2
 
-* booster with every trim bit set, and the sequencer as kit cells
+* booster with every trim bit set
 Xtrimboost clk0 en hi hi hi tg0 tg1 tg2 vrefp vdddl 0 trimboost
-Xseq clk0 en seq_rst seq_valid vdddl 0 wake_seq_logic
+
+* logic as kit cells, fed the retimed bits through their buffers as in the top level
+XbD0 dl0 d0 vdddl 0 sg13g2_buf_1
+XbD1 dl1 d1 vdddl 0 sg13g2_buf_1
+XbD2 dl2 d2 vdddl 0 sg13g2_buf_1
+XbD3 dl3 d3 vdddl 0 sg13g2_buf_1
+XbD4 dl4 d4 vdddl 0 sg13g2_buf_1
+XbD5 dl5 d5 vdddl 0 sg13g2_buf_1
+XbD6 dl6 d6 vdddl 0 sg13g2_buf_1
+Xlogic clk0 en dl0 dl1 dl2 dl3 dl4 dl5 dl6 seq_rst seq_valid out0 out1 out2 outclk vdddl 0 ctdsm_logic
 
 .csparam supply = {dvdd}
 

@@ -26,8 +26,8 @@ COUNT = RECORD + centroid.LAGS - 1
 CODE_DELAY = 0.3e-9
 EDGE = 50e-12
 SOURCE_OHMS = 1000
-# the sequencer as kit cells, a load on clk0 (make rtl)
-LOGIC = f".include {deck.ROOT / 'build/rtl/wake_seq_logic.sp'}\n"
+# the logic as kit cells, a load on clk0 and the retimed bits (make rtl)
+LOGIC = f".include {deck.ROOT / 'build/rtl/ctdsm_logic.sp'}\n"
 NODES = "v(clk0f) i(vg1p) i(vg1n) i(vg2p) i(vg2n)"
 
 

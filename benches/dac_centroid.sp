@@ -16,14 +16,23 @@ REN ens en 500
 XCKGEN clk en clk0 clk0f clk90r vddd 0 ckgen
 Xretime t0 t1 t2 t3 t4 t5 t6 clk90r d0 d1 d2 d3 d4 d5 d6 vddd 0 retime
 
-* the other clock loads, the flash a quarter LSB above mid-scale, the booster and the sequencer
+* the other clock loads, the flash a quarter LSB above mid-scale, the booster and the logic
 VHI hi 0 {dvdd}
 VCM cm 0 0.6
 VFP fp 0 0.612
 VFN fn 0 0.588
 Xflash fp fn clk0f en vrefp vrefn cm f0 f1 f2 f3 f4 f5 f6 vdda vddd 0 flash
 Xtrimboost clk0 en hi hi hi tb0 tb1 tb2 vrefp vddd 0 trimboost
-Xseq clk0 en seq_rst seq_valid vddd 0 wake_seq_logic
+
+* logic as kit cells, fed the retimed bits through their buffers as in the top level
+XbD0 dl0 d0 vddd 0 sg13g2_buf_1
+XbD1 dl1 d1 vddd 0 sg13g2_buf_1
+XbD2 dl2 d2 vddd 0 sg13g2_buf_1
+XbD3 dl3 d3 vddd 0 sg13g2_buf_1
+XbD4 dl4 d4 vddd 0 sg13g2_buf_1
+XbD5 dl5 d5 vddd 0 sg13g2_buf_1
+XbD6 dl6 d6 vddd 0 sg13g2_buf_1
+Xlogic clk0 en dl0 dl1 dl2 dl3 dl4 dl5 dl6 seq_rst seq_valid out0 out1 out2 outclk vddd 0 ctdsm_logic
 
 * first integrator with its virtual grounds held and every idle line fixed
 Xinteg1 in1p in1n g1p g1n o1p o1n x2p x2n d0 d1 d2 d3 d4 d5 d6 rst en tg0 tg1 tg2 vrefp vrefn vdda vddd 0 integ1

@@ -2,7 +2,7 @@ DAC unit charge per period with static codes
 
 .include circuits/integ1.sp
 .include circuits/integ2.sp
-.include build/rtl/wake_seq_logic.sp
+.include build/rtl/ctdsm_logic.sp
 
 * supplies, references held stiff so that no unit sees another's drop
 * They ramp from zero and the run starts there (uic), because at ss and -20 C the operating
@@ -34,13 +34,22 @@ RT6 codes t6 1k
 XCKGEN clk en clk0 clk0f clk90r vddd 0 ckgen
 Xretime t0 t1 t2 t3 t4 t5 t6 clk90r d0 d1 d2 d3 d4 d5 d6 vddd 0 retime
 
-* the other clock loads, the flash a quarter LSB above mid-scale, the booster and the sequencer
+* the other clock loads, the flash a quarter LSB above mid-scale, the booster and the logic
 VCM cm 0 0.6
 VINP inp 0 0.612
 VINN inn 0 0.588
 Xflash inp inn clk0f en vrefp vrefn vcm f0 f1 f2 f3 f4 f5 f6 vdda vddd 0 flash
 Xtrimboost clk0 en hi hi hi tg0 tg1 tg2 vrefp vddd 0 trimboost
-Xseq clk0 en seq_rst seq_valid vddd 0 wake_seq_logic
+
+* logic as kit cells, fed the retimed bits through their buffers as in the top level
+XbD0 dl0 d0 vddd 0 sg13g2_buf_1
+XbD1 dl1 d1 vddd 0 sg13g2_buf_1
+XbD2 dl2 d2 vddd 0 sg13g2_buf_1
+XbD3 dl3 d3 vddd 0 sg13g2_buf_1
+XbD4 dl4 d4 vddd 0 sg13g2_buf_1
+XbD5 dl5 d5 vddd 0 sg13g2_buf_1
+XbD6 dl6 d6 vddd 0 sg13g2_buf_1
+Xlogic clk0 en dl0 dl1 dl2 dl3 dl4 dl5 dl6 seq_rst seq_valid out0 out1 out2 outclk vddd 0 ctdsm_logic
 
 * DAC1 enable inverter as in the first integrator
 XMEI enb en 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -1,7 +1,7 @@
 Power-down current with the clock stopped
 
 .include circuits/ctdsm.sp
-.include build/rtl/wake_seq_logic.sp
+.include build/rtl/ctdsm_logic.sp
 
 * supplies and bench reference
 VDDA vdda 0 {vdd}
@@ -29,7 +29,7 @@ VTR0 trim0 0 {dvdd}
 VTR1 trim1 0 {dvdd}
 VTR2 trim2 0 0
 
-Xdut vdda vddd 0 vrefp vrefn inp inn clk en trim0 trim1 trim2 q0 q1 q2 q3 q4 q5 q6 valid ctdsm
+Xdut vdda vddd 0 vrefp vrefn inp inn clk en trim0 trim1 trim2 dout0 dout1 dout2 clkout valid ctdsm
 
 * Steps may grow to 1 us once the clock has stopped, which reaches the
 * equilibrium of the stopped circuit cheaply. Keep gear: trap rings on the

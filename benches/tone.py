@@ -7,6 +7,8 @@ import resource
 import subprocess
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import deck  # noqa: E402
@@ -41,23 +43,31 @@ SETTINGS = {
 
 
 def cosim_logic(folder, dvdd):
-    """The sequencer as RTL in d_cosim, with bridges at VDDD levels."""
-    vvp = folder / "wake_seq.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(deck.ROOT / "rtl/wake_seq.sv")], check=True)
+    """The sequencer and the encoder as RTL in d_cosim, with bridges at VDDD levels."""
+    vvp = folder / "ctdsm_logic.vvp"
+    sources = [str(deck.ROOT / "rtl" / name) for name in ("wake_seq.sv", "therm2bin.sv", "ctdsm_logic.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *sources], check=True)
     half = dvdd / 2
+    therm = [f"therm_{index}" for index in range(7)]
+    digital = " ".join(f"therm{index}d" for index in reversed(range(7)))
     return f"""
-.subckt wake_seq_logic clk en rst valid vddd vss
-aseqin [clk en] [clkd end] seqin
-.model seqin adc_bridge in_low={half:g} in_high={half:g} rise_delay=20p fall_delay=20p
-aseq [clkd end] [rstd validd] seqrtl
-.model seqrtl d_cosim simulation="ivlng" sim_args=["{vvp}"]
-aseqout [rstd validd] [rst valid] seqout
-.model seqout dac_bridge out_low=0 out_high={dvdd:g} t_rise=50p t_fall=50p
+.subckt ctdsm_logic clk en {" ".join(therm)} rst valid dout_0 dout_1 dout_2 clkout vddd vss
 
-* clock pins of the eleven kit flip-flops, which ckgen's clk90 dummy balances
-XMCKN vss clk vss vss sg13_lv_nmos w=8.14u l=0.13u ng=2 ad=1.38p as=2.77p pd=8.82u ps=17.64u
-XMCKP vddd clk vddd vddd sg13_lv_pmos w=12.32u l=0.13u ng=4 ad=2.34p as=3.27p pd=13.76u ps=20.49u
-.ends wake_seq_logic
+* d_cosim takes each vector from its most significant bit, and its outputs follow 100 ps after
+* an input event, about a kit flip-flop's delay, where its default is 1 ns.
+alogicin [clk en {" ".join(reversed(therm))}] [clkd end {digital}] logicin
+.model logicin adc_bridge in_low={half:g} in_high={half:g} rise_delay=20p fall_delay=20p
+alogic [clkd end {digital}] [rstd validd dout2d dout1d dout0d clkoutd] logicrtl
+.model logicrtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=100p
+alogicout [rstd validd dout2d dout1d dout0d clkoutd] [rst valid dout_2 dout_1 dout_0 clkout] logicout
+.model logicout dac_bridge out_low=0 out_high={dvdd:g} t_rise=50p t_fall=50p
+
+* clock pins on clk0 in the kit-cell netlist, which ckgen's clk90 dummy balances
+* Fourteen flip-flops (0.74/1.12 um each), the falling-edge flip-flops' clock inverter (0.74/1.12 um)
+* and the CLKOUT buffer (0.55/0.84 um).
+XMCKN vss clk vss vss sg13_lv_nmos w=11.65u l=0.13u ng=2 ad=2.21p as=3.96p pd=12.41u ps=24.66u
+XMCKP vddd clk vddd vddd sg13_lv_pmos w=17.64u l=0.13u ng=4 ad=3.35p as=4.67p pd=19.16u ps=28.58u
+.ends ctdsm_logic
 """
 
 
@@ -77,23 +87,32 @@ def figures(record, dvdd, vdd, samples):
     enable = waveform.first_crossing(time, record["v(en)"], half, after=EN_AT / 2)
     valid = waveform.first_crossing(time, record["v(valid)"], half, after=enable)
 
-    # samples after valid, taken as the comparators' clock rises, while the retimed code holds
-    edges = waveform.crossings(time, record["v(xdut.clk0f)"], half)
-    edges = edges[edges > valid]
-    if edges.size < samples + 1:
-        raise waveform.WaveformError(f"{edges.size} clock edges after valid, {samples + 1} needed")
+    # DOUT at the rises of CLKOUT, starting with the first whole period after valid
+    # The encoder registers the retimed bits as clk0 rises and launches them half a period later,
+    # so DOUT at one rise of CLKOUT holds the retimed bits of the rise before.
+    edges = waveform.crossings(time, record["v(clkout)"], half)
+    edges = edges[edges > valid + PERIOD / 2]
+    if edges.size < samples + 2:
+        raise waveform.WaveformError(f"{edges.size} CLKOUT edges after valid, {samples + 2} needed")
     instants = edges[1:samples + 1]
-    bits = [record[f"v(q{index})"] for index in range(7)]
-    levels = spectrum.codes_to_levels(waveform.thermometer_codes(time, bits, instants, half))
+    outputs = [record[f"v(dout{index})"] for index in range(3)]
+    codes = waveform.binary_codes(time, outputs, edges[2:samples + 2], half)
+    retimed = [record[f"v(xdut.d{index})"] for index in range(7)]
+    mismatches = int(np.count_nonzero(codes != waveform.thermometer_codes(time, retimed, instants, half)))
+    levels = spectrum.codes_to_levels(codes)
     cycles = TONE_HZ * samples * PERIOD
     fit = spectrum.fit_sndr(levels, cycles, BAND)
     readings = {"sndr_db": fit["sndr_db"], "h2_dbc": fit["h2_dbc"], "h3_dbc": fit["h3_dbc"]}
     if abs(cycles - round(cycles)) < 1e-6:
         readings["sndr_hann_db"] = spectrum.sndr_db(levels, round(cycles), int(samples * BAND))
 
+    # comparators' clock rises of the same samples
+    sampling = waveform.crossings(time, record["v(xdut.clk0f)"], half)
+    sampling = sampling[sampling > edges[0] - PERIOD / 2][:samples]
+
     # quantizer input at the sampling instants
     x2 = record["v(xdut.x2p)"] - record["v(xdut.x2n)"]
-    overloads = waveform.overloads(waveform.sample(time, x2, edges[:samples]), OVERLOAD_V)
+    overloads = waveform.overloads(waveform.sample(time, x2, sampling), OVERLOAD_V)
 
     # comparators' clock against the retime clock over the record
     inside = (time >= instants[0] - PERIOD / 8) & (time <= instants[-1] + PERIOD / 2)
@@ -115,6 +134,7 @@ def figures(record, dvdd, vdd, samples):
     return {
         "valid_ns": (valid - enable) * 1e9,
         "overloads": overloads,
+        "encoder_mismatches": mismatches,
         **readings,
         "power_mw": power * 1e3,
         "skew_rise_ps": rise_mean * 1e12,
@@ -127,7 +147,8 @@ def figures(record, dvdd, vdd, samples):
 def control(setting_name, stop):
     options, fixes, largest = SETTINGS[setting_name]
     limit = f" 0 {largest:.3g}" if largest else ""
-    nodes = ("v(en) v(valid) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xdut.clk0f) v(xdut.clk90r) "
+    retimed = " ".join(f"v(xdut.d{index})" for index in range(7))
+    nodes = (f"v(en) v(valid) v(clkout) v(dout0) v(dout1) v(dout2) {retimed} v(xdut.clk0f) v(xdut.clk90r) "
              "v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vdda) i(vddd) i(vrefp) i(vrefn)")
     return f"""{options}
 .tran 200p {stop:.4e}{limit}

@@ -22,7 +22,7 @@ RCLK clk_s clk 50
 
 * enable pulse at 1 ns, then enable at 20 ns
 * The RTL's asynchronous clear acts on the falling edge of EN, and d_cosim starts its
-* inputs at 0 with no edge, so the pulse clears the sequencer as a low level would.
+* inputs at 0 with no edge, so the pulse clears the logic as a low level would.
 VEN en_s 0 pwl(0 0 1n 0 1.05n {dvdd} 2n {dvdd} 2.05n 0 20n 0 20.05n {dvdd})
 REN en_s en 100
 
@@ -31,16 +31,13 @@ VTR0 trim0 0 {trim0 * dvdd}
 VTR1 trim1 0 {trim1 * dvdd}
 VTR2 trim2 0 {trim2 * dvdd}
 
-Xdut vdda vddd 0 vrefp vrefn inp inn clk en trim0 trim1 trim2 q0 q1 q2 q3 q4 q5 q6 valid ctdsm
+Xdut vdda vddd 0 vrefp vrefn inp inn clk en trim0 trim1 trim2 dout0 dout1 dout2 clkout valid ctdsm
 
 * output loads
-CQ0 q0 0 5f
-CQ1 q1 0 5f
-CQ2 q2 0 5f
-CQ3 q3 0 5f
-CQ4 q4 0 5f
-CQ5 q5 0 5f
-CQ6 q6 0 5f
+CDOUT0 dout0 0 5f
+CDOUT1 dout1 0 5f
+CDOUT2 dout2 0 5f
+CCLKOUT clkout 0 5f
 CVALID valid 0 5f
 
 * solver settings, analysis and saved nodes come from benches/tone.py

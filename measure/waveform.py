@@ -51,6 +51,14 @@ def thermometer_codes(time, bits, instants, threshold):
     return total
 
 
+def binary_codes(time, bits, instants, threshold):
+    """Binary value at each instant of bits given from the least significant."""
+    total = np.zeros(len(instants), dtype=int)
+    for weight, bit in enumerate(bits):
+        total += (sample(time, bit, instants) > threshold).astype(int) << weight
+    return total
+
+
 def overloads(values, limit):
     """Number of samples whose magnitude exceeds limit."""
     values = np.asarray(values, dtype=float)

@@ -54,6 +54,23 @@ def test_thermometer_codes_count_high_bits():
     assert list(waveform.thermometer_codes(time, bits, [0.0, 1.0], 0.6)) == [1, 2]
 
 
+def test_binary_codes_weigh_bits_from_the_least_significant():
+    time = np.array([0.0, 1.0])
+    bits = [np.array([0.0, 1.2]), np.array([1.2, 0.0]), np.array([1.2, 0.0])]
+    assert list(waveform.binary_codes(time, bits, [0.0, 1.0], 0.6)) == [6, 1]
+
+
+def test_binary_codes_sample_between_points():
+    time = np.array([0.0, 1.0, 2.0])
+    bits = [np.array([0.0, 0.0, 1.2]), np.array([1.2, 1.2, 1.2])]
+    assert list(waveform.binary_codes(time, bits, [1.25, 1.75], 0.6)) == [2, 3]
+
+
+def test_binary_codes_outside_record_fail():
+    with pytest.raises(waveform.WaveformError):
+        waveform.binary_codes([0.0, 1.0], [np.array([0.0, 1.2])], [2.0], 0.6)
+
+
 def test_overloads_count_both_signs():
     assert waveform.overloads([0.1, -0.4, 0.35, 0.33, -0.339], 0.3395) == 2
 
