@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sequencer through the stock OpenROAD flow"""
+"""Logic through the stock OpenROAD flow"""
 
 import os
 import pathlib
@@ -34,8 +34,8 @@ def main():
     WORK.mkdir(parents=True, exist_ok=True)
     run(["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={ROOT}/flow/config.mk", f"CTDSM_ROOT={ROOT}",
          f"WORK_HOME={WORK}", "NUM_CORES=1"], WORK / "flow.log")
-    results = WORK / "results" / PLATFORM / "wake_seq/base"
-    reports = WORK / "reports" / PLATFORM / "wake_seq/base"
+    results = WORK / "results" / PLATFORM / "ctdsm_logic/base"
+    reports = WORK / "reports" / PLATFORM / "ctdsm_logic/base"
 
     # routing and antenna violations
     violations = 0

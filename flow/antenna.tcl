@@ -1,3 +1,3 @@
-# Antenna check of the routed sequencer
+# Antenna check of the routed logic
 read_db $::env(FLOW_ODB)
 check_antennas

@@ -1,10 +1,10 @@
-# Sequencer through the stock flow
+# Logic through the stock flow
 
-export DESIGN_NAME = wake_seq
-export DESIGN_NICKNAME = wake_seq
+export DESIGN_NAME = ctdsm_logic
+export DESIGN_NICKNAME = ctdsm_logic
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(CTDSM_ROOT)/rtl/wake_seq.sv
+export VERILOG_FILES = $(CTDSM_ROOT)/rtl/wake_seq.sv $(CTDSM_ROOT)/rtl/therm2bin.sv $(CTDSM_ROOT)/rtl/ctdsm_logic.sv
 export SDC_FILE = $(CTDSM_ROOT)/flow/constraint.sdc
 
 export CORE_UTILIZATION = 20

@@ -1,4 +1,4 @@
-# Routed sequencer timing at one corner with a 5% derate
+# Routed logic timing at one corner with a 5% derate
 
 read_db $::env(FLOW_ODB)
 read_liberty $::env(FLOW_LIB)
