@@ -65,9 +65,9 @@ XMDAP da qb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u 
 XMDAN da qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * clk0 and clk90 drivers, equal and equally loaded
-* clk0 goes out to trimboost and the sequencer, and each driver feeds one of the
+* clk0 goes out to trimboost and the logic, and each driver feeds one of the
 * two matched buffers below. The skew moves by about 0.45 ps per fF of load
-* imbalance here, so clk90 carries a dummy for the booster and sequencer pins.
+* imbalance here, so clk90 carries a dummy for the booster and logic pins.
 XMB0P b0 qa vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMB0N b0 qa vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMO0P clk0 b0 vddd vddd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=3.4p pd=18.7u ps=23.4u
@@ -78,9 +78,10 @@ XMO9P clk90 b90 vddd vddd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=3.4p pd=18
 XMO9N clk90 b90 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.4u
 
 * clk90 dummy for the clock pins on clk0
-* Eleven kit flops (0.74/1.12 um each) and the booster's input inverter (0.3/0.5 um).
-XMD9N vss clk90 vss vss sg13_lv_nmos w=8.5u l=0.13u ng=2 ad=1.62p as=2.89p pd=9.26u ps=18.36u
-XMD9P vddd clk90 vddd vddd sg13_lv_pmos w=13u l=0.13u ng=4 ad=2.47p as=3.45p pd=14.52u ps=21.62u
+* The logic's kit cells (11.65/17.64 um: fourteen flip-flops, the clock inverter of the
+* falling-edge ones and the CLKOUT buffer) and the booster's input inverter (0.3/0.5 um).
+XMD9N vss clk90 vss vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+XMD9P vddd clk90 vddd vddd sg13_lv_pmos w=18u l=0.13u ng=4 ad=3.42p as=4.77p pd=19.52u ps=29.12u
 
 * flash clock buffer, clk0f to the seven comparators
 * The comparators' clock switches, resets and equalisers are 140 um of gate
