@@ -59,14 +59,17 @@ alogicin [clk en {" ".join(reversed(therm))}] [clkd end {digital}] logicin
 .model logicin adc_bridge in_low={half:g} in_high={half:g} rise_delay=20p fall_delay=20p
 alogic [clkd end {digital}] [rstd validd dout2d dout1d dout0d clkoutd] logicrtl
 .model logicrtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=100p
-alogicout [rstd validd dout2d dout1d dout0d clkoutd] [rst valid dout_2 dout_1 dout_0 clkout] logicout
+alogicout [rstd validd dout2d dout1d dout0d] [rst valid dout_2 dout_1 dout_0] logicout
 .model logicout dac_bridge out_low=0 out_high={dvdd:g} t_rise=50p t_fall=50p
 
-* clock pins on clk0 in the kit-cell netlist, which ckgen's clk90 dummy balances
-* Fourteen flip-flops (0.74/1.12 um each), the falling-edge flip-flops' clock inverter (0.74/1.12 um)
-* and the CLKOUT buffer (0.55/0.84 um).
-XMCKN vss clk vss vss sg13_lv_nmos w=11.65u l=0.13u ng=2 ad=2.21p as=3.96p pd=12.41u ps=24.66u
-XMCKP vddd clk vddd vddd sg13_lv_pmos w=17.64u l=0.13u ng=4 ad=3.35p as=4.67p pd=19.16u ps=28.58u
+* CLKOUT through the kit buffer that synthesis puts there, in place of the RTL's output
+* A bridge sets two breakpoints at every edge, which for a clock costs four time points a period.
+Xclkout clkout clk vddd vss sg13g2_buf_1
+
+* the other clock pins on clk0 in the kit-cell netlist, which ckgen's clk90 dummy balances
+* Fourteen flip-flops (0.74/1.12 um each) and the falling-edge flip-flops' clock inverter (0.74/1.12 um).
+XMCKN vss clk vss vss sg13_lv_nmos w=11.1u l=0.13u ng=2 ad=2.11p as=3.77p pd=11.86u ps=23.56u
+XMCKP vddd clk vddd vddd sg13_lv_pmos w=16.8u l=0.13u ng=4 ad=3.19p as=4.45p pd=18.32u ps=27.32u
 .ends ctdsm_logic
 """
 
