@@ -4,7 +4,7 @@ ctdsm is a second-order continuous-time delta-sigma modulator for the baseband o
 
 ```
           Rin       integ1 + amp1          R21      integ2 + amp2           flash           retime
- INP ---/\/\--+--[ -1/sC1 ]--+-- x1 ----/\/\--+--[ -1/sC2 ]--+-- x2 --[ 7 comparators ]--[ 7 latches ]--+--> T[6:0]
+ INP ---/\/\--+--[ -1/sC1 ]--+-- x1 ----/\/\--+--[ -1/sC2 ]--+-- x2 --[ 7 comparators ]--[ 7 latches ]--+--> d[6:0] --> therm2bin --> DOUT[2:0], CLKOUT
  INN          |              |                |              |          clk0f rising       clk90r high   |
               |    Rres      |                |              |                                           |
               +----/\/\------|----------------|--------------+                                           |
@@ -114,10 +114,13 @@ Every comparator gave figures in every sample, because the flash bench's ramps n
 | CLK | input | 576 MHz, 50% duty, VDDD levels |
 | EN | input | enable, asynchronous, high to run |
 | TRIM0, TRIM1, TRIM2 | input | capacitor trim code at VDDD levels, C = Cnom (0.75 + code/14) in both integrators. Hold it steady while EN is high |
-| T0 to T6 | output | retimed thermometer code, one sample per 288 MHz period |
+| DOUT0, DOUT1, DOUT2 | output | binary output code (DOUT0 is the least significant bit), one sample per 288 MHz period. It changes on the falling edge of CLKOUT and is 0 while EN is low |
+| CLKOUT | output | clk0 at 288 MHz, buffered like DOUT. Sample DOUT on its rising edge |
 | VALID | output | high once the output is valid after enable |
 
-CLK must run whenever EN is high, because nothing in the macro notices a stopped clock and the integrators run into saturation without DAC feedback. Hold EN low while the supplies ramp (this also clears the sequencer), and take EN low before you stop CLK. The trim code is chosen by measuring the first integrator's unity-gain frequency at each code and taking the code nearest 1/(2 pi Rin C1).
+CLK must run whenever EN is high, because nothing in the macro notices a stopped clock and the integrators run into saturation without DAC feedback. Hold EN low while the supplies ramp (this also clears the logic), and take EN low before you stop CLK.
+
+DOUT is the number of comparators that decided high, so a single bubble in the thermometer code moves it by one step at most. The encoder registers the retimed bits as clk0 rises and drives them onto DOUT as clk0 falls. A sample therefore appears on DOUT one and a half periods after the comparators take it, and DOUT holds it for half a period on either side of the rising edge of CLKOUT. The trim code is chosen by measuring the first integrator's unity-gain frequency at each code and taking the code nearest 1/(2 pi Rin C1).
 
 ## Blocks
 
@@ -132,6 +135,8 @@ CLK must run whenever EN is high, because nothing in the macro notices a stopped
 | flash | circuits/flash.sp | seven differential-difference StrongARM comparators with latches, rppd ladder opened at both ends in power-down |
 | retime | circuits/retime.sp | seven transmission-gate latches, transparent while clk90r is high |
 | wake_seq | rtl/wake_seq.sv | two-flop enable synchroniser, 56 cycles of integrator reset, VALID 32 cycles later |
+| therm2bin | rtl/therm2bin.sv | ones counter of the seven retimed bits, registered as clk0 rises and driven onto DOUT as it falls, and CLKOUT from clk0 |
+| ctdsm_logic | rtl/ctdsm_logic.sv | top of the logic, holding wake_seq and therm2bin, so the benches need one d_cosim instance and one kit-cell netlist |
 
 A DAC unit is a complementary resistive cell: two rppd resistors, each written as five series segments, driven from VREFP or VREFN by gates supplied from the references. Each DAC1 unit has its own 1/2 um input inverter, which drives the a-side gates through an inverter and the b-side gates through an always-on pass gate of the same size, and every unit is drawn as an identical tile with shielded tracks (`doc/layout.rst`). Each DAC2 unit is made of two halves of 70 kOhm per side. In the RZ return phase both ends of one half go to VREFN and both ends of the other to VREFP, so no switch sits at mid-rail and the differential current is zero. Each half is a multiplexer between its data and its return level, switched by a phase pair (ph, phb) for the drive devices and a pair of return phases (rn, rp) that every unit shares. A half returning to VREFN is timed by the falling edge of phb and one returning to VREFP by the rising edge of ph, so the two kinds of half differ by 0.3% to 5.5% across the corners. Because every unit holds one half of each kind, that difference is common to all units and only scales k2. While EN is low the drive holds ph and rn low and phb and rp high, which puts every driver in high impedance.
 
@@ -141,12 +146,12 @@ Each trim unit of C1 and C2 sits behind one NMOS switch at the virtual ground, s
 
 | Bench | File | What it runs |
 |---|---|---|
-| tone | benches/tone.py, benches/tone.sp, benches/trim.sp | trim search on the first integrator, then the whole circuit with the sequencer RTL in d_cosim, EN at 20 ns and a -3 dBFS tone at 3.94 MHz, whose second harmonic lies inside the band. It reads 512 samples after VALID with a sine fit and a multitaper estimate of the residual (`doc/sndr_reader.rst`), and prints the second and third harmonics, the swings, and the skew between the comparators' clock and the retime clock |
-| pd | benches/pd.sp | whole circuit with the sequencer as kit cells, EN low after a short run, then the clock stopped high for 20 us and low for 20 us. The figure is the sum of the magnitudes of every pin current (VDDA, VDDD, VREFP, VREFN, INP, INN, CLK, EN, TRIM) over the last 2 us of each hold |
+| tone | benches/tone.py, benches/tone.sp, benches/trim.sp | trim search on the first integrator, then the whole circuit with the logic RTL in d_cosim, EN at 20 ns and a -3 dBFS tone at 3.94 MHz, whose second harmonic lies inside the band. It reads 512 samples of DOUT at the rising edges of CLKOUT after VALID with a sine fit and a multitaper estimate of the residual (`doc/sndr_reader.rst`), and prints the second and third harmonics, the swings, the skew between the comparators' clock and the retime clock, and `encoder_mismatches`, the samples where DOUT differs from the count of ones of the retimed bits of the same period |
+| pd | benches/pd.sp | whole circuit with the logic as kit cells, EN low after a short run, then the clock stopped high for 20 us and low for 20 us. The figure is the sum of the magnitudes of every pin current (VDDA, VDDD, VREFP, VREFN, INP, INN, CLK, EN, TRIM) over the last 2 us of each hold |
 | stab1, stab2 | benches/stab1.sp, benches/stab2.sp | each amplifier in its integrator with the next stage as load, Tian probe at the input gates, common-mode probe at the outputs |
 | startup | benches/startup.sp | bias cell and flash ladder after a 10 us supply ramp with EN low, then EN. It prints the bias settling (the row) and the settling of the ladder taps and VCM, each to 2% of its final value, which set the sequencer's wait |
-| logic | benches/logic.py | self-checking sequencer bench against a reference model, and a reset test, in Icarus |
-| flow | benches/flow.py | sequencer through the kit's stock OpenROAD flow, slack at slow and fast with a 5% derate |
+| logic | benches/logic.py | self-checking benches of the sequencer and the encoder against reference models, and a reset test of the whole logic, in Icarus. The encoder bench applies every thermometer code, every code with one bit flipped and 300 seeded random codes, some late in the retime window |
+| flow | benches/flow.py | the logic (sequencer and encoder) through the kit's stock OpenROAD flow, slack at slow and fast with a 5% derate |
 | flash, ckgen, dac1_step, trim_switch | benches/blocks.toml | block characterisation, run by `make benches` outside CI |
 | dac_charge | benches/dac_charge.sp | the real ckgen, retime, seven DAC1 units and the DAC2 drive with static codes, each unit into its own held virtual ground. It prints every unit's charge in two successive periods, the DAC2 spread, the DAC edge times and the time from the retimed data to the DAC2 drive phase (`make benches`) |
 | trim_branch | benches/trim_branch.sp | trimboost running with every bit set and both integrators as its load, and a copy of every trim branch between a held virtual ground and a stepped output. It prints each branch's time constant from its current, the gate lines' level, ripple and start-up, and the booster's current (`make benches`) |
