@@ -188,3 +188,13 @@ SNDR reader on the modulator residual
 
 The sine-fit reader (``fit_sndr`` in ``measure/spectrum.py``) took four tries on its known-answer records (``tests/test_spectrum.py``). A plain DPSS multitaper estimate of the residual read 5 dB to 16 dB low, because the tapers leaked the large out-of-band noise, which rises as f^4, into the band. A sine fit on the raw record picked up that noise's leakage from the record's ends, about 9 dB of false noise. The record is now whitened by a double integrator before the fit and the tapers, and the estimate is shaped back. An exact double integrator let white in-band noise pile up near DC and read 2 dB to 9 dB low, so its double pole sits at a quarter of the band edge, and its start state and the offset are fitted terms. Last, a harmonic one bin past the band edge reached into the band through the tapers (47.5 dB read for 94.6 dB), so every harmonic is taken out of the residual and counted by its fitted power, and one within half a bin of the edge counts half.
 
+
+Clock balance after the output encoder
+--------------------------------------
+
+The output encoder added three flip-flops, the clock inverter of its three falling-edge flip-flops and the CLKOUT buffer to clk0, 3.51/5.32 um of gate on top of the sequencer's eleven flip-flops. With ckgen's clk90 dummy still sized for the sequencer, the ckgen bench at typ (schematic) moved the mean rising skew of clk90r against clk0f from -1.9 ps to -8.6 ps, and the drivers' own rising skew from 0.2 ps to -3.5 ps. The dummy now carries the whole logic's clock pins (12/18 um against 11.65/17.64 um of logic and 0.3/0.5 um of the booster), and the same bench reads -3.6 ps and 0.1 ps.
+
+Bridged clock output in the tone bench
+--------------------------------------
+
+The first stand-in of the whole logic in the tone bench took CLKOUT from the RTL through a DAC bridge. A bridge sets a breakpoint at each end of every edge, so CLKOUT added four breakpoints a period, and the first 450 ns of the tone deck at typ needed 15194 accepted time points against 14352 before the encoder. CLKOUT now comes from the kit buffer that synthesis places between clk and clkout, simulated as transistors in the stand-in, and the same 450 ns then needed 14566 time points.

@@ -19,7 +19,8 @@ module therm2bin (
   endfunction
 
   // The retime latches are transparent while clk90 is high, and a late decision moves the bits
-  // until the comparators reset, so the count is taken as clk0 rises, in the middle of their hold.
+  // until the comparators reset as clk0 falls, so the count is taken as clk0 rises, a quarter
+  // period from either edge of clk90.
   always_ff @(posedge clk or negedge en) begin
     if (!en) count <= '0;
     else count <= ones(therm);

@@ -50,6 +50,25 @@ That CI run took 39 min 33 s of wall time and 125 min 17 s of total CPU time on 
 
 The loop delay is not a quarter period yet. On the extraction the DAC1 units' charge centroids lie 4.57 ns (typ), 5.0 ns (slow) and 4.29 ns (fast) after the comparators' clock, where an NRZ pulse from T/4 to 5T/4 has its centroid at 2.60 ns, and `signoff/pending` lists this with the DAC2 matching.
 
+### Output encoder
+
+The encoder (therm2bin) and the sequencer form one logic top, ctdsm_logic, which the benches simulate as one d_cosim instance or as one kit-cell netlist. The figures below come from `signoff sim` runs of single benches, not from CI. The logic and flow figures ran on commit 557f02e, the tone figures on commit 264237f and the pd and ckgen figures on commit 268efeb, which hold the same circuit and logic. The column "before" is commit 1f511e0, run the same way, except the flow figures, which come from the CI run above.
+
+| Figure | Before | With the encoder | Bench | Source |
+|---|---|---|---|---|
+| Logic bench failures, unknowns after reset | 0, 0 | 0, 0 (3211, 1177 and 2454 checks) | logic | RTL |
+| Setup slack at slow / fast, 5% derate, ns | 1.852 / 2.358 | 0.115 / 0.620 | flow | kit cells |
+| Hold slack at slow / fast, 5% derate, ns | 0.249 / 0.076 | 0.184 / 0.056 | flow | kit cells |
+| Routing and antenna violations | 0 | 0 | flow | kit cells |
+| Power-down current at fast, clock high / low, uA | 2.195 / 2.192 | 2.476 / 2.473 | pd | extracted amp1 and integ1 |
+| Mean skew of clk90r against clk0f at typ, rising / falling, ps | -1.9 / 3.3 | -3.6 / 2.2 | ckgen | schematic |
+| Worst skew of clk90r against clk0f at slow, ps | | 1.3 | ckgen | schematic |
+| SNDR, 256 samples at typ (`tone_short`), dB | 62.47 | 59.56 | tone | extracted amp1 and integ1 |
+| Samples where DOUT differs from the retimed bits | | 0 | tone | extracted amp1 and integ1 |
+| CPU per period on the stock build, `tone_short` at typ, s | 3.97 | 3.94 | tone | extracted amp1 and integ1 |
+
+The worst setup path runs from the falling-edge DOUT register to its pin, against 0.7 ns of output delay taken from the rising edge of clk0, which leaves out the delay of CLKOUT itself. The retimed bits reach the count register with 0.33 ns of setup slack at slow, for bits that arrive up to 1.9 ns after clk0 rises. The ones count alone takes 1.34 ns there, so a register on the falling edge of clk0 would miss its setup by about 0.5 ns even for bits that settle 1.1 ns after clk0 rises (an estimate from the same timing report). The codes read from DOUT equal, sample for sample, those that the former reader takes from the retimed bits at the comparators' clock, so the SNDR of a record does not depend on the reader. The loop is chaotic, so any change to the netlist moves single decisions, and a 256-sample record scatters by several dB. The two SNDR figures therefore do not compare the circuits. The two CPU figures come from runs made side by side, and commit 1f511e0 run alone earlier took 3.80 s per period.
+
 ### Long records
 
 The long records run outside CI (`make records`, `benches/records.toml`) with 1024 samples after VALID, the same tone and the same reader as CI. They ran on commit 426e890, which holds the present circuit and tone bench, with amp1 and integ1 extracted except where the source says schematic, and four records sharing the machine.
@@ -120,7 +139,7 @@ Every comparator gave figures in every sample, because the flash bench's ramps n
 
 CLK must run whenever EN is high, because nothing in the macro notices a stopped clock and the integrators run into saturation without DAC feedback. Hold EN low while the supplies ramp (this also clears the logic), and take EN low before you stop CLK.
 
-DOUT is the number of comparators that decided high, so a single bubble in the thermometer code moves it by one step at most. The encoder registers the retimed bits as clk0 rises and drives them onto DOUT as clk0 falls. A sample therefore appears on DOUT one and a half periods after the comparators take it, and DOUT holds it for half a period on either side of the rising edge of CLKOUT. The trim code is chosen by measuring the first integrator's unity-gain frequency at each code and taking the code nearest 1/(2 pi Rin C1).
+DOUT is the number of comparators that decided high, so a single bubble in the thermometer code moves it by one step at most. The encoder registers the count of the retimed bits as clk0 rises and drives it onto DOUT as clk0 falls. A sample therefore appears on DOUT one and a half periods after the comparators take it, and DOUT holds it for half a period on either side of the rising edge of CLKOUT. The trim code is chosen by measuring the first integrator's unity-gain frequency at each code and taking the code nearest 1/(2 pi Rin C1).
 
 ## Blocks
 
