@@ -47,7 +47,7 @@ Benches
      - ``gain_db``, ``swing_v``, ``clip_v``, ``offset_mv``
      - open-loop ramp of the gates, ``measure/swing.py``
    * - dac_charge
-     - DAC1 and DAC2 units, ckgen, retime, with the flash, trimboost and the sequencer as clock loads
+     - DAC1 and DAC2 units, ckgen, retime, with the flash, trimboost and the logic as clock loads
      - charge of every unit per period, clk90r to current delays, DAC2 pulse width and return, ``dac2_spread_pct``
      - static codes into held virtual grounds
    * - trim_branch
@@ -59,11 +59,11 @@ Benches
      - ``trim_code``, ``ugf_mhz`` at that code, ``rc_error_pct``
      - the trim search of the tone bench, ``benches/trim_search.py``
    * - ckgen
-     - ckgen driving the flash, retime, integ2, trimboost and the sequencer
+     - ckgen driving the flash, retime, integ2, trimboost and the logic
      - skew of clk90r against clk0f, rising and falling, worst and mean over six periods (``skew_ps`` is the worst of both), power
      - the clock generator bench
    * - dac_centroid
-     - DAC1 units in the extracted integ1, DAC2 in integ2, ckgen, retime, with the flash, trimboost and the sequencer as clock loads
+     - DAC1 units in the extracted integ1, DAC2 in integ2, ckgen, retime, with the flash, trimboost and the logic as clock loads
      - ``dac1_uK_centroid_ps`` for each unit K, ``dac1_centroid_spread_ps``, ``dac1_h2_dbc``, ``dac2_h2_dbc``, ``cpu_s_per_period``
      - a modulator's code sequence into held virtual grounds, ``benches/dac_centroid.py`` and ``measure/centroid.py``
 
@@ -101,7 +101,7 @@ Comparator threshold and decision time
 DAC unit centroids
 ~~~~~~~~~~~~~~~~~~
 
-The dac_centroid bench drives the real ckgen and retime, and through them the seven DAC1 units of the extracted integ1 and the DAC2 of integ2, with 1034 periods of the codes of an ideal second-order modulator. Its quantizer has eight levels and feeds its error back through 2z^-1 - z^-2, and its input is a -3 dBFS tone in bin 16 of 1024 (4.5 MHz). The codes reach the retime inputs through 1 kOhm with 50 ps edges, 300 ps after each rising edge of the comparators' clock (clk0f). The flash, held a quarter LSB above mid-scale, trimboost and the sequencer's kit cells load the clocks as in the whole circuit. The virtual grounds of both integrators are held at 0.6 V by sources, and every idle line is held at a fixed level. The trim gate lines are held at 1.86 V, because with the trim switches off their units' middle nodes float and integ2 finds no operating point. The bench is part of ``make benches``, not of ``make characterise``, because one run takes about as long as the flash bench.
+The dac_centroid bench drives the real ckgen and retime, and through them the seven DAC1 units of the extracted integ1 and the DAC2 of integ2, with 1034 periods of the codes of an ideal second-order modulator. Its quantizer has eight levels and feeds its error back through 2z^-1 - z^-2, and its input is a -3 dBFS tone in bin 16 of 1024 (4.5 MHz). The codes reach the retime inputs through 1 kOhm with 50 ps edges, 300 ps after each rising edge of the comparators' clock (clk0f). The flash, held a quarter LSB above mid-scale, trimboost and the logic's kit cells load the clocks as in the whole circuit. The virtual grounds of both integrators are held at 0.6 V by sources, and every idle line is held at a fixed level. The trim gate lines are held at 1.86 V, because with the trim switches off their units' middle nodes float and integ2 finds no operating point. The bench is part of ``make benches``, not of ``make characterise``, because one run takes about as long as the flash bench.
 
 The units share gp and gn, so ``measure/centroid.py`` separates them by linear least squares. The charge of each clk0f period, and its first moment about the period's start, are fitted on a constant, on every unit's bit in the present and the two previous periods, and on the products of each unit's bits in neighbouring periods. The products take up any difference between a unit's rising and falling edges, so a unit's linear terms are its response to its bit being set for exactly one period. The unit's centroid is the first moment of that response about the clk0f edge that starts the period, divided by the response's charge. Units that are alike give the same figure, whatever their edges. ``dac1_centroid_spread_ps`` is the largest centroid less the smallest.
 

@@ -55,7 +55,7 @@ The plan was reviewed before design work by reading it against the specification
    * - 9
      - d_cosim draws no current, so a power-down bench with RTL leaves out the logic's leakage of about 0.8 uA.
      - medium
-     - The pd bench simulates the sequencer as kit cells synthesised from the RTL.
+     - The pd bench simulates the logic (sequencer and output encoder) as kit cells synthesised from the RTL.
      - pd bench.
    * - 10
      - Comparing the agreement coefficients one by one fails on a near-zero term, and a model without the non-overlap and the clk90-to-DAC delay is off by up to 17% in one term.
