@@ -91,8 +91,8 @@ def figures(record, dvdd, vdd, samples):
     valid = waveform.first_crossing(time, record["v(valid)"], half, after=enable)
 
     # DOUT at the rises of CLKOUT, starting with the first whole period after valid
-    # The encoder registers the retimed bits as clk0 rises and launches them half a period later,
-    # so DOUT at one rise of CLKOUT holds the retimed bits of the rise before.
+    # The encoder counts the retimed bits as clk0 rises and launches the count half a period later,
+    # so DOUT at one rise of CLKOUT holds the count of the retimed bits at the rise before.
     edges = waveform.crossings(time, record["v(clkout)"], half)
     edges = edges[edges > valid + PERIOD / 2]
     if edges.size < samples + 2:
