@@ -82,6 +82,25 @@ def search_trim(setting):
     return trim.pick(found)
 
 
+def output_codes(record, valid, samples, half):
+    """CLKOUT's rises after valid, DOUT at them, and the samples where DOUT is not the retimed count.
+
+    The encoder counts the retimed bits as clk0 rises and launches the count half a period later,
+    so DOUT at one rise of CLKOUT holds the count of the retimed bits at the rise before. The first
+    rise used is the first whole period after valid.
+    """
+    time = record["time"]
+    edges = waveform.crossings(time, record["v(clkout)"], half)
+    edges = edges[edges > valid + PERIOD / 2]
+    if edges.size < samples + 2:
+        raise waveform.WaveformError(f"{edges.size} CLKOUT edges after valid, {samples + 2} needed")
+    outputs = [record[f"v(dout{index})"] for index in range(3)]
+    codes = waveform.binary_codes(time, outputs, edges[2:samples + 2], half)
+    retimed = [record[f"v(xdut.d{index})"] for index in range(7)]
+    counts = waveform.thermometer_codes(time, retimed, edges[1:samples + 1], half)
+    return edges, codes, int(np.count_nonzero(codes != counts))
+
+
 def figures(record, dvdd, vdd, samples):
     time = record["time"]
     half = dvdd / 2
@@ -90,18 +109,8 @@ def figures(record, dvdd, vdd, samples):
     enable = waveform.first_crossing(time, record["v(en)"], half, after=EN_AT / 2)
     valid = waveform.first_crossing(time, record["v(valid)"], half, after=enable)
 
-    # DOUT at the rises of CLKOUT, starting with the first whole period after valid
-    # The encoder counts the retimed bits as clk0 rises and launches the count half a period later,
-    # so DOUT at one rise of CLKOUT holds the count of the retimed bits at the rise before.
-    edges = waveform.crossings(time, record["v(clkout)"], half)
-    edges = edges[edges > valid + PERIOD / 2]
-    if edges.size < samples + 2:
-        raise waveform.WaveformError(f"{edges.size} CLKOUT edges after valid, {samples + 2} needed")
-    instants = edges[1:samples + 1]
-    outputs = [record[f"v(dout{index})"] for index in range(3)]
-    codes = waveform.binary_codes(time, outputs, edges[2:samples + 2], half)
-    retimed = [record[f"v(xdut.d{index})"] for index in range(7)]
-    mismatches = int(np.count_nonzero(codes != waveform.thermometer_codes(time, retimed, instants, half)))
+    # DOUT at the rises of CLKOUT
+    edges, codes, mismatches = output_codes(record, valid, samples, half)
     levels = spectrum.codes_to_levels(codes)
     cycles = TONE_HZ * samples * PERIOD
     fit = spectrum.fit_sndr(levels, cycles, BAND)
@@ -118,6 +127,7 @@ def figures(record, dvdd, vdd, samples):
     overloads = waveform.overloads(waveform.sample(time, x2, sampling), OVERLOAD_V)
 
     # comparators' clock against the retime clock over the record
+    instants = edges[1:samples + 1]
     inside = (time >= instants[0] - PERIOD / 8) & (time <= instants[-1] + PERIOD / 2)
     clocks = [record[f"v(xdut.{node})"][inside] for node in ("clk0f", "clk90r")]
     rise_mean, rise_worst = waveform.skew(time[inside], *clocks, half, PERIOD / 4)
