@@ -193,3 +193,13 @@ Model capacitances counted the amplifier twice
 ----------------------------------------------
 
 The first loop model took each integrating capacitance from the integrator's measured unity-gain frequency as if the amplifier were ideal, and then simulated the amplifier's finite gain, poles and virtual-ground loads again. At 40 MHz amp2 has a gain of about 20, and integ2's virtual ground carries R21 and seven DAC2 units (about 340 uS), so the measured unity gain of integ2 lies 7% below its drawn target for reasons the model already holds. The model's C2 came out at 0.558 pF, and its pulse coefficients were 11% (DAC2) and 15% (DAC1) below the transistors' (pulse bench at typ, commit 164cfca, 17.3%). Each capacitance is now the one for which the model's own integrator, with its amplifier and the loads of the bench that measured it, has unit gain at the measured frequency (``model/blocks.py``, ``capacitance``). C2 then comes out at 0.486 pF and C1 at 0.883 pF, and the same transistor responses agree with the model within 1.45% (DAC1) and 0.61% (DAC2).
+
+Clock balance after the output encoder
+--------------------------------------
+
+The output encoder added three flip-flops, the clock inverter of its three falling-edge flip-flops and the CLKOUT buffer to clk0, 3.51/5.32 um of gate on top of the sequencer's eleven flip-flops. With ckgen's clk90 dummy still sized for the sequencer, the ckgen bench at typ (schematic) moved the mean rising skew of clk90r against clk0f from -1.9 ps to -8.6 ps, and the drivers' own rising skew from 0.2 ps to -3.5 ps. The dummy now carries the whole logic's clock pins (12/18 um against 11.65/17.64 um of logic and 0.3/0.5 um of the booster), and the same bench reads -3.6 ps and 0.1 ps.
+
+Bridged clock output in the tone bench
+--------------------------------------
+
+The first stand-in of the whole logic in the tone bench took CLKOUT from the RTL through a DAC bridge. A bridge sets a breakpoint at each end of every edge, so CLKOUT added four breakpoints a period, and the first 450 ns of the tone deck at typ needed 15194 accepted time points against 14352 before the encoder. CLKOUT now comes from the kit buffer that synthesis places between clk and clkout, simulated as transistors in the stand-in, and the same 450 ns then needed 14566 time points.

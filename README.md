@@ -4,7 +4,7 @@ ctdsm is a second-order continuous-time delta-sigma modulator for the baseband o
 
 ```
           Rin       integ1 + amp1          R21      integ2 + amp2           flash           retime
- INP ---/\/\--+--[ -1/sC1 ]--+-- x1 ----/\/\--+--[ -1/sC2 ]--+-- x2 --[ 7 comparators ]--[ 7 latches ]--+--> T[6:0]
+ INP ---/\/\--+--[ -1/sC1 ]--+-- x1 ----/\/\--+--[ -1/sC2 ]--+-- x2 --[ 7 comparators ]--[ 7 latches ]--+--> d[6:0] --> therm2bin --> DOUT[2:0], CLKOUT
  INN          |              |                |              |          clk0f rising       clk90r high   |
               |    Rres      |                |              |                                           |
               +----/\/\------|----------------|--------------+                                           |
@@ -49,6 +49,25 @@ The DAC figures come from these runs. dac_centroid ran at fast on commit 83b839b
 That CI run took 39 min 33 s of wall time and 125 min 17 s of total CPU time on 8 cores, inside the budget of an hour and 200 CPU minutes, so it also fits a 2-core machine inside 120 minutes. The tone runs took 3.38 s (typ), 2.72 s (slow) and 3.70 s (fast) of CPU per period on the stock build, and every other bench had finished within eight minutes of the start. A second clean-clone run of commit 82bea30, which differs in the DAC centroid measurement's clock name and in documents, printed the same figures in 41 min 6 s of wall time and 128 min 10 s of CPU, with tone runs at 3.55 s, 2.76 s and 3.88 s per period.
 
 The loop delay is not a quarter period yet. On the extraction the DAC1 units' charge centroids lie 4.57 ns (typ), 5.0 ns (slow) and 4.29 ns (fast) after the comparators' clock, where an NRZ pulse from T/4 to 5T/4 has its centroid at 2.60 ns, and `signoff/pending` lists this with the DAC2 matching.
+
+### Output encoder
+
+The encoder (therm2bin) and the sequencer form one logic top, ctdsm_logic, which the benches simulate as one d_cosim instance or as one kit-cell netlist. The figures below come from `signoff sim` runs of single benches, not from CI. The logic and flow figures ran on commit 557f02e, the tone figures on commit 264237f and the pd and ckgen figures on commit 268efeb, which hold the same circuit and logic. The column "before" is commit 1f511e0, run the same way, except the flow figures, which come from the CI run above.
+
+| Figure | Before | With the encoder | Bench | Source |
+|---|---|---|---|---|
+| Logic bench failures, unknowns after reset | 0, 0 | 0, 0 (3211, 1177 and 2454 checks) | logic | RTL |
+| Setup slack at slow / fast, 5% derate, ns | 1.852 / 2.358 | 0.115 / 0.620 | flow | kit cells |
+| Hold slack at slow / fast, 5% derate, ns | 0.249 / 0.076 | 0.184 / 0.056 | flow | kit cells |
+| Routing and antenna violations | 0 | 0 | flow | kit cells |
+| Power-down current at fast, clock high / low, uA | 2.195 / 2.192 | 2.476 / 2.473 | pd | extracted amp1 and integ1 |
+| Mean skew of clk90r against clk0f at typ, rising / falling, ps | -1.9 / 3.3 | -3.6 / 2.2 | ckgen | schematic |
+| Worst skew of clk90r against clk0f at slow, ps | | 1.3 | ckgen | schematic |
+| SNDR, 256 samples at typ (`tone_short`), dB | 62.47 | 59.56 | tone | extracted amp1 and integ1 |
+| Samples where DOUT differs from the retimed bits | | 0 | tone | extracted amp1 and integ1 |
+| CPU per period on the stock build, `tone_short` at typ, s | 3.97 | 3.94 | tone | extracted amp1 and integ1 |
+
+The worst setup path runs from the falling-edge DOUT register to its pin, against 0.7 ns of output delay taken from the rising edge of clk0, which leaves out the delay of CLKOUT itself. The retimed bits reach the count register with 0.33 ns of setup slack at slow, for bits that arrive up to 1.9 ns after clk0 rises. The ones count alone takes 1.34 ns there, so a register on the falling edge of clk0 would miss its setup by about 0.5 ns even for bits that settle 1.1 ns after clk0 rises (an estimate from the same timing report). The codes read from DOUT equal, sample for sample, those that the former reader takes from the retimed bits at the comparators' clock, so the SNDR of a record does not depend on the reader. The loop is chaotic, so any change to the netlist moves single decisions, and a 256-sample record scatters by several dB. The two SNDR figures therefore do not compare the circuits. The two CPU figures come from runs made side by side, and commit 1f511e0 run alone earlier took 3.80 s per period.
 
 ### Long records
 
@@ -118,10 +137,13 @@ The pulse bench (`signoff sim signoff/ctdsm.toml pulse --corner typ`, commit 82f
 | CLK | input | 576 MHz, 50% duty, VDDD levels |
 | EN | input | enable, asynchronous, high to run |
 | TRIM0, TRIM1, TRIM2 | input | capacitor trim code at VDDD levels, C = Cnom (0.75 + code/14) in both integrators. Hold it steady while EN is high |
-| T0 to T6 | output | retimed thermometer code, one sample per 288 MHz period |
+| DOUT0, DOUT1, DOUT2 | output | binary output code (DOUT0 is the least significant bit), one sample per 288 MHz period. It changes on the falling edge of CLKOUT and is 0 while EN is low |
+| CLKOUT | output | clk0 at 288 MHz, buffered like DOUT. Sample DOUT on its rising edge |
 | VALID | output | high once the output is valid after enable |
 
-CLK must run whenever EN is high, because nothing in the macro notices a stopped clock and the integrators run into saturation without DAC feedback. Hold EN low while the supplies ramp (this also clears the sequencer), and take EN low before you stop CLK. The trim code is chosen by measuring the first integrator's unity-gain frequency at each code and taking the code nearest 1/(2 pi Rin C1).
+CLK must run whenever EN is high, because nothing in the macro notices a stopped clock and the integrators run into saturation without DAC feedback. Hold EN low while the supplies ramp (this also clears the logic), and take EN low before you stop CLK.
+
+DOUT is the number of comparators that decided high, so a single bubble in the thermometer code moves it by one step at most. The encoder registers the count of the retimed bits as clk0 rises and drives it onto DOUT as clk0 falls. A sample therefore appears on DOUT one and a half periods after the comparators take it, and DOUT holds it for half a period on either side of the rising edge of CLKOUT. The trim code is chosen by measuring the first integrator's unity-gain frequency at each code and taking the code nearest 1/(2 pi Rin C1).
 
 ## Blocks
 
@@ -136,6 +158,8 @@ CLK must run whenever EN is high, because nothing in the macro notices a stopped
 | flash | circuits/flash.sp | seven differential-difference StrongARM comparators with latches, rppd ladder opened at both ends in power-down |
 | retime | circuits/retime.sp | seven transmission-gate latches, transparent while clk90r is high |
 | wake_seq | rtl/wake_seq.sv | two-flop enable synchroniser, 56 cycles of integrator reset, VALID 32 cycles later |
+| therm2bin | rtl/therm2bin.sv | ones counter of the seven retimed bits, registered as clk0 rises and driven onto DOUT as it falls, and CLKOUT from clk0 |
+| ctdsm_logic | rtl/ctdsm_logic.sv | top of the logic, holding wake_seq and therm2bin, so the benches need one d_cosim instance and one kit-cell netlist |
 
 A DAC unit is a complementary resistive cell: two rppd resistors, each written as five series segments, driven from VREFP or VREFN by gates supplied from the references. Each DAC1 unit has its own 1/2 um input inverter, which drives the a-side gates through an inverter and the b-side gates through an always-on pass gate of the same size, and every unit is drawn as an identical tile with shielded tracks (`doc/layout.rst`). Each DAC2 unit is made of two halves of 70 kOhm per side. In the RZ return phase both ends of one half go to VREFN and both ends of the other to VREFP, so no switch sits at mid-rail and the differential current is zero. Each half is a multiplexer between its data and its return level, switched by a phase pair (ph, phb) for the drive devices and a pair of return phases (rn, rp) that every unit shares. A half returning to VREFN is timed by the falling edge of phb and one returning to VREFP by the rising edge of ph, so the two kinds of half differ by 0.3% to 5.5% across the corners. Because every unit holds one half of each kind, that difference is common to all units and only scales k2. While EN is low the drive holds ph and rn low and phb and rp high, which puts every driver in high impedance.
 
@@ -145,13 +169,13 @@ Each trim unit of C1 and C2 sits behind one NMOS switch at the virtual ground, s
 
 | Bench | File | What it runs |
 |---|---|---|
-| tone | benches/tone.py, benches/tone.sp, benches/trim.sp | trim search on the first integrator, then the whole circuit with the sequencer RTL in d_cosim, EN at 20 ns and a -3 dBFS tone at 3.94 MHz, whose second harmonic lies inside the band. It reads 512 samples after VALID with a sine fit and a multitaper estimate of the residual (`doc/sndr_reader.rst`), and prints the second and third harmonics, the swings, and the skew between the comparators' clock and the retime clock |
-| pd | benches/pd.sp | whole circuit with the sequencer as kit cells, EN low after a short run, then the clock stopped high for 20 us and low for 20 us. The figure is the sum of the magnitudes of every pin current (VDDA, VDDD, VREFP, VREFN, INP, INN, CLK, EN, TRIM) over the last 2 us of each hold |
+| tone | benches/tone.py, benches/tone.sp, benches/trim.sp | trim search on the first integrator, then the whole circuit with the logic RTL in d_cosim, EN at 20 ns and a -3 dBFS tone at 3.94 MHz, whose second harmonic lies inside the band. It reads 512 samples of DOUT at the rising edges of CLKOUT after VALID with a sine fit and a multitaper estimate of the residual (`doc/sndr_reader.rst`), and prints the second and third harmonics, the swings, the skew between the comparators' clock and the retime clock, and `encoder_mismatches`, the samples where DOUT differs from the count of ones of the retimed bits of the same period |
+| pd | benches/pd.sp | whole circuit with the logic as kit cells, EN low after a short run, then the clock stopped high for 20 us and low for 20 us. The figure is the sum of the magnitudes of every pin current (VDDA, VDDD, VREFP, VREFN, INP, INN, CLK, EN, TRIM) over the last 2 us of each hold |
 | stab1, stab2 | benches/stab1.sp, benches/stab2.sp | each amplifier in its integrator with the next stage as load, Tian probe at the input gates, common-mode probe at the outputs |
 | startup | benches/startup.sp | bias cell and flash ladder after a 10 us supply ramp with EN low, then EN. It prints the bias settling (the row) and the settling of the ladder taps and VCM, each to 2% of its final value, which set the sequencer's wait |
 | pulse | benches/pulse.py, benches/pulse.sp | trim search, then the real clocks, both integrators (integ1 extracted) and the flash as the load of x2, with the loop opened at the retime inputs. One unit's bit is raised for one period on DAC1 alone and on DAC2 alone, and x2 is sampled at the comparators' clock edges against a baseline run. `measure/pulse.py` turns both DAC paths' responses and the loop model's into numerator coefficients of the discrete-time loop filter and prints `coef_error_pct` (`doc/agreement.rst`) |
-| logic | benches/logic.py | self-checking sequencer bench against a reference model, and a reset test, in Icarus |
-| flow | benches/flow.py | sequencer through the kit's stock OpenROAD flow, slack at slow and fast with a 5% derate |
+| logic | benches/logic.py | self-checking benches of the sequencer and the encoder against reference models, and a reset test of the whole logic, in Icarus. The encoder bench applies every thermometer code, every code with one bit flipped and 300 seeded random codes, some late in the retime window |
+| flow | benches/flow.py | the logic (sequencer and encoder) through the kit's stock OpenROAD flow, slack at slow and fast with a 5% derate |
 | flash, ckgen, dac1_step, trim_switch | benches/blocks.toml | block characterisation, run by `make benches` outside CI |
 | dac_charge | benches/dac_charge.sp | the real ckgen, retime, seven DAC1 units and the DAC2 drive with static codes, each unit into its own held virtual ground. It prints every unit's charge in two successive periods, the DAC2 spread, the DAC edge times and the time from the retimed data to the DAC2 drive phase (`make benches`) |
 | trim_branch | benches/trim_branch.sp | trimboost running with every bit set and both integrators as its load, and a copy of every trim branch between a held virtual ground and a stepped output. It prints each branch's time constant from its current, the gate lines' level, ripple and start-up, and the booster's current (`make benches`) |
