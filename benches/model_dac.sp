@@ -14,11 +14,11 @@ REN ens en 500
 XCKGEN clk en clk0 clk0f clk90r vddd 0 ckgen
 
 * clock loads that stand in for blocks this bench leaves out
-* clk0 carries the sequencer's eleven flip-flop clock pins and trimboost's input inverter,
+* clk0 carries the whole logic's clock pins (11.65/17.64 um) and trimboost's input inverter,
 * which ckgen's clk90 dummy balances. clk0f carries the flash's 112/28 um of clock gate and
 * 20 fF of route. This dummy puts clk0f's 50% points within 2 ps of the real flash at typ.
-XMLN 0 clk0 0 0 sg13_lv_nmos w=8.5u l=0.13u ng=2 ad=1.62p as=2.89p pd=9.26u ps=18.36u
-XMLP vddd clk0 vddd vddd sg13_lv_pmos w=13u l=0.13u ng=4 ad=2.47p as=3.45p pd=14.52u ps=21.62u
+XMLN 0 clk0 0 0 sg13_lv_nmos w=11.95u l=0.13u ng=2 ad=2.27p as=4.06p pd=12.6u ps=25.2u
+XMLP vddd clk0 vddd vddd sg13_lv_pmos w=18.14u l=0.13u ng=4 ad=3.45p as=4.82p pd=19.6u ps=29.2u
 XMFN 0 clk0f 0 0 sg13_lv_nmos w=112u l=0.13u ng=28 ad=21.3p as=21.3p pd=126u ps=126u
 XMFP vddd clk0f vddd vddd sg13_lv_pmos w=28u l=0.13u ng=7 ad=5.3p as=5.3p pd=32u ps=32u
 XCF clk0f 0 cparasitic c=20f

@@ -55,9 +55,10 @@ XMD0N 0 clk0f 0 0 sg13_lv_nmos w=5u l=0.13u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10
 XMD0P vddd clk0f vddd vddd sg13_lv_pmos w=5.1u l=0.13u ng=1 ad=1.73p as=1.73p pd=10.88u ps=10.88u
 XCD0 clk0f 0 cparasitic c=10f
 
-* clock pins of the sequencer's eleven flip-flops on clk0
-XMCKN 0 clk0 0 0 sg13_lv_nmos w=8.14u l=0.13u ng=2 ad=1.38p as=2.77p pd=8.82u ps=17.64u
-XMCKP vddd clk0 vddd vddd sg13_lv_pmos w=12.32u l=0.13u ng=4 ad=2.34p as=3.27p pd=13.76u ps=20.49u
+* clock pins of the whole logic on clk0: fourteen flip-flops, the falling-edge flip-flops' clock
+* inverter and the CLKOUT buffer
+XMCKN 0 clk0 0 0 sg13_lv_nmos w=11.65u l=0.13u ng=2 ad=1.98p as=3.96p pd=12.3u ps=24.6u
+XMCKP vddd clk0 vddd vddd sg13_lv_pmos w=17.64u l=0.13u ng=4 ad=3.35p as=4.68p pd=19.1u ps=28.4u
 
 * each data line also drives the other DAC's input inverter, as in the circuit
 XL1_0 d1_0 l1_0 vddd 0 dac2input
