@@ -114,14 +114,15 @@ crossings: setup rtl
 
 # datasheet curves from the loop model with the block runs at typ, and the long transistor record if there is one
 DATASHEET_OUT := build/datasheet
-TRANSISTOR_CODES = $(wildcard build/records/long-typ/spec/tone_long/typ/codes.txt)
+TRANSISTOR_CODES ?= $(wildcard build/records/long-typ/spec/tone_long/typ/codes.txt)
+TRANSISTOR_LABEL ?= make records, typ, extracted
 
 datasheet: setup rtl layout
 	rm -rf $(DATASHEET_OUT)
 	signoff sim benches/blocks.toml model_blocks --corner typ --out $(DATASHEET_OUT)/blocks
 	$(PYTHON) scripts/datasheet.py $(DATASHEET_OUT)/blocks/spec/model_blocks/typ/blocks.json \
 		--source "model_blocks at typ, commit $$(git rev-parse --short HEAD)" --output doc \
-		$(if $(TRANSISTOR_CODES),--transistor $(TRANSISTOR_CODES) --transistor-label "make records, typ, extracted") \
+		$(if $(TRANSISTOR_CODES),--transistor $(TRANSISTOR_CODES) --transistor-label "$(TRANSISTOR_LABEL)") \
 		> $(DATASHEET_OUT)/curves.json
 
 clean:

@@ -101,7 +101,7 @@ def output_codes(record, valid, samples, half):
     return edges, codes, int(np.count_nonzero(codes != counts))
 
 
-def figures(record, dvdd, vdd, samples):
+def figures(record, dvdd, vdd, samples, codes_file=None):
     time = record["time"]
     half = dvdd / 2
 
@@ -111,6 +111,8 @@ def figures(record, dvdd, vdd, samples):
 
     # DOUT at the rises of CLKOUT
     edges, codes, mismatches = output_codes(record, valid, samples, half)
+    if codes_file:
+        np.savetxt(codes_file, codes, fmt="%d")
     levels = spectrum.codes_to_levels(codes)
     cycles = TONE_HZ * samples * PERIOD
     fit = spectrum.fit_sndr(levels, cycles, BAND)
@@ -194,16 +196,16 @@ def main():
 
     # whole circuit from enable to the end of the record
     stop = EN_AT + WAKE_ALLOWANCE + (samples + 4) * PERIOD
-    tone_hz = TONE_HZ
     extra = cosim_logic(setting["folder"], setting["dvdd"])
-    extra += f".param trim0={code & 1} trim1={(code >> 1) & 1} trim2={(code >> 2) & 1} ftone={tone_hz:.8g}\n"
+    extra += f".param trim0={code & 1} trim1={(code >> 1) & 1} trim2={(code >> 2) & 1} ftone={TONE_HZ:.8g}\n"
     extra += control(arguments.setting, stop)
-    deck.say(f"{samples} samples after valid, tone at {tone_hz / 1e6:.4f} MHz, {arguments.setting} setting")
+    deck.say(f"{samples} samples after valid, tone at {TONE_HZ / 1e6:.4f} MHz, {arguments.setting} setting")
     began = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     deck.run(setting, "tone", deck.compose(setting, "benches/tone.sp", extra))
     rate = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - began) / (stop / PERIOD)
     record = rawfile.read(setting["folder"] / "tone.raw")
-    result = figures(record, setting["dvdd"], setting["vdd"], samples)
+    # the output codes stay in the run folder for the datasheet's spectrum
+    result = figures(record, setting["dvdd"], setting["vdd"], samples, setting["folder"] / "codes.txt")
 
     print(f"trim_code = {code}")
     print(f"samples = {samples}")
