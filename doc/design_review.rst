@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading it against the specification
      - With Rin 10 kOhm and C1 0.41 pF, x1 peaks at 1.3 units at -3 dBFS, about 0.52 V per side, so amp1 clips while an unclipped model still passes.
      - high
      - C1 is 0.9 pF and R21 is scaled to keep the loop gain, so every amplifier output stays within 0.25 V per side.
-     - The tone bench prints the swing of x1 and x2 per side at every corner (``x1p_swing_mv`` and the like). The model's swing clipping is not built yet.
+     - The tone bench prints the swing of x1 and x2 per side at every corner (``x1p_swing_mv`` and the like). The loop model holds each amplifier at its measured swing while its capacitor keeps integrating (``tests/test_model.py``, a 0.2 V swing on amp1 keeps x1 within it and costs SNDR), and the model bench prints ``x1_peak_v`` and ``x2_peak_v``.
    * - 2
      - Between samples x2 rises to 1.35 times its sampled peak (1.45 with the delay at 0.35 T), so a quantizer range of 0.25 V per side drives amp2 to 0.30 V.
      - high
@@ -61,12 +61,12 @@ The plan was reviewed before design work by reading it against the specification
      - Comparing the agreement coefficients one by one fails on a near-zero term, and a model without the non-overlap and the clk90-to-DAC delay is off by up to 17% in one term.
      - medium
      - The model takes each corner's DAC edge times from block runs, and the error is taken over each DAC path's largest sample.
-     - The pulse bench takes both DAC paths' responses timed from the comparators' clock, and ``measure/pulse.py`` takes the error over each path's largest coefficient (``tests/test_pulse.py``). The figure waits for the model's block runs, so the row stays in its pending entry.
+     - The pulse bench takes both DAC paths' responses timed from the comparators' clock, and ``measure/pulse.py`` takes the error over each path's largest coefficient (``tests/test_pulse.py``). The model takes the DAC edge times, lags and unit charges from its block runs (``benches/model_blocks.py``). At typ the transistor and model coefficients agree within 1.45% for DAC1 and 0.61% for DAC2 (``signoff sim signoff/ctdsm.toml pulse --corner typ``, commit 96603e1 with the capacitance fix of the design failure note "Model capacitances counted the amplifier twice").
    * - 11
      - DAC1 unit mismatch of 0.09% without DWA gives -68 dBc of distortion in the worst of eight samples.
      - medium
      - The budget uses -68 dBc. DWA in the retime path is the first remedy if the worst corner misses the stretch row.
-     - Not covered yet: the ``sndr_mismatch`` row needs the model.
+     - The model's ``sndr_mismatch`` row takes each sample's DAC1 and DAC2 unit charges and comparator thresholds from the block runs. DAC1 units spread by 0.1% to 0.2% in the eight samples, and giving every DAC1 unit the mean charge moved the worst sample by under 1 dB. The row is missed because of the comparators (row 31).
    * - 12
      - Trim switches sit at the 0.6 V virtual grounds. With fast passives every switch is on, and the series resistance adds a proportional term of up to 14% of T.
      - medium
@@ -81,12 +81,12 @@ The plan was reviewed before design work by reading it against the specification
      - A loop model that refits k1, c2, k2 and g at each corner judges a circuit that no single chip can be, because the coefficients are fixed resistor and capacitor ratios and the one shared trim code cannot change k2/k1.
      - high
      - The model must fit one coefficient set, drawn as fixed values, and change only the measured block parameters and the trim code from corner to corner and in the delay sweep.
-     - Not covered yet: the model is not built. The rule stands in its pending row.
+     - The model holds one set of drawn values (``model/design.py``) and takes only block figures and the trim code from the corner's runs (``model/blocks.py``). The delay sweep moves the pulses with the coefficients held (``model/sweeps.py``).
    * - 15
      - The agreement figure taken over six raw samples of each DAC path's response passes a loop delay that is 0.2 T late (4% against 5%), because DAC1's samples grow through two integrators and its largest sample dwarfs the first.
      - high
      - The sampled responses must be turned into the numerator coefficients of the discrete-time loop filter, removing the known resonator recursion, and those compared within 5% (the late case then gives about 19%).
-     - ``tests/test_pulse.py`` fits the ideal loop's closed-form responses with the resonator removed, and the same loop with both pulses 0.2 T late reads 18.9%. The row itself waits for the model's block runs and stands in its pending entry.
+     - ``tests/test_pulse.py`` fits the ideal loop's closed-form responses with the resonator removed, and the same loop with both pulses 0.2 T late reads 18.9%. The pulse bench reads 1.45% at typ against the model (row 10).
    * - 16
      - The SNDR reader took a rectangular window over 256 samples with the tone in bin 1, so every low bin picked up leakage from the first integrator's drift. On the ideal loop forty consecutive records read 40.3 dB to 66.9 dB, and the tone figures of the first version said nothing about the circuit.
      - high
@@ -146,7 +146,7 @@ The plan was reviewed before design work by reading it against the specification
      - DAC2's unit charge spreads by 0.42% to 0.95% over the eight mismatch samples, because the return devices' strength sets the RZ width and the halves are 0.5 um wide, and the mismatch budget leaves DAC2 out.
      - medium
      - Not fixed yet. The RZ width must be set by clock edges through matched devices, and the halves sized for matching, together with the loop delay change of row 25.
-     - Not covered yet. The ``sndr_mismatch`` row needs the loop model.
+     - The model's ``sndr_mismatch`` row takes each sample's DAC2 unit charges from the block runs, which spread by 0.3% to 0.5% in two samples. The fix is not made, and ``signoff/pending`` lists it.
    * - 28
      - The tone bench's gear setting stopped with "timestep too small" near 0.84 us on two 1024-sample records at slow, so CI's slow run could fail at random.
      - high
@@ -162,3 +162,8 @@ The plan was reviewed before design work by reading it against the specification
      - high
      - CI's record length was set from tone runs on the stock build (``make tone-timing``), the tone bench runs the trap setting of row 28, and the two configurations run side by side on split cores (two and six on 8 cores). Listing the tone bench last in its configuration did not make signoff start it after the short benches: the tone runs started in the first minute, and the short benches had finished within eight minutes. Merging identical fingers of the extracted cells (about 7%) was not tried.
      - The clean-clone CI run of commit 33cd141 with the stock build took 39 min 33 s of wall time and 125 min 17 s of CPU on 8 cores, with tone runs at 3.38 s (typ), 2.72 s (slow) and 3.70 s (fast) of CPU per period. A second run of commit 82bea30 took 41 min 6 s and 128 min 10 s. CI prints both times and each tone run's CPU per period at its end.
+   * - 31
+     - The flash comparators' thresholds move by up to 32 mV between mismatch samples (about 15 to 20 mV sigma, 0.15 to 0.2 of a step), which the plan's budget leaves out. The loop model reads 56.0 dB to 62.4 dB over the eight samples at typ against 62.6 dB without mismatch, and putting the typical thresholds back into the worst sample restores 61.6 dB. Random offsets of 5, 10 and 15 mV sigma cost the model about 0.7, 1.5 and 3 dB on average.
+     - high
+     - Not fixed yet. The comparators must come to about 5 mV sigma.
+     - The model bench's ``sndr_mismatch`` row (eight samples at typ), listed in ``signoff/pending``.
