@@ -192,7 +192,7 @@ The sine-fit reader (``fit_sndr`` in ``measure/spectrum.py``) took four tries on
 Model capacitances counted the amplifier twice
 ----------------------------------------------
 
-The first loop model took each integrating capacitance from the integrator's measured unity-gain frequency as if the amplifier were ideal, and then simulated the amplifier's finite gain, poles and virtual-ground loads again. At 40 MHz amp2 has a gain of about 20, and integ2's virtual ground carries R21 and seven DAC2 units (about 340 uS), so the measured unity gain of integ2 lies 7% below its drawn target for reasons the model already holds. The model's C2 came out at 0.558 pF, and its pulse coefficients were 11% (DAC2) and 15% (DAC1) below the transistors' (pulse bench at typ, commit 164cfca, 17.3%). Each capacitance is now the one for which the model's own integrator, with its amplifier and the loads of the bench that measured it, has unit gain at the measured frequency (``model/blocks.py``, ``capacitance``). C2 then comes out at 0.486 pF and C1 at 0.883 pF, and the same transistor responses agree with the model within 1.45% (DAC1) and 0.61% (DAC2).
+The first loop model took each integrating capacitance from the integrator's measured unity-gain frequency as if the amplifier were ideal, and then simulated the amplifier's finite gain, poles and virtual-ground loads again. At 40 MHz amp2 has a gain of about 20, and integ2's virtual ground carries R21 and seven DAC2 units (about 340 uS), so the measured unity gain of integ2 lies 7% below its drawn target for reasons the model already holds. The model's C2 came out at 0.558 pF, and its pulse coefficients were 11% (DAC2) and 15% (DAC1) below the transistors' (pulse bench at typ, commit 164cfca, 17.3%, and 1.45% on commit 6f1b412). Each capacitance is now the one for which the model's own integrator, with its amplifier and the loads of the bench that measured it, has unit gain at the measured frequency (``model/blocks.py``, ``capacitance``). C2 then comes out at 0.486 pF and C1 at 0.883 pF, and the same transistor responses agree with the model within 1.45% (DAC1) and 0.61% (DAC2).
 
 Clock balance after the output encoder
 --------------------------------------

@@ -61,7 +61,7 @@ The plan was reviewed before design work by reading it against the specification
      - Comparing the agreement coefficients one by one fails on a near-zero term, and a model without the non-overlap and the clk90-to-DAC delay is off by up to 17% in one term.
      - medium
      - The model takes each corner's DAC edge times from block runs, and the error is taken over each DAC path's largest sample.
-     - The pulse bench takes both DAC paths' responses timed from the comparators' clock, and ``measure/pulse.py`` takes the error over each path's largest coefficient (``tests/test_pulse.py``). The model takes the DAC edge times, lags and unit charges from its block runs (``benches/model_blocks.py``). At typ the transistor and model coefficients agree within 1.45% for DAC1 and 0.61% for DAC2 (``signoff sim signoff/ctdsm.toml pulse --corner typ``, commit 96603e1 with the capacitance fix of the design failure note "Model capacitances counted the amplifier twice").
+     - The pulse bench takes both DAC paths' responses timed from the comparators' clock, and ``measure/pulse.py`` takes the error over each path's largest coefficient (``tests/test_pulse.py``). The model takes the DAC edge times, lags and unit charges from its block runs (``benches/model_blocks.py``). At typ the transistor and model coefficients agree within 1.45% for DAC1 and 0.61% for DAC2 (``signoff sim signoff/ctdsm.toml pulse --corner typ``, commit 6f1b412, after the capacitance fix of the design failure note "Model capacitances counted the amplifier twice").
    * - 11
      - DAC1 unit mismatch of 0.09% without DWA gives -68 dBc of distortion in the worst of eight samples.
      - medium
