@@ -18,8 +18,8 @@ Pulse bench
      - an equal gate load (5.0/5.1 um and 10 fF) on clk0f, so both clock buffers slow alike
    * - each data line drives one DAC only
      - the other DAC's input inverter on every data line
-   * - no sequencer
-     - the clock pins of its eleven flip-flops on clk0, and the reset line driven through ``sg13g2_buf_2``
+   * - no logic
+     - the clock pins of the whole logic (fourteen flip-flops, the falling-edge clock inverter and the CLKOUT buffer) on clk0, and the reset line driven through ``sg13g2_buf_2``
    * - flash outputs unused
      - none, because nothing after the comparators is timed in this bench
 
@@ -96,6 +96,43 @@ DAC1's b3 is 0.72 of b2, where a pulse from T/4 gives 0.045. For a square pulse 
 
 The comparators' kickback moves x2 by several millivolts within 100 ps of each clk0f edge, and by different amounts in each run, because their decisions differ. Taken 50 ps before the edge, DAC1's b3 moves by 0.9 mV (2% of b2) and DAC2's coefficients by under 0.4%. The bench keeps the edge itself, the comparators' sampling instant.
 
-The coefficient error is not measured yet. The loop model (``model/``) and the block runs that give it its parameters at the corner (``benches/model_blocks.py``) are not in this tree, so the bench prints the transistor responses and then stops with an error, and signoff reports the agreement row as not measured. The row stays in ``signoff/pending``.
+The model side comes from the same bench. It runs the model's block runs at the corner (``benches/model_blocks.py``), pulses the same unit in the loop model and takes the model's two slowest sampled poles as the denominator for both. On commit 6f1b412 the two agree within 1.45% on DAC1 and 0.61% on DAC2:
 
-That run took 279 s of CPU on the stock ngspice build (the trim search 77 s and each transient 65 s to 70 s), on a machine shared with other simulations.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 15 15
+
+   * - Path
+     - b1 (mV)
+     - b2 (mV)
+     - b3 (mV)
+     - Residual
+     - Error
+   * - DAC1, transistors
+     - -1.469
+     - -41.016
+     - -30.010
+     - 4.0%
+     - 1.45%
+   * - DAC1, model
+     - -1.298
+     - -40.429
+     - -30.414
+     - 4.6%
+     -
+   * - DAC2, transistors
+     - -138.33
+     - +137.92
+     -
+     - 0.6%
+     - 0.61%
+   * - DAC2, model
+     - -138.67
+     - +137.08
+     -
+     - 0.6%
+     -
+
+The denominator there is 1 - 1.977174 z^-1 + 0.989072 z^-2. The first model, which took its capacitances from the integrators' unity gain as if the amplifiers were ideal, read 17.3% (the design failure note "Model capacitances counted the amplifier twice").
+
+The first run of the transistor part took 279 s of CPU on the stock ngspice build (the trim search 77 s and each transient 65 s to 70 s), on a machine shared with other simulations.
