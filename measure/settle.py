@@ -78,6 +78,14 @@ def mean_over(time, signal, start, stop):
     return area / (points[-1][0] - points[0][0])
 
 
+class NeverStarted(MeasureError):
+    """The signal stayed below its floor, so it had not settled by the end of the record."""
+
+    def __init__(self, message, window):
+        super().__init__(message)
+        self.window = window
+
+
 def settle_time(time, signal, start, tolerance=0.02, floor=1e-6, tail=0.25):
     """Time from start until signal stays within tolerance of its final value."""
     after = [index for index, t in enumerate(time) if t >= start]
@@ -89,7 +97,7 @@ def settle_time(time, signal, start, tolerance=0.02, floor=1e-6, tail=0.25):
     # final value from the last 5% of the window
     final = mean_over(time, signal, end - 0.05 * window, end)
     if abs(final) < floor:
-        raise MeasureError(f"final value {final:.4g} is below {floor:.4g}, so it never started")
+        raise NeverStarted(f"final value {final:.4g} is below {floor:.4g}, so it never started", window)
     band = tolerance * abs(final)
 
     # refuse a trace that still moves at the end of the window
@@ -136,7 +144,13 @@ def main(argv=None):
         print(f"settle: enable rises at {enable_time * 1e6:.4f} us", file=sys.stderr)
 
         power_down = mean_over(time, trace["isup"], enable_time - args.pd_start, enable_time - args.pd_stop)
-        settle, final = settle_time(time, trace["iunit"], enable_time, args.tolerance, args.floor)
+        # A bias that never starts has not settled by the end of the record, so the record's length
+        # after enable is reported, which is a lower bound.
+        try:
+            settle, final = settle_time(time, trace["iunit"], enable_time, args.tolerance, args.floor)
+        except NeverStarted as error:
+            settle, final = error.window, mean_over(time, trace["iunit"], time[-1] - 0.05 * error.window, time[-1])
+            print(f"settle: {error}; settle_ns is the record after enable, a lower bound", file=sys.stderr)
         result = {"iref_ua": final * 1e6, "ipd_na": power_down * 1e9, "settle_ns": settle * 1e9}
 
         # reference nodes, each to the same share of its final value

@@ -125,11 +125,21 @@ def test_still_moving_fails(tmp_path):
     assert result.stdout == ""
 
 
-def test_dead_bias_fails(tmp_path):
-    print("checking that a bias stuck at zero current fails")
+def test_dead_bias_reads_the_whole_record(tmp_path):
+    print("checking that a bias stuck at zero current reads as not settled by the end of the record")
     result = run_script(write_trace(tmp_path / "dead.dat", lambda t: 1e-10))
-    assert result.returncode != 0
-    assert result.stdout == ""
+    assert result.returncode == 0
+    figures = parse_figures(result.stdout)
+    assert figures["settle_ns"] == pytest.approx((STOP - ENABLE_AT) * 1e9, rel=1e-3)
+    assert figures["iref_ua"] == pytest.approx(1e-4, rel=1e-3)
+    assert "never started" in result.stderr
+
+
+def test_dead_bias_in_the_function_raises():
+    print("checking that settle_time itself refuses a dead trace")
+    time = [index * STEP for index in range(int(STOP / STEP) + 1)]
+    with pytest.raises(settle.NeverStarted):
+        settle.settle_time(time, [1e-10] * len(time), ENABLE_AT)
 
 
 def test_no_step_fails(tmp_path):
