@@ -16,12 +16,17 @@ def eld_sweep(parts, samples=RECORD):
     longer than that cannot place its charge centroid 0.15 period after the sample, and the sweep
     then takes rectangular pulses.
     """
-    keep = min(parts.dac1_lag, parts.dac2_lag) >= 0 and max(parts.dac1_lag, parts.dac2_lag) < \
-        design.DAC1_EDGE - DELAY_STEP
-    centre = parts.at_quarter(keep_lags=keep)
+    centre, keep = quarter(parts, design.DAC1_EDGE - DELAY_STEP)
     readings = {name: loop.sndr(centre.moved(shift), samples)["sndr_db"]
                 for name, shift in (("early", -DELAY_STEP), ("quarter", 0.0), ("late", DELAY_STEP))}
     return readings, worst_loss(readings), keep
+
+
+def quarter(parts, earliest):
+    """The blocks at a quarter-period loop delay, with their measured lags where a centroid as early
+    as earliest after the sample can still be reached, and as rectangular pulses where not."""
+    keep = max(parts.dac1_lag, parts.dac2_lag) < earliest
+    return parts.at_quarter(keep_lags=keep), keep
 
 
 def worst_loss(readings):

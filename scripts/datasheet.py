@@ -19,7 +19,7 @@ from model import blocks, design, loop, sweeps  # noqa: E402
 
 LONG = 32768
 AMPLITUDES_DB = np.arange(-60, 1, 3)
-DELAYS_T = np.arange(0.05, 0.501, 0.025)
+DELAYS_T = np.arange(0.05, 0.451, 0.025)
 SIZE = (6.4, 3.4)
 
 
@@ -42,11 +42,13 @@ def spectrum_plot(parts, transistor, source, output):
     levels = spectrum.codes_to_levels(run["codes"])
     reading = spectrum.sndr_db(levels, tone_bin, int(LONG * design.BAND_HZ * design.PERIOD))
     panels = 2 if transistor else 1
-    figure, axes = plt.subplots(1, panels, figsize=(SIZE[0], SIZE[1]), squeeze=False)
+    figure, axes = plt.subplots(1, panels, figsize=(SIZE[0], SIZE[1] + 0.4), squeeze=False)
     records = [("model", levels, f"{reading:.1f} dB, {LONG} samples")]
+    caption = f"Output spectrum, -3 dBFS. {source}"
     if transistor:
         codes = np.loadtxt(transistor["codes"], dtype=int)
-        records.append(("transistors", spectrum.codes_to_levels(codes), transistor["label"]))
+        records.append(("transistors", spectrum.codes_to_levels(codes), f"{codes.size} samples"))
+        caption += f"\nRight: {transistor['label']}"
     for axis, (name, values, note) in zip(axes[0], records):
         frequency = np.arange(values.size // 2 + 1) / (values.size * design.PERIOD) / 1e6
         axis.semilogx(frequency[1:], 10 * np.log10(hann_psd(values)[1:] + 1e-20), linewidth=0.6)
@@ -56,7 +58,7 @@ def spectrum_plot(parts, transistor, source, output):
         axis.set_title(f"{name}: {note}", fontsize=8)
         axis.set_ylim(-140, 5)
         axis.grid(True, linewidth=0.3)
-    figure.suptitle(f"Output spectrum, -3 dBFS. {source}", fontsize=8)
+    figure.suptitle(caption, fontsize=8)
     figure.tight_layout()
     figure.savefig(output / "datasheet_spectrum.png", dpi=100)
     return reading
@@ -69,7 +71,7 @@ def amplitude_plot(parts, source, output):
     axis.plot(AMPLITUDES_DB, readings, marker="o", markersize=3)
     axis.set_xlabel("input (dBFS, 0.8 V peak differential)")
     axis.set_ylabel("SNDR (dB)")
-    axis.set_title(f"SNDR against input level, {sweeps.RECORD} samples, Hann. {source}", fontsize=8)
+    axis.set_title(f"SNDR against input level, {sweeps.RECORD} samples, Hann\n{source}", fontsize=8)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(output / "datasheet_amplitude.png", dpi=100)
@@ -78,7 +80,8 @@ def amplitude_plot(parts, source, output):
 
 def delay_plot(parts, source, output):
     say(f"SNDR against loop delay, {len(DELAYS_T)} delays")
-    centre = parts.at_quarter()
+    centre, kept = sweeps.quarter(parts, DELAYS_T[0] * design.PERIOD)
+    pulses = "measured lags" if kept else "rectangular pulses"
     readings = [loop.sndr(centre.moved((delay - 0.25) * design.PERIOD), sweeps.RECORD)["sndr_db"] for delay in DELAYS_T]
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot(DELAYS_T, readings, marker="o", markersize=3)
@@ -86,7 +89,7 @@ def delay_plot(parts, source, output):
         axis.axvline(edge, color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlabel("loop delay, DAC charge centroid after the sample (T)")
     axis.set_ylabel("SNDR (dB)")
-    axis.set_title(f"SNDR against loop delay, coefficients as drawn, -3 dBFS. {source}", fontsize=8)
+    axis.set_title(f"SNDR against loop delay, coefficients as drawn, {pulses}, -3 dBFS\n{source}", fontsize=8)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(output / "datasheet_delay.png", dpi=100)
