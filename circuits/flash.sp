@@ -1,15 +1,18 @@
 * flash quantizer
 
-* differential-difference comparator with SR latch
+* differential-difference StrongARM comparator with SR latch
 * t is high while v(inp)-v(inn) > v(refp)-v(refn). At threshold the two
 * branches see the same pair of gate voltages, so the ladder sets the threshold
 * exactly whatever the input pair's nonlinearity.
-* The input quad discharges the latch through the clock switches from
-* ground, so it works in triode and controls the latch current only weakly.
-* Every device in the latch path then adds to the offset: at the first sizes
-* (quad and latch at 0.13 um to 0.15 um) the clock switches and the latch NMOS
-* gave about 10 mV each, the quad 8 mV and the latch PMOS 4 mV of threshold sigma.
+* At the clock edge x and y dump their charge into p and q, which start at
+* ground, and fall past the PMOS latch's threshold within 50 ps while the quad
+* is still in triode. The devices of the latch path then set the threshold as
+* much as the quad: over mismatch at typ the clock switches and the latch NMOS
+* give about 10 mV of threshold sigma each, the quad 8 mV and the latch PMOS
+* 4 mV, about 15 mV in all. Larger latch devices cut it only for power, and a
+* larger quad makes it worse (Design failures, comparator offset).
 .subckt flash_comparator inp inn refp refn clk t vddd vss
+
 * clock switches above the input quad
 * The clock switches sit between the latch and the input quad, whose sources
 * stay at ground. With a clocked tail the input channels formed at every clk0
@@ -18,22 +21,18 @@
 XS1 pl clk p vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XS2 ql clk q vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
-* input quad, 0.3 um long against the kit's 2 nm length mismatch
-* W*L = 3 um^2 for about 2.3 mV sigma of Vth each. A wider quad at this length
-* loads p and q and lets the latch path set the current again: 20/0.3 um gave
-* 25 mV of threshold sigma, and 10/0.5 um 33 mV.
-XM1 p inp vss vss sg13_lv_nmos w=10u l=0.3u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-XM2 p refn vss vss sg13_lv_nmos w=10u l=0.3u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-XM3 q inn vss vss sg13_lv_nmos w=10u l=0.3u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-XM4 q refp vss vss sg13_lv_nmos w=10u l=0.3u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+* input quad, W*L = 1.5 um^2 for about 3.2 mV sigma of Vth each
+* With the kit's 2 nm length mismatch at 0.15 um the quad gives 8 mV, not 6.4 mV.
+XM1 p inp vss vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XM2 p refn vss vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XM3 q inn vss vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
+XM4 q refp vss vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 
-* regenerative latch, 0.2 um long and W*L 3.2 and 2.4 um^2 for its offset
-* It still regenerates in weak inversion at ss, 1.08 V, -20 C, so the widths
-* keep the slow decision near 600 ps.
-XM5 x y pl vss sg13_lv_nmos w=16u l=0.2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
-XM6 y x ql vss sg13_lv_nmos w=16u l=0.2u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
-XM7 x y vddd vddd sg13_lv_pmos w=12u l=0.2u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
-XM8 y x vddd vddd sg13_lv_pmos w=12u l=0.2u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
+* regenerative latch, wide because it regenerates in weak inversion at ss, 1.08 V, -20 C
+XM5 x y pl vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+XM6 y x ql vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+XM7 x y vddd vddd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+XM8 y x vddd vddd sg13_lv_pmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
 
 * reset while clk is low, and equalize x and y
 * With 0.5 um resets alone, x and y came back 2 mV apart at ss, 1.08 V, 85 C,
@@ -42,16 +41,9 @@ XM9 x clk vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 XM10 y clk vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XM22 x clk y vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* precharge the latch sources to VDDD while clk is low, with a charge reservoir
-* Precharged only to VDDD less a threshold through the latch NMOS, pl and ql
-* took their charge for p and q from x and y, which fell to 0.6 V within 50 ps
-* of the clock edge, before the quad had built any difference. 20 fF on each
-* source holds x and y up through that step. Each precharge device is half
-* the former equaliser, so the clock sees the same gate.
-XM21 pl clk vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XM23 ql clk vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XC5 pl vss cap_cmim w=3.65u l=3.65u
-XC6 ql vss cap_cmim w=3.65u l=3.65u
+* equalize the latch sources while clk is low
+* Left apart, pl and ql kept the last decision and gave about 1.5 mV of memory.
+XM21 pl clk ql vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * output buffers, equal on both sides
 * x and y see only these inverters, whose outputs start low in every cycle. A

@@ -188,3 +188,192 @@ SNDR reader on the modulator residual
 
 The sine-fit reader (``fit_sndr`` in ``measure/spectrum.py``) took four tries on its known-answer records (``tests/test_spectrum.py``). A plain DPSS multitaper estimate of the residual read 5 dB to 16 dB low, because the tapers leaked the large out-of-band noise, which rises as f^4, into the band. A sine fit on the raw record picked up that noise's leakage from the record's ends, about 9 dB of false noise. The record is now whitened by a double integrator before the fit and the tapers, and the estimate is shaped back. An exact double integrator let white in-band noise pile up near DC and read 2 dB to 9 dB low, so its double pole sits at a quarter of the band edge, and its start state and the offset are fitted terms. Last, a harmonic one bin past the band edge reached into the band through the tapers (47.5 dB read for 94.6 dB), so every harmonic is taken out of the residual and counted by its fitted power, and one within half a bin of the edge counts half.
 
+
+Comparator offset against the mismatch row
+-------------------------------------------
+
+The loop model missed the mismatch row (SNDR at least 60 dB over eight samples at typ). The model bench at commit 96603e1 read 62.60 dB at typ and 54.33 dB to 60.69 dB over the samples (``signoff sim signoff/ctdsm.toml model --corner typ``, schematic). The comparator thresholds caused it. With the first comparator sizes (quad 10/0.15 um, latch NMOS 6/0.13 um, latch PMOS 5/0.13 um) ``model_blocks`` over eight samples (``signoff sim benches/blocks.toml model_blocks --corner typ --samples 8``, schematic) put the thresholds -37 mV to +39 mV from their ideal levels, with a standard deviation of 6.2 mV to 20.8 mV per comparator and 14.9 mV pooled over the seven.
+
+The cause is the comparator's topology. The input quad's sources sit at ground and its drains p and q are discharged while the clock is low, so at the clock edge the latch sources pl and ql and the regeneration nodes x and y dump their charge into p and q. x and y fall to about 0.6 V within 50 ps, past the PMOS latch's threshold, while the quad is still in triode with 20 mV to 40 mV across it. The quad then acts as a pair of conductances under a latch that is already regenerating, as in a Lewis-Gray comparator, and the devices in the latch path set the threshold as much as the input does. The attribution below came from the threshold bisection of ``benches/model_flash.sp`` on the flash and retime alone, at typ with the kit's mismatch models and seeds 1 to 8 (the same figures as ``model_blocks`` for the first sizes), with the mismatch of every other comparator device switched off by the model parameter ``mm_ok=0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Devices with mismatch (first sizes)
+     - Threshold sigma, pooled (mV)
+   * - all
+     - 14.9
+   * - input quad (M1 to M4)
+     - 8.1
+   * - latch NMOS (M5, M6)
+     - 10.1
+   * - clock switches (S1, S2)
+     - 10.4
+   * - latch PMOS (M7, M8)
+     - 3.8
+   * - resets and equalisers
+     - 1.2
+   * - output latch (M15 to M20)
+     - 0.9
+
+The quad's 8.1 mV is more than its Vth mismatch alone (2 x 3.2 mV) because the kit's 2 nm length mismatch is not scaled by area and matters at 0.15 um. The clock switches and the latch NMOS gave nearly the same errors for the same draws, because they carry the same current in series.
+
+Each attempt below changed the named devices of the comparator, and every row is from the same bisection deck, typ, seeds 1 to 8 (sigma pooled over the seven comparators), with the offset of the outer comparators at typ without mismatch and the middle comparator's decision time at 1 mV. From the third row on, the deck's search window was widened to 128 mV either side of each ideal level with one more halving, which keeps the 2 mV resolution, because the second row's thresholds left the 64 mV window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12 12
+
+   * - Attempt
+     - sigma (mV)
+     - outer offset (mV)
+     - typ (ps)
+     - slow (ps)
+   * - first sizes
+     - 14.9
+     - 11
+     - 270
+     - 606
+   * - quad 20/0.3 um, latch unchanged
+     - over 60 in one sample
+     - 3
+     - 273
+     - not run
+   * - clock switches 16/0.26, latch 12/0.26 and 10/0.26 um, quad unchanged
+     - 7.9
+     - 13
+     - 403
+     - 660
+   * - both of the above
+     - 24.7
+     - 3
+     - 404
+     - 631
+   * - quad 10/0.5 um
+     - 33.3
+     - 7
+     - 300
+     - not run
+   * - clocked tail below the quad (StrongARM), quad 10/0.15 and 12/0.5 um
+     - not read
+     - over 110
+     - not read
+     - not run
+   * - latch sources precharged to VDDD, first sizes
+     - 13.7
+     - 9
+     - 278
+     - not run
+   * - the same with 20 fF on each latch source
+     - 8.9
+     - 19
+     - 288
+     - not run
+   * - the same with quad 10/0.3 um and the 4x latch and clock switches
+     - 7.3
+     - 11
+     - 414
+     - 619
+   * - the same with 30 fF on each latch source
+     - 6.6
+     - 15
+     - 412
+     - not run
+   * - precharge, 20 fF MIM, quad 10/0.3, latch 16/0.2 and 12/0.2 um, first clock switches
+     - 9.2
+     - 11
+     - 360
+     - see below
+   * - the same with latch 10/0.2 and 8/0.2 um and 10 fF MIM
+     - 12.8
+     - 7
+     - 344
+     - not run
+
+A larger quad adds capacitance on p and q, which takes more of the charge of x and y at the clock edge, so at 20/0.3 um the threshold spread grew although the quad's own part fell to 4.1 mV. A longer quad of the same width has less conductance and gave the latch path still more weight. A clocked tail makes the quad work in saturation, but the input channels then form at every clock edge and pull the input common mode down through the 200 Ohm source, which moved the outer thresholds beyond the bench's window. Precharging the latch sources to VDDD with a reservoir keeps x and y up through the charge step and halves the latch path's part. The clock switches matter as much as the latch NMOS, but at 16/0.26 um they would put four times the gate on clk0f, whose buffer and clk90r dummy in ckgen are sized for the present load, so the switches were kept.
+
+The precharged comparator with 20 fF of MIM per latch source, quad 10/0.3 um and latch 16/0.2 and 12/0.2 um was taken through the benches (commit c0b4507). Its figures, all on the schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - first sizes
+     - precharged comparator
+     - run
+   * - threshold sigma per comparator, eight samples (mV)
+     - 6.2 to 20.8
+     - 7.1 to 12.2
+     - ``model_blocks --corner typ --samples 8``
+   * - threshold error over the samples (mV)
+     - -37 to +39
+     - -19 to +31
+     - ``model_blocks --corner typ --samples 8``
+   * - SNDR at typ (dB)
+     - 62.60
+     - 61.34
+     - ``model --corner typ``
+   * - SNDR over eight samples (dB)
+     - 54.33 to 60.69
+     - 59.55 to 61.58
+     - ``model --corner typ``
+   * - flash power at typ (uW)
+     - 215.2
+     - 559.9
+     - ``flash --corner typ``
+   * - decision time at 1 mV, typ (ps)
+     - 286.6
+     - 390.7
+     - ``flash --corner typ``
+   * - outer comparator offset at typ (mV)
+     - 14.97
+     - 14.68
+     - ``flash --corner typ``
+   * - inconsistent decisions at typ
+     - 0
+     - 0
+     - ``flash --corner typ``
+   * - decision time at 1 mV, slow (ps)
+     - 690.4
+     - 628.3
+     - ``flash --corner slow``
+   * - outer comparator offset at slow (mV)
+     - 23.84
+     - 19.76
+     - ``flash --corner slow``
+   * - inconsistent decisions at slow
+     - 0
+     - 0
+     - ``flash --corner slow``
+   * - flash power at slow (uW)
+     - 167.2
+     - 434.2
+     - ``flash --corner slow``
+   * - SNDR at slow (dB)
+     - not run
+     - 60.96
+     - ``model --corner slow``
+   * - SNDR over eight samples at slow (dB)
+     - not run
+     - 58.95 to 61.80
+     - ``model --corner slow``
+   * - SNDR at fast (dB)
+     - not run
+     - 62.32
+     - ``model --corner fast --samples 0``
+   * - amp2 phase margin at typ, differential and common mode (deg)
+     - 74.03 and 63.67
+     - 70.56 and 58.59
+     - ``stab2 --corner typ``
+   * - amp2 phase margin at fast, differential and common mode (deg)
+     - 73.25 and 57.12
+     - 69.68 and 53.09
+     - ``stab2 --corner fast``
+   * - power-down current at fast (uA)
+     - not run
+     - 2.23
+     - ``pd --corner fast``
+
+The first-size flash and stab2 figures are those of the characterisation table (commit 7b26419). stab2 at slow and the startup bench were not run on the precharged comparator. The precharged comparator still misses the row in one sample (59.55 dB) and takes 560 uW against the flash's budget of 0.4 mW, because the 20 fF reservoirs and the larger latch are charged and discharged in every period. Narrowing the latch to bring the power near the budget returned the spread to 12.8 mV, so within this topology the offset and the power trade almost one for one. The comparator is therefore kept at its first sizes, and the row stays open. A comparator whose input stage gains before the latch regenerates, without a common-mode step at the inputs, is the next step (for example a clocked tail whose channel charge is cancelled by dummy devices, or a separate preamplifier stage).
