@@ -4,6 +4,13 @@
 * t is high while v(inp)-v(inn) > v(refp)-v(refn). At threshold the two
 * branches see the same pair of gate voltages, so the ladder sets the threshold
 * exactly whatever the input pair's nonlinearity.
+* At the clock edge x and y dump their charge into p and q, which start at
+* ground, and fall past the PMOS latch's threshold within 50 ps while the quad
+* is still in triode. The devices of the latch path then set the threshold as
+* much as the quad: over mismatch at typ the clock switches and the latch NMOS
+* give about 10 mV of threshold sigma each, the quad 8 mV and the latch PMOS
+* 4 mV, about 15 mV in all. Larger latch devices cut it only for power, and a
+* larger quad makes it worse (Design failures, comparator offset).
 .subckt flash_comparator inp inn refp refn clk t vddd vss
 
 * clock switches above the input quad
@@ -15,6 +22,7 @@ XS1 pl clk p vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17
 XS2 ql clk q vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
 * input quad, W*L = 1.5 um^2 for about 3.2 mV sigma of Vth each
+* With the kit's 2 nm length mismatch at 0.15 um the quad gives 8 mV, not 6.4 mV.
 XM1 p inp vss vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XM2 p refn vss vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 XM3 q inn vss vss sg13_lv_nmos w=10u l=0.15u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
