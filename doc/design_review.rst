@@ -163,7 +163,7 @@ The plan was reviewed before design work by reading it against the specification
      - CI's record length was set from tone runs on the stock build (``make tone-timing``), the tone bench runs the trap setting of row 28, and the two configurations run side by side on split cores (two and six on 8 cores). Listing the tone bench last in its configuration did not make signoff start it after the short benches: the tone runs started in the first minute, and the short benches had finished within eight minutes. Merging identical fingers of the extracted cells (about 7%) was not tried.
      - The clean-clone CI run of commit 33cd141 with the stock build took 39 min 33 s of wall time and 125 min 17 s of CPU on 8 cores, with tone runs at 3.38 s (typ), 2.72 s (slow) and 3.70 s (fast) of CPU per period. A second run of commit 82bea30 took 41 min 6 s and 128 min 10 s. CI prints both times and each tone run's CPU per period at its end.
    * - 31
-     - The flash comparators' thresholds move by up to 32 mV between mismatch samples (about 15 to 20 mV sigma, 0.15 to 0.2 of a step), which the plan's budget leaves out. The loop model reads 56.0 dB to 62.4 dB over the eight samples at typ against 62.6 dB without mismatch, and putting the typical thresholds back into the worst sample restores 61.6 dB. Random offsets of 5, 10 and 15 mV sigma cost the model about 0.7, 1.5 and 3 dB on average.
+     - The flash comparators' thresholds move by up to 32 mV between mismatch samples (about 15 to 20 mV sigma, 0.15 to 0.2 of a step), which the plan's budget leaves out. The loop model read 56.07 dB to 61.87 dB over the eight samples at typ against 63.29 dB without mismatch (CI run of commit c11a526), and putting the typical thresholds back into the worst sample restores 61.6 dB. Random offsets of 5, 10 and 15 mV sigma cost the model about 0.7, 1.5 and 3 dB on average.
      - high
-     - Not fixed yet. The comparators must come to about 5 mV sigma.
+     - Not fixed yet. The comparators must come to about 5 mV sigma. One resized comparator reached 9 mV at 560 uW, over the flash budget, and was taken back (design failure note "Comparator offset against the mismatch row").
      - The model bench's ``sndr_mismatch`` row (eight samples at typ), listed in ``signoff/pending``.

@@ -16,39 +16,39 @@ ctdsm is a second-order continuous-time delta-sigma modulator for the baseband o
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 33cd141 with the stock ngspice 45 build that CI runs, simulated by the bench named in the last column. amp1 and integ1 are simulated from the extraction of their layout (`make layout`, `doc/layout.rst`) and every other block from its schematic, so the column "Source" says which of the two a figure depends on. The DAC figures come from `make benches` runs, not from CI, on the commits that the notes below name.
+The figures below come from one `.ci/run` on a clean clone of commit c11a526 with the ngspice 45 build that CI runs, simulated by the bench named in the last column but one. amp1 and integ1 are simulated from the extraction of their layout (`make layout`, `doc/layout.rst`) and every other block from its schematic. The model rows come from the loop model (`doc/model.rst`) with block parameters from transistor runs at the same corner. `doc/datasheet.rst` gives the same figures as a user guide.
 
 | Row | Limit | typ | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
-| SNDR, -3 dBFS at 3.94 MHz, 512 samples after VALID, sine fit, dB | 58 dB at typ, 55 dB at every corner | 63.39 | 61.45 | 62.00 | tone | extracted amp1 and integ1 |
-| Second / third harmonic, dBc (the third lies outside the band) | | -72.0 / -57.4 | -71.6 / -65.1 | -73.3 / -57.8 | tone | extracted amp1 and integ1 |
+| SNDR, -3 dBFS, 9 MHz band, after trim, 32768 samples, dB | 60 dB | 63.29 | 62.04 | 62.50 | model | model |
+| SNDR over eight mismatch samples at typ, dB | 60 dB | 56.07 to 61.87, not met | | | model | model |
+| SNDR goal (stretch), dB | 62 dB | 63.29 | 62.04 | 62.50 | model | model |
+| SNDR loss, loop delay 0.1 T either side of T/4, dB | 2 dB | 0.21 | 0.70 | 0.00 | model | model, rectangular pulses |
+| Loop filter coefficients, transistors against model | 5% at typ | 1.48% | | | pulse | extracted amp1 and integ1, and model |
+| SNDR, -3 dBFS at 3.94 MHz, 512 samples after VALID, sine fit, dB | 58 dB at typ, 55 dB at every corner | 61.61 | 66.88 | 62.73 | tone | extracted amp1 and integ1 |
+| Second / third harmonic, dBc (the third lies outside the band) | | -72.6 / -61.2 | -86.7 / -59.7 | -83.0 / -63.8 | tone | extracted amp1 and integ1 |
 | Samples beyond overload | 0 | 0 | 0 | 0 | tone | extracted amp1 and integ1 |
-| Valid after enable, ns | 1000 ns | 311.6 | 313.6 | 311.5 | tone | extracted amp1 and integ1 |
-| Power at 288 MHz, mW | 9 mW at typ | 5.79 | 3.92 | 8.57 | tone | extracted amp1 and integ1 |
-| Peak swing per side, x1 / x2, mV | 250 mV (design) | 218 / 245 | 228 / 243 | 219 / 244 | tone | extracted amp1 and integ1 |
-| Skew of clk90r against clk0f, worst over the record, ps | 35 ps (design) | 12.6 | 11.3 | 12.8 | tone | schematic |
-| Power-down current, every pin, uA | 5 uA at fast | | | 2.20 (clock high), 2.19 (clock low) | pd | extracted amp1 and integ1 |
+| DOUT samples that differ from the retimed bits | | 0 | 0 | 0 | tone | extracted amp1 and integ1 |
+| Valid after enable, ns | 1000 ns | 310.8 | 312.7 | 310.6 | tone | extracted amp1 and integ1 |
+| Power at 288 MHz, mW | 9 mW at typ | 5.82 | 3.94 | 8.60 | tone | extracted amp1 and integ1 |
+| Peak swing per side, x1 / x2, mV | 250 mV (design) | 222 / 252 | 223 / 240 | 219 / 242 | tone | extracted amp1 and integ1 |
+| Skew of clk90r against clk0f, worst over the record, ps | 35 ps (design) | 11.3 | 15.3 | 12.1 | tone | schematic |
+| Power-down current, every pin, clock high / low, uA | 5 uA at fast | | | 2.48 / 2.47 | pd | extracted amp1 and integ1 |
 | amp1 phase margin, differential / common mode, deg | 50 deg | 59.4 / 63.1 | 61.7 / 66.3 | 58.1 / 56.4 | stab1 | extracted amp1 and integ1 |
 | amp2 phase margin, differential / common mode, deg | 50 deg | 74.0 / 62.5 | 75.8 / 65.4 | 73.2 / 57.1 | stab2 | extracted amp1 and integ1 |
-| amp1 and amp2 loop UGF, MHz | 900 and 600 (design) | 910 / 758 | 792 / 645 | 1020 / 860 | stab1, stab2 | extracted amp1 and integ1 |
 | Bias start-up to 2%, ns | 500 ns | 42.2 | 47.9 | 43.6 | startup | schematic |
-| Ladder taps and VCM to 2%, ns (sets the sequencer's wait) | | 76.4 | 91.4 | 63.1 | startup | schematic |
-| Sequencer bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic | RTL |
-| Sequencer setup and hold slack, 5% derate, ns | 0 ns | | 1.852, 0.249 | 2.358, 0.076 | flow | kit cells |
-| Sequencer routing and antenna violations | 0 | 0 | | | flow | kit cells |
-| DAC1 unit centroid spread, ps | 50 ps (design) | 11.6 | 19.0 | 7.0 | dac_centroid | extracted integ1 |
-| DAC1 residual second harmonic, dBc | | -78.0 | -69.7 | -87.2 | dac_centroid | extracted integ1 |
-| DAC1 rising against falling delay, ps | | 1.2 | 0.2 | 4.8 | dac_charge | schematic |
-| DAC2 unit charge spread | 0.5% (design) | 0.006% | 0.013% | 0.008% | dac_charge | schematic |
-| Worst trim branch time constant, ps | 104 ps, 0.03 T (design) | 38.9 | 41.4 | 36.3 | trim_branch | schematic |
+| Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic | RTL |
+| Logic setup and hold slack, 5% derate, ns | 0 ns | | 0.115, 0.184 | 0.620, 0.056 | flow | kit cells |
+| Logic routing and antenna violations | 0 | 0 | | | flow | kit cells |
+| Input-referred noise in the band, estimate from .noise, uV | | 111 | 102 | 125 | model | extracted integ1 and amp1 |
 
-Every row of the table is met. `signoff run signoff/ctdsm.toml` ended SIGNOFF OPEN in that run, with only the loop model rows and the coefficient agreement open, which `signoff/pending` lists because the model and the pulse bench are not built yet. `signoff run signoff/integ1.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match for amp1 and integ1, the planted missing via caught, and the amp1 phase margin on the extraction 59.4, 61.7 and 58.1 degrees at typ, slow and fast. The Hann reading of the same records is 63.76, 58.12 and 64.80 dB. A 512-sample record scatters by several dB from one record to the next (`doc/sndr_reader.rst`), so the long records below are the better estimate.
+At typ the model reads 63.29 dB from 32768 samples with the thermal noise estimate, and the whole transistor circuit 61.61 dB from 512 samples without device noise. A 512-sample record scatters by a few dB from one record to the next (`doc/sndr_reader.rst`), and the model's own record by about 0.2 dB, so the two agree within the transistor record's scatter. The coefficient agreement compares the two directly.
 
-The DAC figures come from these runs. dac_centroid ran at fast on commit 83b839b and at slow on commit cfc8e20, which holds the same layout, with guessed clock loads and the centroids timed from clk0, and at typ on commit 426e890 with the real clock loads and the centroids timed from clk0f, where the figures were computed again from the bench's record after the measurement was changed to the new clock's name. The spread does not depend on the clock's own delay. dac_charge ran on commit 95a668a, and trim_branch at typ on commit 4b7114c and at slow and fast on commit 2bf59a9 (before the clock buffers).
+`signoff run signoff/ctdsm.toml` ended SIGNOFF OPEN on the spec rows in that run, with only the mismatch row open, but SIGNOFF FAIL on its faults: the lost start-up device made the start-up bench stop with an error at typ and slow, which signoff does not count as a missed row. The start-up measurement now reports a bias that never starts as not settled by the end of the record (1500 ns, a lower bound), and a second clean-clone run of commit ad44053 then ran every fault (see below). `signoff run signoff/integ1.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match for amp1 and integ1, the planted missing via caught. In the same run the planted DAC1 unit at the wrong length was caught by the model's sndr row (44.6, 47.4 and 43.6 dB at the three corners), and the sequencer counter one bit short by the logic bench.
 
-That CI run took 39 min 33 s of wall time and 125 min 17 s of total CPU time on 8 cores, inside the budget of an hour and 200 CPU minutes, so it also fits a 2-core machine inside 120 minutes. The tone runs took 3.38 s (typ), 2.72 s (slow) and 3.70 s (fast) of CPU per period on the stock build, and every other bench had finished within eight minutes of the start. A second clean-clone run of commit 82bea30, which differs in the DAC centroid measurement's clock name and in documents, printed the same figures in 41 min 6 s of wall time and 128 min 10 s of CPU, with tone runs at 3.55 s, 2.76 s and 3.88 s per period.
+That CI run took 62 min 39 s of wall time and 195 min 18 s of total CPU time on 8 cores, while other simulations shared the machine, so its tone runs took 4.54 s (typ), 3.78 s (slow) and 4.93 s (fast) of CPU per period, against 3.4 s to 3.9 s in the runs of commit 82bea30. The model bench's block runs take about 50 s of CPU per corner and sample.
 
-The loop delay is not a quarter period yet. On the extraction the DAC1 units' charge centroids lie 4.57 ns (typ), 5.0 ns (slow) and 4.29 ns (fast) after the comparators' clock, where an NRZ pulse from T/4 to 5T/4 has its centroid at 2.60 ns, and `signoff/pending` lists this with the DAC2 matching.
+The loop delay is not a quarter period yet. The model's block runs put the DAC1 charge centroid 0.84 T after the comparators' clock at typ, 0.98 T at slow and 0.76 T at fast, and `signoff/pending` lists this with the DAC2 matching and the mismatch row.
 
 ### Output encoder
 
@@ -124,7 +124,7 @@ Every comparator gave figures in every sample, because the flash bench's ramps n
 
 ### Model agreement
 
-The pulse bench (`signoff sim signoff/ctdsm.toml pulse --corner typ`, commit 82fce14, amp1 and integ1 extracted) measures the numerator coefficients of the loop filter on transistors. With the drawn resonator in place of the model's denominator, one DAC1 unit gives b1 to b3 of -1.47, -41.00 and -29.59 mV at x2, and one DAC2 unit gives -138.33 and +139.28 mV. DAC1's b3 is 0.72 of b2, where the quarter-period delay of the technique gives 0.045, because its pulse starts 0.82 T after the sample (the open loop delay). The agreement figure itself is not measured yet, because the loop model and its block runs at the corner (`benches/model_blocks.py`) are not in this tree, so the bench stops after printing the transistor responses. `doc/agreement.rst` describes the bench and the figures.
+The pulse bench (`doc/agreement.rst`) measures the numerator coefficients of the loop filter on transistors, with amp1 and integ1 extracted, and compares them with the loop model's for the same unit at typ. In the CI run of commit c11a526 the largest difference was 1.48% of the largest coefficient of its path, against the 5% of the specification. One DAC1 unit gives b1 to b3 of -1.47, -41.0 and -30.0 mV at x2, and one DAC2 unit -138.3 and +137.9 mV. DAC1's b3 is 0.73 of b2, where the quarter-period delay of the technique gives 0.045, because the drawn DAC1 lines delay the pulse (the open loop delay). The model agrees because it takes the same timing from its block runs.
 
 ## Ports
 
@@ -182,6 +182,7 @@ Each trim unit of C1 and C2 sits behind one NMOS switch at the virtual ground, s
 | swing1, swing2 | benches/swing1.sp, benches/swing2.sp | each amplifier driven open loop at its gates by a slow ramp, with the other integrator's virtual grounds held, for its DC gain, the output at which its gain has halved and its clipping level (`make benches`) |
 | trim | benches/trim_search.py, benches/trim.sp | the trim search alone, printing the code, integ1's unity-gain frequency at that code and its RC error from the design value (`make benches`) |
 | crossings | benches/crossings.toml | startup, trim_branch, the trim search, stab1, stab2, flash, ckgen and dac_charge at the five crossings of the ranges, and the tone bench at slow MOS with fast passives (`make crossings`, `doc/crossings.rst`) |
+| model | benches/model.py | the model's block runs at the corner or mismatch sample, then the loop model: SNDR after trim from 32768 samples, the loop delay sweep, the peaks of x1 and x2 and the noise estimate (`doc/model.rst`) |
 | model_blocks | benches/model_blocks.py and the decks benches/model_*.sp | the block figures that the loop model reads, at one corner or sample in about 40 s of CPU: the trim search, the amplifiers' gain, swing and bandwidth with their loads, the integrators' resistors, unity gain and noise, the flash thresholds and decision delay, and the DAC charges and edge times (`doc/characterisation.rst`) |
 | dac_centroid | benches/dac_centroid.py, benches/dac_centroid.sp | the real ckgen, retime and both DAC arrays, with integ1 extracted and the real clock loads, driven by 1024 periods of an ideal modulator's codes into held virtual grounds. It prints each DAC1 unit's charge centroid after the comparators' clock, their spread, and the residual second harmonic of each DAC's charge per period (`make benches`) |
 | records | benches/records.toml | the long tone records, 1024 samples at every corner and on the schematic at typical, and the same record with the gear setting at typical and slow (`make records`). CI's record on the stock ngspice build, for its CPU per period (`make tone-timing`) |
@@ -199,7 +200,7 @@ make tone     # installs the Python packages, builds the RTL, runs the whole mod
 make test     # the same set-up, then the measurement tests
 ```
 
-`make tone CORNER=slow` runs another corner. `make signoff` runs the full sign-off, and `make benches` the block characterisation benches. `make characterise` runs the block benches that the loop model reads at every corner and over eight mismatch samples, and writes `doc/characterisation_table.txt` (see `doc/characterisation.rst`). `make layout` draws amp1 and integ1 into `build/gds`, which the sign-off configurations need. `make crossings` runs every block's shortest bench at the five crossings of the ranges, `make records` the long tone records, and `make tone-timing` CI's tone record on the stock ngspice build.
+`make tone CORNER=slow` runs another corner. `make datasheet` runs the model's block runs at typical and draws the datasheet's curves from the loop model (`doc/datasheet.rst`, `doc/model.rst`). `make signoff` runs the full sign-off, and `make benches` the block characterisation benches. `make characterise` runs the block benches that the loop model reads at every corner and over eight mismatch samples, and writes `doc/characterisation_table.txt` (see `doc/characterisation.rst`). `make layout` draws amp1 and integ1 into `build/gds`, which the sign-off configurations need. `make crossings` runs every block's shortest bench at the five crossings of the ranges, `make records` the long tone records, and `make tone-timing` CI's tone record on the stock ngspice build.
 
 ## Sign-off
 
