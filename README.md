@@ -44,7 +44,7 @@ The figures below come from one `.ci/run` on a clean clone of commit c11a526 wit
 
 At typ the model reads 63.29 dB from 32768 samples with the thermal noise estimate, and the whole transistor circuit 61.61 dB from 512 samples without device noise. A 512-sample record scatters by a few dB from one record to the next (`doc/sndr_reader.rst`), and the model's own record by about 0.2 dB, so the two agree within the transistor record's scatter. The coefficient agreement compares the two directly.
 
-`signoff run signoff/ctdsm.toml` ended SIGNOFF OPEN on the spec rows in that run, with only the mismatch row open, but SIGNOFF FAIL on its faults: the lost start-up device made the start-up bench stop with an error at typ and slow, which signoff does not count as a missed row. The start-up measurement now reports a bias that never starts as not settled by the end of the record (1500 ns, a lower bound), and a second clean-clone run of commit ad44053 then ran every fault (see below). `signoff run signoff/integ1.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match for amp1 and integ1, the planted missing via caught. In the same run the planted DAC1 unit at the wrong length was caught by the model's sndr row (44.6, 47.4 and 43.6 dB at the three corners), and the sequencer counter one bit short by the logic bench.
+`signoff run signoff/ctdsm.toml` ended SIGNOFF OPEN on the spec rows in that run, with only the mismatch row open, but SIGNOFF FAIL on its faults: the lost start-up device made the start-up bench stop with an error at typ and slow, which signoff does not count as a missed row. The start-up measurement now reports a bias that never starts as not settled by the end of the record (1500 ns, a lower bound), and a second clean-clone run of commit ad44053 then caught all three planted faults of the configuration and ended SIGNOFF OPEN, with only the mismatch row open, and the same figures as the table. That run took 52 min 48 s of wall time and 174 min 19 s of CPU on 8 cores, with tone runs at 4.17 s (typ), 3.42 s (slow) and 4.52 s (fast) of CPU per period. `signoff run signoff/integ1.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match for amp1 and integ1, the planted missing via caught. In the same run the planted DAC1 unit at the wrong length was caught by the model's sndr row (44.6, 47.4 and 43.6 dB at the three corners), and the sequencer counter one bit short by the logic bench.
 
 That CI run took 62 min 39 s of wall time and 195 min 18 s of total CPU time on 8 cores, while other simulations shared the machine, so its tone runs took 4.54 s (typ), 3.78 s (slow) and 4.93 s (fast) of CPU per period, against 3.4 s to 3.9 s in the runs of commit 82bea30. The model bench's block runs take about 50 s of CPU per corner and sample.
 
