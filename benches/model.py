@@ -37,7 +37,7 @@ def main():
     for name, value in readings.items():
         print(f"sndr_{name}_db = {value:.3f}")
     print(f"eld_lags_kept = {int(kept)}")
-    print(f"dac1_centroid_t = {first / design.PERIOD:.4f}")
+    print(f"dac1_start_t = {first / design.PERIOD:.4f}")
     print(f"dac2_start_t = {start / design.PERIOD:.4f}")
     print(f"dac2_end_t = {end / design.PERIOD:.4f}")
     print(f"x1_peak_v = {run['x1_peak']:.4f}")

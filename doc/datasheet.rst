@@ -210,13 +210,13 @@ The corners are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, slow passives) a
      - 
      - 
      - kit cells, stock flow
-   * - Input-referred noise in the band, estimate from .noise
+   * - Input-referred noise, 100 kHz to 9 MHz density over the band, estimate from .noise
      - 
      - 111 uV
      - 102 uV
      - 125 uV
      - extracted integ1 and amp1
-   * - Thermal SNR at -3 dBFS, estimate
+   * - Thermal SNR at -3 dBFS, 100 kHz to 9 MHz density over the band, estimate from .noise
      - 
      - 71.1 dB
      - 71.9 dB
@@ -228,12 +228,12 @@ Every figure in the table comes from the CI run of commit c11a526, simulated by 
 Noise
 ~~~~~
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the thermal noise is an estimate. The model's block runs take the input-referred noise density of the first integrator (extracted integ1 with amp1, Rin, Rres and the DAC1 units as in operation) from ``.noise`` at the corner's temperature, after checking that a lone rppd resistor makes 4kTR of noise there (ratio 1.000 at every corner). Over the 9 MHz band this gives 111 uV rms at typ, 102 uV at slow and 125 uV at fast, input-referred, which allows a thermal SNR of 71.1, 71.9 and 70.1 dB for a -3 dBFS tone. amp1's flicker noise sets most of it below about 1 MHz. The model adds that noise to the input as a seeded sequence, so the model's SNDR figures hold it, while the transistor tone records hold none.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the thermal noise is an estimate. The model's block runs take the input-referred noise density of the first integrator (extracted integ1 with amp1, Rin, Rres and the DAC1 units as in operation) from ``.noise`` at the corner's temperature, after checking that a lone rppd resistor makes 4kTR of noise there (ratio 1.000 at every corner). From the mean density between 100 kHz and 9 MHz, taken over the 9 MHz band, this gives 111 uV rms at typ, 102 uV at slow and 125 uV at fast, input-referred, which allows a thermal SNR of 71.1, 71.9 and 70.1 dB for a -3 dBFS tone. Flicker noise below 100 kHz is not counted. amp1's flicker noise sets most of it below about 1 MHz. The model adds that noise to the input as a seeded sequence, so the model's SNDR figures hold it, while the transistor tone records hold none.
 
 Loop delay
 ~~~~~~~~~~
 
-The technique places both DAC pulses a quarter period after the sample. The drawn circuit does not yet do so. The model's block runs put the DAC1 charge centroid 0.84 T after the comparators' clock at typ, 0.98 T at slow and 0.76 T at fast (commit c11a526, extracted integ1), because of the RC of the 70 kOhm rppd lines, and the DAC2 pulse runs from 0.42 T to 0.92 T at typ and from 0.50 T to 1.01 T at slow. The loop still converts at these delays, as the SNDR rows show, but the delay-sweep row is taken about a quarter period with rectangular pulses, because the measured DAC1 lag alone (0.31 T at typ) cannot place a charge centroid 0.15 T after the sample.
+The technique places both DAC pulses a quarter period after the sample. The drawn circuit does not yet do so. The model's block runs put the DAC1 pulse's start (its charge centroid less half a period) 0.84 T after the comparators' clock at typ, 0.98 T at slow and 0.76 T at fast, where the technique has T/4 (commit c11a526, extracted integ1), because of the RC of the 70 kOhm rppd lines, and the DAC2 pulse runs from 0.42 T to 0.92 T at typ and from 0.50 T to 1.01 T at slow. The loop still converts at these delays, as the SNDR rows show, but the delay-sweep row is taken about a quarter period with rectangular pulses, because the measured DAC1 lag alone (0.31 T at typ) cannot place the pulse's start 0.15 T after the sample.
 
 Curves
 ------
@@ -248,7 +248,7 @@ Curves
 
 .. figure:: datasheet_delay.png
 
-   SNDR against loop delay with the coefficients as drawn, loop model with the block runs at typ and rectangular DAC pulses. The dotted lines mark 0.1 T either side of a quarter period.
+   SNDR against loop delay with the coefficients as drawn, loop model with the block runs at typ and rectangular DAC pulses. The axis is the start of both DAC pulses after the sample (the image's older axis label calls it the charge centroid), and the DAC1 charge centroid lies half a period later. The dotted lines mark 0.1 T either side of a quarter period.
 
 .. figure:: integ1_layout.png
 
@@ -262,5 +262,5 @@ Open items
 Three items are open, and ``signoff/pending`` lists them with their figures.
 
 - The SNDR over the eight mismatch samples (56.07 to 61.87 dB). The flash comparators' thresholds spread by about 15 mV sigma, and the model needs about 5 mV. One resized comparator brought 9 mV at 560 uW, over the flash's power budget, and was taken back.
-- The loop delay of a quarter period. The DAC1 charge centroid lies 0.76 T to 0.98 T after the sample, because of the DAC units' RC lines, so the delay-sweep row is judged with rectangular pulses about a quarter period.
+- The loop delay of a quarter period. The DAC1 pulse starts 0.76 T to 0.98 T after the sample, because of the DAC units' RC lines, so the delay-sweep row is judged with rectangular pulses about a quarter period.
 - The DAC2 unit matching, whose RZ width is set by its return devices rather than by clock edges.

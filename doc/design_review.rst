@@ -167,3 +167,8 @@ The plan was reviewed before design work by reading it against the specification
      - high
      - Not fixed yet. The comparators must come to about 5 mV sigma. One resized comparator reached 9 mV at 560 uW, over the flash budget, and was taken back (design failure note "Comparator offset against the mismatch row").
      - The model bench's ``sndr_mismatch`` row (eight samples at typ), listed in ``signoff/pending``.
+   * - 32
+     - The documents called the DAC1 pulse's start (0.84 T at typ) its charge centroid (1.34 T), and gave the noise of the 100 kHz to 9 MHz density as the whole band's.
+     - low
+     - Corrected.
+     - Documents only, no test.

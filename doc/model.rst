@@ -70,7 +70,7 @@ A missing, non-numeric or impossible figure (a negative charge, thresholds out o
 Loop delay
 ----------
 
-The loop delay is taken as the time from the sample to the DAC1 charge centroid less half a period, which is a quarter period for an NRZ pulse from T/4 to 5T/4. The delay sweep places both DAC pulses so that their charge centroids lie a quarter period after the sample, keeping the measured lags, pulse width and every other block value, and then moves both by 0.1 T either way. The coefficients are not fitted again. ``eld_loss_db`` is the larger of the two SNDR losses against the quarter-period reading.
+The loop delay is taken as the time from the sample to the DAC1 charge centroid less half a period, which is a quarter period for an NRZ pulse from T/4 to 5T/4. The delay sweep places the DAC1 pulse's start and the DAC2 pulse's start a quarter period after the sample, so that their charge centroids lie at 0.75 T and 0.5 T, keeping the measured lags, pulse width and every other block value, and then moves both by 0.1 T either way. The coefficients are not fitted again. ``eld_loss_db`` is the larger of the two SNDR losses against the quarter-period reading.
 
 Running the model
 -----------------
@@ -93,8 +93,8 @@ It prints:
      - largest SNDR loss with both pulses 0.1 T from a quarter period
    * - ``sndr_early_db``, ``sndr_quarter_db``, ``sndr_late_db``
      - the three readings of the sweep
-   * - ``dac1_centroid_t``, ``dac2_start_t``, ``dac2_end_t``
-     - the measured loop delay and DAC2 pulse, in periods
+   * - ``dac1_start_t``, ``dac2_start_t``, ``dac2_end_t``
+     - the measured loop delay (the DAC1 pulse's start) and the DAC2 pulse, in periods
    * - ``x1_peak_v``, ``x2_peak_v``, ``overloads``
      - peaks of the amplifier outputs, and samples beyond the last level plus half a step
    * - ``noise_estimate_uv``, ``thermal_snr_estimate_db``

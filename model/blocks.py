@@ -52,9 +52,9 @@ class Blocks:
                                    dac2_end=self.dac2_end + shift)
 
     def at_quarter(self, keep_lags=True):
-        """The same blocks with the loop delay of the technique: each DAC line's charge centroid a
-        quarter period after the sample (its step a lag earlier), the DAC2 pulse half a period wide.
-        Without keep_lags the pulses are rectangles with their edges at the centroids' places."""
+        """The same blocks with the loop delay of the technique: each DAC line's pulse start (its charge
+        centroid less half a period for DAC1) a quarter period after the sample, its step a lag earlier, the
+        DAC2 pulse half a period wide. Without keep_lags the pulses are rectangles starting there."""
         lag1, lag2 = (self.dac1_lag, self.dac2_lag) if keep_lags else (0.0, 0.0)
         return dataclasses.replace(self, dac1_edge=design.DAC1_EDGE - lag1, dac1_lag=lag1,
                                    dac2_start=design.DAC2_START - lag2, dac2_end=design.DAC2_END - lag2,
@@ -62,7 +62,7 @@ class Blocks:
 
     def loop_delay(self):
         """Time from the sample to the DAC1 charge centroid less half a period, and the DAC2 pulse's
-        centroid start and end."""
+        start and end, each step plus its lag."""
         return (self.dac1_edge + self.dac1_lag, self.dac2_start + self.dac2_lag, self.dac2_end + self.dac2_lag)
 
 

@@ -13,7 +13,7 @@ def eld_sweep(parts, samples=RECORD):
     whether the measured DAC lags were kept.
 
     The pulses keep their measured lags where the earliest step still follows the sample. A lag
-    longer than that cannot place its charge centroid 0.15 period after the sample, and the sweep
+    longer than that cannot place its pulse's start 0.15 period after the sample, and the sweep
     then takes rectangular pulses.
     """
     centre, keep = quarter(parts, design.DAC1_EDGE - DELAY_STEP)
@@ -23,7 +23,7 @@ def eld_sweep(parts, samples=RECORD):
 
 
 def quarter(parts, earliest):
-    """The blocks at a quarter-period loop delay, with their measured lags where a centroid as early
+    """The blocks at a quarter-period loop delay, with their measured lags where a pulse start as early
     as earliest after the sample can still be reached, and as rectangular pulses where not."""
     keep = max(parts.dac1_lag, parts.dac2_lag) < earliest
     return parts.at_quarter(keep_lags=keep), keep

@@ -87,7 +87,7 @@ def delay_plot(parts, source, output):
     axis.plot(DELAYS_T, readings, marker="o", markersize=3)
     for edge in (0.15, 0.35):
         axis.axvline(edge, color="grey", linestyle=":", linewidth=0.8)
-    axis.set_xlabel("loop delay, DAC charge centroid after the sample (T)")
+    axis.set_xlabel("loop delay, DAC pulse start after the sample (T)")
     axis.set_ylabel("SNDR (dB)")
     axis.set_title(f"SNDR against loop delay, coefficients as drawn, {pulses}, -3 dBFS\n{source}", fontsize=8)
     axis.grid(True, linewidth=0.3)

@@ -40,7 +40,7 @@ The figures below come from one `.ci/run` on a clean clone of commit c11a526 wit
 | Logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic | RTL |
 | Logic setup and hold slack, 5% derate, ns | 0 ns | | 0.115, 0.184 | 0.620, 0.056 | flow | kit cells |
 | Logic routing and antenna violations | 0 | 0 | | | flow | kit cells |
-| Input-referred noise in the band, estimate from .noise, uV | | 111 | 102 | 125 | model | extracted integ1 and amp1 |
+| Input-referred noise, 100 kHz to 9 MHz density over the band, estimate from .noise, uV | | 111 | 102 | 125 | model | extracted integ1 and amp1 |
 
 At typ the model reads 63.29 dB from 32768 samples with the thermal noise estimate, and the whole transistor circuit 61.61 dB from 512 samples without device noise. A 512-sample record scatters by a few dB from one record to the next (`doc/sndr_reader.rst`), and the model's own record by about 0.2 dB, so the two agree within the transistor record's scatter. The coefficient agreement compares the two directly.
 
@@ -48,7 +48,7 @@ At typ the model reads 63.29 dB from 32768 samples with the thermal noise estima
 
 That CI run took 62 min 39 s of wall time and 195 min 18 s of total CPU time on 8 cores, while other simulations shared the machine, so its tone runs took 4.54 s (typ), 3.78 s (slow) and 4.93 s (fast) of CPU per period, against 3.4 s to 3.9 s in the runs of commit 82bea30. The model bench's block runs take about 50 s of CPU per corner and sample.
 
-The loop delay is not a quarter period yet. The model's block runs put the DAC1 charge centroid 0.84 T after the comparators' clock at typ, 0.98 T at slow and 0.76 T at fast, and `signoff/pending` lists this with the DAC2 matching and the mismatch row.
+The loop delay is not a quarter period yet. The model's block runs put the DAC1 pulse's start (its charge centroid less half a period) 0.84 T after the comparators' clock at typ, 0.98 T at slow and 0.76 T at fast, where the technique has T/4, and `signoff/pending` lists this with the DAC2 matching and the mismatch row.
 
 ### Output encoder
 
